@@ -1,0 +1,181 @@
+"""Shared parts of the command benches: the signoff environment, the electrode source, pins and the trim."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import source, timing, trim
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PARENTS = ("preamp", "ring", "copy_path", "fumir_rx")
+PIN_EDGE = 0.5e-9
+PIN_RESISTANCE = 1e3
+ELECTRODE_RESISTANCE = "100"
+ELECTRODE_CAPACITANCE = "10p"
+PAD_CAPACITANCE = "1p"
+START_UP = 1.0e-6
+TRIM_WINDOW = 0.5e-6
+TRIM_SETTLE = 0.15e-6
+TRIM_WINDOWS = 7
+TRIM_END = START_UP + TRIM_WINDOWS * TRIM_WINDOW
+FIRST_CODE = 16
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Environment:
+    """What signoff hands a command bench."""
+
+    def __init__(self, environ=os.environ):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not environ.get(key)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = pathlib.Path(environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+    def includes(self, parents=PARENTS):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / 'ip' / (name + '.spice')}" for name in parents]
+        return "\n".join(lines)
+
+
+def report(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+def electrode(amplitude_node="amplitude", phase_node="phase"):
+    """Differential source behind 100 ohm and 10 pF of electrode on each side, 1 pF of pad at each pin."""
+    return f"""bsp sp 0 v = 0.5 * v({amplitude_node}) * sin(2 * pi * v({phase_node}))
+bsn sn 0 v = -0.5 * v({amplitude_node}) * sin(2 * pi * v({phase_node}))
+rsp sp ep {ELECTRODE_RESISTANCE}
+cep ep inp {ELECTRODE_CAPACITANCE}
+cpp inp 0 {PAD_CAPACITANCE}
+rsn sn en {ELECTRODE_RESISTANCE}
+cen en inn {ELECTRODE_CAPACITANCE}
+cpn inn 0 {PAD_CAPACITANCE}"""
+
+
+def pin(name, level):
+    """A static pin driven through 1 kohm; PinDriver moves it."""
+    return f"v{name} {name}_drive 0 pwl(0 {level})\nr{name} {name}_drive {name} {PIN_RESISTANCE:g}"
+
+
+def trim_pins(vdd, code=FIRST_CODE):
+    return "\n".join(pin(f"trim{bit}", vdd * ((code >> bit) & 1)) for bit in range(5))
+
+
+class PinDriver:
+    """A pin whose level the bench changes mid-run through alter, with a 0.5 ns edge."""
+
+    def __init__(self, session, name, level):
+        self.session = session
+        self.name = name
+        self.points = [(0.0, level)]
+
+    def set(self, when, level):
+        if level == self.points[-1][1]:
+            return
+        self.points += [(when, self.points[-1][1]), (when + PIN_EDGE, level)]
+        values = " ".join(f"{t:.9e} {v:g}" for t, v in self.points)
+        self.session.command(f"alter @v{self.name}[pwl] = [ {values} ]")
+
+
+def calibration_deck(env, frequencies):
+    """The loaded input network in AC: electrode model, pads and the preamplifier."""
+    start, stop, count = frequencies
+    return f"""* fumir input network calibration
+{env.includes(("preamp",))}
+vdd vdd 0 {env.vdd}
+iref vdd nb 10u
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp ep {ELECTRODE_RESISTANCE}
+cep ep inp {ELECTRODE_CAPACITANCE}
+cpp inp 0 {PAD_CAPACITANCE}
+rsn sn en {ELECTRODE_RESISTANCE}
+cen en inn {ELECTRODE_CAPACITANCE}
+cpn inn 0 {PAD_CAPACITANCE}
+xpre inp inn outp outn nb vdd 0 preamp
+cop outp 0 100f
+con outn 0 100f
+.ac lin {count} {start:g} {stop:g}
+.end
+"""
+
+
+def calibrate(session, env, frequencies=(20e6, 80e6, 61)):
+    """Gain from a 1 V differential source to the pins, against frequency."""
+    path = env.folder / "calibration.sp"
+    path.write_text(calibration_deck(env, frequencies))
+    session.source(path)
+    session.command("run")
+    frequency = np.real(session.vector("frequency"))
+    gain = np.abs(session.vector("v(inp)") - session.vector("v(inn)"))
+    if frequency.size != frequencies[2] or not np.all((gain > 0.01) & (gain <= 1.0)):
+        raise BenchError("input network gain is not plausible: " + " ".join(f"{g:.3g}" for g in gain[:5]))
+    return lambda f: float(np.interp(f, frequency, gain, left=np.nan, right=np.nan))
+
+
+def search_trim(session, vdd, clock_node, log=print):
+    """Run from START_UP, one window a code, the ring free-running; returns the trim result at TRIM_END at the latest."""
+    trims = [PinDriver(session, f"trim{bit}", vdd * ((FIRST_CODE >> bit) & 1)) for bit in range(5)]
+    windows = []
+
+    def measure(code):
+        if len(windows) == TRIM_WINDOWS:
+            raise BenchError(f"trim needs more than {TRIM_WINDOWS} windows")
+        begin = session.now()
+        for bit, driver in enumerate(trims):
+            driver.set(begin, vdd * ((code >> bit) & 1))
+        session.stop_at(begin + TRIM_WINDOW)
+        session.command("resume")
+        frequency = timing.frequency(session.vector("time"), session.vector(clock_node), vdd / 2,
+                                     periods=10, start=begin + TRIM_SETTLE)
+        windows.append((code, frequency))
+        log(f"trim window: code {code} {frequency / 1e6:.3f} MHz")
+        return frequency
+
+    session.stop_at(START_UP)
+    session.command("run")
+    try:
+        result = trim.search(measure)
+    except trim.TrimError as error:
+        raise BenchError(f"trim failed: {error}") from None
+    now = session.now()
+    for bit, driver in enumerate(trims):
+        driver.set(now, vdd * ((result.code >> bit) & 1))
+    return result, len(windows)
+
+
+def supply(vdd, ripple, first_bit_start, amplitude=50e-3):
+    """vdd source: dc, or a square ripple whose edges lead every clk edge by RIPPLE_LEAD."""
+    if not ripple:
+        return f"dc {vdd}"
+    delay = source.ripple_delay(first_bit_start)
+    half = source.RIPPLE_PERIOD / 2
+    edge = source.RIPPLE_EDGE
+    return (f"pulse({vdd - amplitude / 2} {vdd + amplitude / 2} {delay:.6e} {edge:g} {edge:g} "
+            f"{half - edge:.6e} {source.RIPPLE_PERIOD:.6e})")
+
+
+def clock(vdd, first_bit_start):
+    delay = source.clock_delay(first_bit_start)
+    edge = source.CLOCK_EDGE
+    period = source.CLOCK_PERIOD
+    return (f"vclk clk_drive 0 pulse(0 {vdd} {delay:.6e} {edge:g} {edge:g} {period / 2 - edge:.6e} {period:.6e})\n"
+            "rclk clk_drive clk 50")

@@ -1,0 +1,204 @@
+"""Lock bench: trim, then the edges of the lock range by bisection, on the path from the pins to both d2s.
+
+Run by signoff as a command bench. One transient; the source frequency and level move at each step while the
+carrier phase stays continuous.
+"""
+
+import time as clock
+
+import numpy as np
+
+from . import timing
+from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, fail, pin, report,
+                    search_trim, trim_pins)
+from .spice import Session, SpiceError
+
+SETTLE = 0.3e-6
+MEASURE = 0.4e-6
+STEPS = 5
+NEAR = 5e6
+FAR = 30e6
+LOCK_TOLERANCE = 0.1e6
+LEVELS = (2e-3, 1e-3)
+HORIZON = 1e-3
+
+
+def lock_deck(env):
+    return f"""* fumir lock bench
+{env.includes(("preamp", "ring", "copy_path"))}
+
+vdd vdd 0 dc {env.vdd}
+vref vref 0 dc {env.vdd}
+iref vref ibias 10u
+{trim_pins(env.vdd)}
+{pin("inj_en", 0)}
+
+vphase phase 0 pwl(0 0 {HORIZON:g} {60e6 * HORIZON:.9e})
+vamplitude amplitude 0 pwl(0 0)
+{electrode()}
+
+xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
+xpreamp inp inn pre_p pre_n nb_preamp vdd 0 preamp
+xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
+xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
+xreplica vbn vbi vbp vdd 0 replica_bias
+xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
+xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
+xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
+xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd 0 d2s
+xload_ring ring_clk ring_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+xload_fb fb fb_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+xload_ref ref ref_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+xload_aux copy_aux aux_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+
+.save v(ring_clk) v(fb) v(ref)
+.tran 0.1n {HORIZON:g} 0 0.25n
+.end
+"""
+
+
+class Tone:
+    """Carrier whose frequency and level change at given instants with its phase continuous."""
+
+    def __init__(self, session, gain):
+        self.session = session
+        self.gain = gain
+        self.phase = [(0.0, 0.0)]
+        self.frequency = 0.0
+        self.amplitude = PinDriver(session, "amplitude", 0.0)
+
+    def set(self, when, frequency, level):
+        start_phase = self.phase[-1][1] + self.frequency * (when - self.phase[-1][0])
+        self.phase.append((when, start_phase))
+        self.frequency = frequency
+        corners = self.phase + [(HORIZON, start_phase + frequency * (HORIZON - when))]
+        values = " ".join(f"{t:.9e} {p:.9e}" for t, p in corners)
+        self.session.command(f"alter @vphase[pwl] = [ {values} ]")
+        amplitude = level / self.gain(frequency)
+        if not np.isfinite(amplitude):
+            raise BenchError(f"no calibration at {frequency / 1e6:.2f} MHz")
+        self.amplitude.set(when, amplitude)
+
+
+def phase_lag(time, ring, copy, level, frequency, start):
+    """Mean phase by which the ring side's rising edges follow the copy side's, in degrees within +-180."""
+    ring_edges = timing.crossings(time, ring, level)
+    copy_edges = timing.crossings(time, copy, level)
+    ring_edges = ring_edges[ring_edges > start]
+    copy_edges = copy_edges[copy_edges > start - 1 / frequency]
+    if ring_edges.size < 5 or copy_edges.size < 5:
+        raise BenchError("too few d2s edges to time the phase")
+    angles = []
+    for edge in ring_edges:
+        before = copy_edges[copy_edges <= edge]
+        if before.size:
+            angles.append(2 * np.pi * frequency * (edge - before[-1]))
+    mean = np.angle(np.mean(np.exp(1j * np.array(angles))))
+    return float(np.degrees(mean))
+
+
+def smaller_side(f0, lower_edge, upper_edge):
+    """One-sided lock range: the smaller of the two sides about the free-running frequency."""
+    return min(upper_edge - f0, f0 - lower_edge)
+
+
+class Bench:
+    def __init__(self, session, tone, vdd):
+        self.session = session
+        self.tone = tone
+        self.vdd = vdd
+
+    def step(self, frequency, level):
+        """Inject for SETTLE plus MEASURE; returns the ring's mean frequency over MEASURE and the phase lag."""
+        begin = self.session.now()
+        self.tone.set(begin, frequency, level)
+        self.session.stop_at(begin + SETTLE + MEASURE)
+        self.session.command("resume")
+        time = self.session.vector("time")
+        ring = self.session.vector("v(ring_clk)")
+        edges = timing.crossings(time, ring, self.vdd / 2)
+        edges = edges[edges > begin + SETTLE]
+        if edges.size < 6:
+            raise BenchError(f"ring stopped at {frequency / 1e6:.2f} MHz")
+        ring_frequency = (edges.size - 1) / (edges[-1] - edges[0])
+        lag = phase_lag(time, self.session.vector("v(fb)"), self.session.vector("v(ref)"), self.vdd / 2, frequency,
+                        begin + SETTLE)
+        locked = abs(ring_frequency - frequency) < LOCK_TOLERANCE
+        print(f"step: {frequency / 1e6:.3f} MHz at {level * 1e3:g} mV, ring {ring_frequency / 1e6:.3f} MHz, "
+              f"lag {lag:.1f} deg, {'locked' if locked else 'not locked'}", flush=True)
+        return locked, lag
+
+    def edge(self, f0, direction, level):
+        """Last locked frequency of a bisection between NEAR and FAR from f0 in the given direction."""
+        inside, outside = NEAR, FAR
+        if not self.step(f0 + direction * inside, level)[0]:
+            raise BenchError(f"no lock {NEAR / 1e6:g} MHz from f0 at {level * 1e3:g} mV")
+        for _ in range(STEPS - 1):
+            middle = (inside + outside) / 2
+            if self.step(f0 + direction * middle, level)[0]:
+                inside = middle
+            else:
+                outside = middle
+        return f0 + direction * inside
+
+
+def run():
+    env = Environment()
+    session = Session(env.folder / "ngspice.log")
+    gain = calibrate(session, env)
+    path = env.folder / "lock.sp"
+    path.write_text(lock_deck(env))
+    session.source(path)
+    tone = Tone(session, gain)
+    tone.set(0.0, 60e6, LEVELS[0])
+    started = clock.time()
+
+    result, windows = search_trim(session, env.vdd, "v(ring_clk)")
+    PinDriver(session, "inj_en", 0.0).set(TRIM_END, env.vdd)
+    session.stop_at(TRIM_END + 0.2e-6)
+    session.command("resume")
+    f0 = result.frequency
+    bench = Bench(session, tone, env.vdd)
+
+    locked, offset = bench.step(f0, LEVELS[0])
+    if not locked:
+        raise BenchError("no lock at the free-running frequency")
+    adler_60 = bench.step(60e6, LEVELS[0])
+    adler_40 = bench.step(40e6, LEVELS[0])
+    ranges = {}
+    for level in LEVELS:
+        upper = bench.edge(f0, +1, level)
+        lower = bench.edge(f0, -1, level)
+        ranges[level] = (lower, upper)
+    elapsed = clock.time() - started
+
+    lower, upper = ranges[LEVELS[0]]
+    report("lock_range_mhz", smaller_side(f0, lower, upper) / 1e6)
+    report("lock_upper_mhz", (upper - f0) / 1e6)
+    report("lock_lower_mhz", (f0 - lower) / 1e6)
+    lower, upper = ranges[LEVELS[1]]
+    report("lock_range_1mv_mhz", smaller_side(f0, lower, upper) / 1e6)
+    report("phase_offset_deg", offset)
+    for name, (locked, lag) in (("60mhz", adler_60), ("40mhz", adler_40)):
+        report(f"locked_{name}", int(locked))
+        if locked:
+            report(f"lag_{name}_deg", lag)
+    report("trim_code", result.code)
+    report("f0_mhz", f0 / 1e6)
+    report("trim_residual_mhz", result.residual / 1e6)
+    report("trim_windows", windows)
+    report("bisection_step_mhz", (FAR - NEAR) / 2 ** STEPS / 1e6)
+    report("transient_seconds", elapsed)
+    report("seconds_per_us", elapsed / (session.now() * 1e6))
+    session.close()
+
+
+def main():
+    try:
+        run()
+    except (BenchError, SpiceError, timing.TimingError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,120 @@
+"""Receiver bench: trim with injection off, then a PRBS5 frame scored at the data pin.
+
+Run by signoff as a command bench. One ngspice transient holds start-up, the trim search and the frame.
+"""
+
+import argparse
+import time as clock
+
+import numpy as np
+
+from . import prbs, scoring, source, timing
+from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, clock as clock_source, electrode, fail,
+                    pin, report, search_trim, supply, trim_pins)
+from .spice import Session, SpiceError
+
+FRAME_START = TRIM_END + 0.2e-6
+SUPPLY_RESISTANCE = 0.2
+
+
+def receiver_deck(env, phase, amplitude, stop, ripple):
+    return f"""* fumir receiver bench
+{env.includes()}
+
+* supply, reference and pins
+vsupply vsupply 0 {supply(env.vdd, ripple, FRAME_START)}
+rsupply vsupply vdd {SUPPLY_RESISTANCE}
+vref vref 0 dc {env.vdd}
+iref vref ibias 10u
+{trim_pins(env.vdd)}
+{pin("inj_en", 0)}
+{clock_source(env.vdd, FRAME_START)}
+
+* electrode source
+vphase phase 0 {source.pwl(phase)}
+vamplitude amplitude 0 {source.pwl(amplitude)}
+{electrode()}
+
+xrx vdd 0 inp inn ibias trim4 trim3 trim2 trim1 trim0 inj_en clk data ring_clk fumir_rx
+xload_data data data_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+xload_ring ring_clk ring_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+
+.save v(data) v(ring_clk) v(inp) v(inn) v(xrx.fp) v(xrx.fn) i(vsupply)
+.tran 0.1n {stop:.6e} 0 0.25n
+.end
+"""
+
+
+def run(level, ripple, lead_in=True):
+    env = Environment()
+    session = Session(env.folder / "ngspice.log")
+    gain = calibrate(session, env)
+    amplitudes = {bit: level / gain(tone) for bit, tone in source.TONES.items()}
+
+    bits = prbs.frame()
+    scored = bits[len(prbs.PREAMBLE):]
+    first_scored = FRAME_START + len(prbs.PREAMBLE) * scoring.BIT_TIME
+    instants = scoring.sample_instants(first_scored, len(scored))
+    stop = instants[-1] + 2e-9
+    phase = source.phase_points(bits, FRAME_START, lead_in=source.TONES[1] if lead_in else None)
+    amplitude = source.amplitude_points(bits, FRAME_START, amplitudes, amplitudes[1] if lead_in else 0.0)
+
+    path = env.folder / "receiver.sp"
+    path.write_text(receiver_deck(env, phase, amplitude, stop, ripple))
+    session.source(path)
+    started = clock.time()
+    result, windows = search_trim(session, env.vdd, "v(ring_clk)")
+    PinDriver(session, "inj_en", 0.0).set(TRIM_END, env.vdd)
+    session.command("delete all")
+    session.command("resume")
+    elapsed = clock.time() - started
+
+    time = session.vector("time")
+    if time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"transient ended at {time[-1]:.4g} s, before {stop:.4g} s")
+    decided = scoring.decide(scoring.sample(time, session.vector("v(data)"), instants), env.vdd)
+    errors = scoring.bit_errors(decided, scored)
+    middles = instants - scoring.BIT_TIME / 2
+    fp = scoring.sample(time, session.vector("v(xrx.fp)"), middles)
+    fn = scoring.sample(time, session.vector("v(xrx.fn)"), middles)
+
+    window = (time >= FRAME_START) & (time <= stop)
+    current = -session.vector("i(vsupply)")[window]
+    average = np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0])
+    differential = session.vector("v(inp)") - session.vector("v(inn)")
+    peaks = []
+    for instant in instants:
+        inside = (time > instant - 0.75 * scoring.BIT_TIME) & (time < instant - 0.25 * scoring.BIT_TIME)
+        peaks.append(np.max(np.abs(differential[inside])))
+
+    report("bit_errors", errors)
+    report("bits", len(scored))
+    report("decision_margin_mv", scoring.decision_margin(fp - fn, scored) * 1e3)
+    report("filter_high_mv", float(np.mean(np.maximum(fp, fn))) * 1e3)
+    report("filter_low_mv", float(np.mean(np.minimum(fp, fn))) * 1e3)
+    report("power_mw", (average + 10e-6) * env.vdd * 1e3)
+    report("trim_code", result.code)
+    report("f0_mhz", result.frequency / 1e6)
+    report("trim_residual_mhz", result.residual / 1e6)
+    report("trim_windows", windows)
+    report("pin_mv", float(np.mean(peaks)) * 1e3)
+    report("pin_spread_mv", float(np.max(peaks) - np.min(peaks)) * 1e3)
+    report("transient_seconds", elapsed)
+    report("seconds_per_us", elapsed / (time[-1] * 1e6))
+    session.close()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--level-mv", type=float, required=True, help="peak differential amplitude at the pins")
+    parser.add_argument("--ripple", action="store_true", help="50 mV square ripple on vdd")
+    parser.add_argument("--silent-lead-in", action="store_true", help="no tone before the frame")
+    args = parser.parse_args(argv)
+    try:
+        run(args.level_mv * 1e-3, args.ripple, lead_in=not args.silent_lead_in)
+    except (BenchError, SpiceError, scoring.ScoreError, timing.TimingError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

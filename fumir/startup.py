@@ -1,0 +1,86 @@
+"""Start-up bench: the whole receiver from all nodes at zero, supply ramped, trim code 0.
+
+Run by signoff as a command bench.
+"""
+
+import numpy as np
+
+from . import settle, timing
+from .bench import BenchError, Environment, fail, pin, report, trim_pins
+from .spice import Session, SpiceError
+
+RAMP = 100e-9
+STOP = 3e-6
+TOLERANCE = 20e-3
+AVERAGE = 20e-9
+LOOP_NODES = ("v(xrx.vbp)", "v(xrx.xpreamp.vcmfb1)", "v(xrx.xpreamp.vcmfb2)")
+
+
+def startup_deck(env):
+    return f"""* fumir start-up bench
+{env.includes()}
+
+vsupply vsupply 0 pwl(0 0 {RAMP:g} {env.vdd})
+rsupply vsupply vdd 0.2
+iref vsupply ibias pwl(0 0 {RAMP:g} 10u)
+{trim_pins(env.vdd, code=0)}
+{pin("inj_en", 0)}
+{pin("clk", 0)}
+vinp inp 0 dc 0
+rinp inp inp_pin 100
+vinn inn 0 dc 0
+rinn inn inn_pin 100
+
+xrx vdd 0 inp_pin inn_pin ibias trim4 trim3 trim2 trim1 trim0 inj_en clk data ring_clk fumir_rx
+xload_data data data_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+xload_ring ring_clk ring_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+
+.save v(ring_clk) {" ".join(LOOP_NODES)}
+.tran 0.1n {STOP:g} 0 0.25n uic
+.end
+"""
+
+
+def smoothed(time, value, width=AVERAGE, step=0.1e-9):
+    """Moving average over one ring period, so the ring's own ripple on a bias line is not read as unsettled."""
+    grid = np.arange(time[0], time[-1], step)
+    resampled = np.interp(grid, time, value)
+    count = int(round(width / step))
+    kernel = np.ones(count) / count
+    return grid[count - 1:], np.convolve(resampled, kernel, mode="valid")
+
+
+def run():
+    env = Environment()
+    session = Session(env.folder / "ngspice.log")
+    path = env.folder / "startup.sp"
+    path.write_text(startup_deck(env))
+    session.source(path)
+    session.command("run")
+    time = session.vector("time")
+    if time[-1] < STOP * (1 - 1e-9):
+        raise BenchError(f"transient ended at {time[-1]:.4g} s")
+    settles = {}
+    for node in LOOP_NODES:
+        grid, value = smoothed(time, session.vector(node))
+        settles[node] = settle.settle_time(grid, value, TOLERANCE)
+    worst, latest = settle.latest(settles)
+    start = settle.oscillation_start(time, session.vector("v(ring_clk)"), env.vdd / 2)
+    for node, when in settles.items():
+        print(f"settled: {node} at {when * 1e9:.1f} ns", flush=True)
+    report("bias_settle_ns", latest * 1e9)
+    print(f"last to settle: {worst}", flush=True)
+    report("ring_start_ns", start * 1e9)
+    report("vbp_v", float(session.vector("v(xrx.vbp)")[-1]))
+    session.close()
+
+
+def main():
+    try:
+        run()
+    except (BenchError, SpiceError, timing.TimingError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,22 @@
+.subckt cm_ref vcm nb vdd vss
+
+* current into the replica
+xm1 mirror nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3 vcm mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* replica of a pair device over a tail drop
+* pair density at 10 ua, so vcm sits one pair gate-source voltage over the drop
+xm4 vcm vcm drop vss sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* about 25 kohm, 0.25 v of tail headroom at 10 ua
+xr1 drop vss vss sky130_fd_pr__res_high_po w=0.35 l=27
+
+* decoupling
+* nmos capacitor, about 0.8 pf, holds vcm against supply steps
+xm5 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* estimated wire load
+c1 vcm vss 10f
+c2 mirror vss 2f
+c3 drop vss 2f
+.ends cm_ref

@@ -1,0 +1,38 @@
+.subckt pre_stage inp inn outp outn cm vcmfb nb vdd vss
+
+* input pair
+* 10 um per 10 ua like the cm_ref replica, large area for offset
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=80 nf=8 l=0.5 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=80 nf=8 l=0.5 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* tail
+* 160 ua, 16 times the nb diode
+xm3 tail nb vss vss sky130_fd_pr__nfet_01v8 w=80 nf=8 l=1 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* fixed loads
+* 60 ua each from a local diode, long l for matching and low gds
+xm4 outn load_bias vdd vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=1.5 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xm5 outp load_bias vdd vdd sky130_fd_pr__pfet_01v8 w=24 nf=6 l=1.5 ad=3.48 as=4.64 pd=25.74 ps=34.32
+
+* controlled loads
+* 20 ua each, twice the cmfb_amp diode
+xm6 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=6 l=0.5 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xm7 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 nf=6 l=0.5 ad=1.74 as=2.32 pd=13.74 ps=18.32
+
+* load bias
+xm8 load_bias nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm9 load_bias load_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 1 pf to vdd keeps the load gates on the supply at the ripple frequencies
+xc1 load_bias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* common-mode sensing
+xr1 outp cm vss sky130_fd_pr__res_high_po w=0.35 l=24
+xr2 outn cm vss sky130_fd_pr__res_high_po w=0.35 l=24
+
+* estimated wire load
+c1 outp vss 5f
+c2 outn vss 5f
+c3 tail vss 2f
+c4 cm vss 2f
+c5 load_bias vss 2f
+.ends pre_stage

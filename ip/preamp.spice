@@ -1,0 +1,34 @@
+.subckt preamp inp inn outp outn nb vdd vss
+
+* input bias
+xr1 inp vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
+xr2 inn vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
+
+* first stage
+xstage1 inp inn mid_p mid_n cm1 vcmfb1 nb vdd vss pre_stage
+xcmfb1 cm1 vcm vcmfb1 nb vdd vss cmfb_amp
+xr5 mid_p mid_n vss sky130_fd_pr__res_high_po w=0.35 l=30
+
+* coupling
+* bottom plate on the first stage side, 1 pf and 50 kohm put the corner near 3 mhz
+xc1 mid_p in2_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2 mid_n in2_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xr3 in2_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
+xr4 in2_n vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
+
+* second stage
+xstage2 in2_p in2_n outp outn cm2 vcmfb2 nb vdd vss pre_stage
+xcmfb2 cm2 vcm vcmfb2 nb vdd vss cmfb_amp
+
+xref vcm nb vdd vss cm_ref
+
+* estimated wire load
+* the first-stage side includes the mim bottom plate
+c1 mid_p vss 20f
+c2 mid_n vss 20f
+c3 in2_p vss 5f
+c4 in2_n vss 5f
+c5 vcm vss 10f
+c6 vcmfb1 vss 5f
+c7 vcmfb2 vss 5f
+.ends preamp

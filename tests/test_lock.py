@@ -1,0 +1,32 @@
+import numpy as np
+import pytest
+
+from fumir import lock
+
+
+def squares(frequency, delay, stop=1e-6, step=0.05e-9):
+    time = np.arange(0, stop, step)
+    copy = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * frequency * time))
+    ring = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * frequency * (time - delay)))
+    return time, ring, copy
+
+
+def test_ring_after_copy_is_a_positive_lag():
+    time, ring, copy = squares(60e6, 40 / 360 / 60e6)
+    assert lock.phase_lag(time, ring, copy, 0.9, 60e6, 0.1e-6) == pytest.approx(40, abs=0.5)
+
+
+def test_ring_before_copy_is_a_negative_lag():
+    time, ring, copy = squares(40e6, -35 / 360 / 40e6)
+    assert lock.phase_lag(time, ring, copy, 0.9, 40e6, 0.1e-6) == pytest.approx(-35, abs=0.5)
+
+
+def test_too_few_edges_fail():
+    time, ring, copy = squares(60e6, 1e-9, stop=0.05e-6)
+    with pytest.raises(lock.BenchError):
+        lock.phase_lag(time, ring, copy, 0.9, 60e6, 0.0)
+
+
+def test_smaller_side_in_either_order():
+    assert lock.smaller_side(50e6, 35e6, 66e6) == pytest.approx(15e6)
+    assert lock.smaller_side(50e6, 34e6, 65e6) == pytest.approx(15e6)
