@@ -1,0 +1,38 @@
+.subckt replica_bias vbn vbi vbp vdd vss
+
+* replica half cell
+* a delay-cell tail, its pair device held on and the injection tail, so the load carries iss + iinj
+xm1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate at vdd as in a fully switched ring pair
+xm3 replica vdd tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm4 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 replica vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* swing reference
+* 10 ua through about 40 kohm to vdd, so the swing is 0.4 v at every corner and the ring
+* frequency goes as iss over this drop, not with the pmos threshold
+xm11 reference vbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1 vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=44
+
+* error amplifier
+* drives vbp until the replica node at full current sits at the reference
+* lvt pair, its tail keeps 0.25 v with vbp near 0.95 v at ss_cold
+xm6 amp_tail vbi vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm7 mirror replica amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8 vbp reference amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l=1 for gain
+xm9 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm10 vbp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* compensation
+* about 2 pf to vdd, the dominant pole, and it holds vbp to vdd under ripple
+xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* estimated wire load
+c1 tail vss 3f
+c2 replica vss 5f
+c3 amp_tail vss 3f
+c4 mirror vss 3f
+c5 reference vss 5f
+.ends replica_bias

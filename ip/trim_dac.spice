@@ -1,0 +1,51 @@
+.subckt trim_dac nb trim4 trim3 trim2 trim1 trim0 vbn vbi vdd vss
+
+* reference into the pmos diode
+* twice the bias line's unit, 10 ua
+xm1 pref nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* l=2 for the bit sources below, which are ratioed to it
+xm2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* injection reference
+* 10 ua into the vbi diode
+xm3 vbi pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* half the injection tail, which copies it twice
+xm4 vbi vbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* fixed part of iss
+* 25.7 ua, 70 percent of iss at code 16
+xm5 vbn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.7 l=2 ad=7.45 as=7.45 pd=52.58 ps=52.58
+
+* binary-weighted bits
+* 0.75 ua a code, so codes 0 to 31 move the ring about plus and minus 30 percent
+xm6 s0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xm7 s1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.43 as=0.43 pd=3.58 ps=3.58
+xm8 s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9 s3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm10 s4 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* bit switches
+* wide nmos, because with its source on vbn a switch keeps only 0.15 v of overdrive at ss_cold
+xm11 s0 trim0 vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm12 s1 trim1 vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm13 s2 trim2 vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm14 s3 trim3 vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm15 s4 trim4 vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbn diode
+* same as each ring tail
+xm16 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* decoupling
+* about 1.8 pf on each bias line, against coupling from the switching tails
+xc1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2 vbi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* estimated wire load
+c1 pref vss 10f
+c2 s0 vss 2f
+c3 s1 vss 2f
+c4 s2 vss 2f
+c5 s3 vss 2f
+c6 s4 vss 2f
+.ends trim_dac
