@@ -17,3 +17,18 @@ Ring stopped at low codes
 -------------------------
 
 With a fixed 20 uA injection and dummy current, the ring did not oscillate at code 0 at ss_cold and ff_hot, because the dummy current takes load conductance without adding gain. The injection tails now sit on vbn at half a delay-cell tail, so Iinj follows Iss at every code and the lock range stays a fixed fraction of the free-running frequency. The run after the fix oscillated at codes 0, 16 and 31 at all three corners (28, 47 and 66 MHz at tt, 33, 49 and 62 MHz at ss_cold, 44, 57 and 75 MHz at ff_hot).
+
+Lock range short of 13 MHz
+--------------------------
+
+With Iinj at half of Iss, the ring at code 16 (47 MHz free-running) locked to a 40 MHz tone but not to 60 MHz, 13 MHz above it. The Adler fit of the locked phases gave a one-sided range near 12 MHz. The injection tails are now three quarters of a delay-cell tail, and every dummy and the replica follow, which gave a range near 20 MHz at tt (scratch lock deck, code 16, locked phases of 39 degrees at plus 11.5 MHz and minus 22 degrees at minus 8.5 MHz).
+
+Trim range moved up
+-------------------
+
+The larger load current raised the free-running frequency to 59 MHz at code 16. The trim reference diode is now 11.6 um wide instead of 10 um, which scales the whole DAC by 0.86 and gave 28, 48 and 68 MHz at codes 0, 16 and 31 at tt.
+
+Kit inverter loads wired by the wrong pin order
+-----------------------------------------------
+
+The receiver, start-up and lock benches connected the output load inverters as if their pins were A, Y, power and ground. The kit's order is A, VGND, VNB, VPB, VPWR, Y, so each inverter's output was tied to vdd and drove it, and the first lock deck drew 13.7 mA. The loads are now wired in the kit's order.

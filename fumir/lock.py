@@ -46,10 +46,10 @@ xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
 xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
 xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
 xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd 0 d2s
-xload_ring ring_clk ring_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
-xload_fb fb fb_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
-xload_ref ref ref_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
-xload_aux copy_aux aux_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
+xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
+xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
+xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
 
 .save v(ring_clk) v(fb) v(ref)
 .tran 0.1n {HORIZON:g} 0 0.25n

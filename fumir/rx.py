@@ -36,8 +36,8 @@ vamplitude amplitude 0 {source.pwl(amplitude)}
 {electrode()}
 
 xrx vdd 0 inp inn ibias trim4 trim3 trim2 trim1 trim0 inj_en clk data ring_clk fumir_rx
-xload_data data data_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
-xload_ring ring_clk ring_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+xload_data data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
+xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 
 .save v(data) v(ring_clk) v(inp) v(inn) v(xrx.fp) v(xrx.fn) i(vsupply)
 .tran 0.1n {stop:.6e} 0 0.25n

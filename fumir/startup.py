@@ -32,8 +32,8 @@ vinn inn 0 dc 0
 rinn inn inn_pin 100
 
 xrx vdd 0 inp_pin inn_pin ibias trim4 trim3 trim2 trim1 trim0 inj_en clk data ring_clk fumir_rx
-xload_data data data_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
-xload_ring ring_clk ring_load 0 0 vdd vdd sky130_fd_sc_hd__inv_1
+xload_data data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
+xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 
 .save v(ring_clk) {" ".join(LOOP_NODES)}
 .tran 0.1n {STOP:g} 0 0.25n uic

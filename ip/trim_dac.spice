@@ -1,23 +1,23 @@
 .subckt trim_dac nb trim4 trim3 trim2 trim1 trim0 vbn vbi vdd vss
 
 * reference into the pmos diode
-* twice the bias line's unit, 10 ua
+* one to one with the bias line, 10 ua
 xm1 pref nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* l=2 for the bit sources below, which are ratioed to it
-xm2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* l=2 for the bit sources below, which are ratioed to it; 0.86 ua a micron puts 50 mhz at code 16
+xm2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.6 l=2 ad=3.36 as=3.36 pd=23.78 ps=23.78
 
 * injection reference
 * 10 ua into the vbi diode
-xm3 vbi pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* half the injection tail, which copies it twice
+xm3 vbi pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.6 l=2 ad=3.36 as=3.36 pd=23.78 ps=23.78
+* shared by the replica's swing reference and amplifier tail
 xm4 vbi vbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * fixed part of iss
-* 25.7 ua, 70 percent of iss at code 16
+* 22 ua, 70 percent of iss at code 16
 xm5 vbn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.7 l=2 ad=7.45 as=7.45 pd=52.58 ps=52.58
 
 * binary-weighted bits
-* 0.75 ua a code, so codes 0 to 31 move the ring about plus and minus 30 percent
+* 0.65 ua a code, so codes 0 to 31 move the ring about plus and minus 30 percent
 xm6 s0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xm7 s1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.43 as=0.43 pd=3.58 ps=3.58
 xm8 s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
