@@ -18,8 +18,8 @@ cpp inp 0 1p
 cpn inn 0 1p
 
 * preamp with both loops broken
-xr1 inp vcm 0 sky130_fd_pr__res_high_po w=0.35 l=55
-xr2 inn vcm 0 sky130_fd_pr__res_high_po w=0.35 l=55
+xr1 inp vcm 0 sky130_fd_pr__res_high_po w=0.35 l=22
+xr2 inn vcm 0 sky130_fd_pr__res_high_po w=0.35 l=22
 xstage1 inp inn mid_p mid_n cm1 load1 nb vdd 0 pre_stage
 xcmfb1 cm1 vcm amp1 nb vdd 0 cmfb_amp
 xr5 mid_p mid_n 0 sky130_fd_pr__res_high_po w=0.35 l=30

@@ -109,7 +109,7 @@ class Bench:
         self.vdd = vdd
 
     def step(self, frequency, level):
-        """Inject for SETTLE plus MEASURE; returns the ring's mean frequency over MEASURE and the phase lag."""
+        """Inject for SETTLE plus MEASURE; returns whether the ring locked and, if it did, the phase lag."""
         begin = self.session.now()
         self.tone.set(begin, frequency, level)
         self.session.stop_at(begin + SETTLE + MEASURE)
@@ -121,11 +121,14 @@ class Bench:
         if edges.size < 6:
             raise BenchError(f"ring stopped at {frequency / 1e6:.2f} MHz")
         ring_frequency = (edges.size - 1) / (edges[-1] - edges[0])
-        lag = phase_lag(time, self.session.vector("v(fb)"), self.session.vector("v(ref)"), self.vdd / 2, frequency,
-                        begin + SETTLE)
         locked = abs(ring_frequency - frequency) < LOCK_TOLERANCE
+        lag = None
+        if locked:
+            lag = phase_lag(time, self.session.vector("v(fb)"), self.session.vector("v(ref)"), self.vdd / 2,
+                            frequency, begin + SETTLE)
+        described = f"lag {lag:.1f} deg, locked" if locked else "not locked"
         print(f"step: {frequency / 1e6:.3f} MHz at {level * 1e3:g} mV, ring {ring_frequency / 1e6:.3f} MHz, "
-              f"lag {lag:.1f} deg, {'locked' if locked else 'not locked'}", flush=True)
+              f"{described}", flush=True)
         return locked, lag
 
     def edge(self, f0, direction, level):

@@ -6,7 +6,7 @@ Run by signoff as a command bench.
 import numpy as np
 
 from . import settle, timing
-from .bench import BenchError, Environment, fail, pin, report, trim_pins
+from .bench import BenchError, Environment, electrode, fail, pin, report, trim_pins
 from .spice import Session, SpiceError
 
 RAMP = 100e-9
@@ -14,29 +14,35 @@ STOP = 3e-6
 TOLERANCE = 20e-3
 AVERAGE = 20e-9
 LOOP_NODES = ("v(xrx.vbp)", "v(xrx.xpreamp.vcmfb1)", "v(xrx.xpreamp.vcmfb2)")
+CM_NODES = ("v(xrx.xpreamp.cm1)", "v(xrx.xpreamp.cm2)")
+VCM_NODE = "v(xrx.xpreamp.vcm)"
 
 
-def startup_deck(env):
+def startup_deck(env, operating_point=False):
+    if operating_point:
+        sources = f"vsupply vsupply 0 dc {env.vdd}\nrsupply vsupply vdd 0.2\niref vsupply ibias dc 10u"
+        analysis = ".op"
+    else:
+        sources = (f"vsupply vsupply 0 pwl(0 0 {RAMP:g} {env.vdd})\nrsupply vsupply vdd 0.2\n"
+                   f"iref vsupply ibias pwl(0 0 {RAMP:g} 10u)")
+        analysis = f".tran 0.1n {STOP:g} 0 0.25n uic"
     return f"""* fumir start-up bench
 {env.includes()}
 
-vsupply vsupply 0 pwl(0 0 {RAMP:g} {env.vdd})
-rsupply vsupply vdd 0.2
-iref vsupply ibias pwl(0 0 {RAMP:g} 10u)
+{sources}
 {trim_pins(env.vdd, code=0)}
 {pin("inj_en", 0)}
 {pin("clk", 0)}
-vinp inp 0 dc 0
-rinp inp inp_pin 100
-vinn inn 0 dc 0
-rinn inn inn_pin 100
+vphase phase 0 dc 0
+vamplitude amplitude 0 dc 0
+{electrode()}
 
-xrx vdd 0 inp_pin inn_pin ibias trim4 trim3 trim2 trim1 trim0 inj_en clk data ring_clk fumir_rx
+xrx vdd 0 inp inn ibias trim4 trim3 trim2 trim1 trim0 inj_en clk data ring_clk fumir_rx
 xload_data data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
 xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 
-.save v(ring_clk) {" ".join(LOOP_NODES)}
-.tran 0.1n {STOP:g} 0 0.25n uic
+.save v(ring_clk) {" ".join(LOOP_NODES + CM_NODES + (VCM_NODE,))}
+{analysis}
 .end
 """
 
@@ -53,6 +59,12 @@ def smoothed(time, value, width=AVERAGE, step=0.1e-9):
 def run():
     env = Environment()
     session = Session(env.folder / "ngspice.log")
+    path = env.folder / "operating_point.sp"
+    path.write_text(startup_deck(env, operating_point=True))
+    session.source(path)
+    session.command("run")
+    reference = {node: float(np.real(session.vector(node))[-1]) for node in LOOP_NODES + CM_NODES + (VCM_NODE,)}
+
     path = env.folder / "startup.sp"
     path.write_text(startup_deck(env))
     session.source(path)
@@ -60,6 +72,14 @@ def run():
     time = session.vector("time")
     if time[-1] < STOP * (1 - 1e-9):
         raise BenchError(f"transient ended at {time[-1]:.4g} s")
+    vcm = session.vector(VCM_NODE)[-1]
+    for node in LOOP_NODES + CM_NODES + (VCM_NODE,):
+        end = smoothed(time, session.vector(node))[1][-1]
+        error = end - reference[node]
+        print(f"end: {node} {end:.4f} V, {error * 1e3:+.1f} mV from the operating point", flush=True)
+        if abs(error) > TOLERANCE:
+            raise BenchError(f"{node} ends {error * 1e3:+.0f} mV from the operating point, so a loop settled "
+                             "to another state")
     settles = {}
     for node in LOOP_NODES:
         grid, value = smoothed(time, session.vector(node))
@@ -72,6 +92,7 @@ def run():
     print(f"last to settle: {worst}", flush=True)
     report("ring_start_ns", start * 1e9)
     report("vbp_v", float(session.vector("v(xrx.vbp)")[-1]))
+    report("vcm_v", float(vcm))
     session.close()
 
 

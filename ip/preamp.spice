@@ -1,8 +1,9 @@
 .subckt preamp inp inn outp outn nb vdd vss
 
 * input bias
-xr1 inp vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
-xr2 inn vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
+* about 20 kohm, so vcm reaches the inputs through the electrode and pad capacitance within 1 us
+xr1 inp vcm vss sky130_fd_pr__res_high_po w=0.35 l=22
+xr2 inn vcm vss sky130_fd_pr__res_high_po w=0.35 l=22
 
 * first stage
 xstage1 inp inn mid_p mid_n cm1 vcmfb1 nb vdd vss pre_stage

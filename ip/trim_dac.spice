@@ -13,16 +13,16 @@ xm3 vbi pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.6 l=2 ad=3.36 as=3.36 pd=2
 xm4 vbi vbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * fixed part of iss
-* 22 ua, 70 percent of iss at code 16
-xm5 vbn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.7 l=2 ad=7.45 as=7.45 pd=52.58 ps=52.58
+* 25.6 ua, 77 percent of iss at code 16
+xm5 vbn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=29.7 l=2 ad=8.61 as=8.61 pd=60.58 ps=60.58
 
 * binary-weighted bits
-* 0.65 ua a code, so codes 0 to 31 move the ring about plus and minus 30 percent
-xm6 s0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xm7 s1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.43 as=0.43 pd=3.58 ps=3.58
-xm8 s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9 s3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm10 s4 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 0.49 ua a code, so codes 0 to 31 move the ring about plus and minus 30 percent in 1 mhz steps
+xm6 s0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=2 ad=0.165 as=0.165 pd=1.72 ps=1.72
+xm7 s1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=2 ad=0.331 as=0.331 pd=2.86 ps=2.86
+xm8 s2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.28 l=2 ad=0.661 as=0.661 pd=5.14 ps=5.14
+xm9 s3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.55 l=2 ad=1.32 as=1.32 pd=9.68 ps=9.68
+xm10 s4 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.1 l=2 ad=2.64 as=2.64 pd=18.78 ps=18.78
 
 * bit switches
 * wide nmos, because with its source on vbn a switch keeps only 0.15 v of overdrive at ss_cold
