@@ -74,3 +74,33 @@ The table keeps each finding with its failing case, its severity, the fix taken 
      - moderate
      - cm_ref tracks an NMOS gate-source voltage plus a tail's drop.
      - preamp_ac prints tail_headroom_v and load_headroom_v.
+
+A second reading of the plan found two more cases, DR11 and DR12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - The trim search could not switch injection off. With a 60 MHz tone already present, the ring locks or is
+       pulled at the codes tried, so the search reads the tone instead of the free-running frequency and can end
+       near 44 MHz, where the 60 MHz tone falls outside the lock range.
+     - serious
+     - fumir_rx has an inj_en input. While it is low, two PMOS switches in the limiter short the outputs of both
+       limiter cells, so the injection pair sees no tone while Iinj keeps flowing and the ring keeps its operating
+       point. The trim search holds inj_en low and raises it when the code is set.
+     - the receiver and lock benches trim with a 60 MHz tone at the pins and inj_en low. In the scratch lock deck
+       at tt, code 16, the ring ran at 47.0 MHz with a 60 MHz tone present and inj_en low, and 2 mV peak of
+       differential signal was left at the injection pair.
+   * - DR12
+     - No bench was given the extracted preamplifier, so preamp_psrr and rx_2mv_ripple could pass on the schematic
+       while a 5 fF supply coupling imbalance in the layout would leave about 24 dB of rejection.
+     - serious
+     - preamp_ac, preamp_psrr and rx_2mv_ripple are to use the preamplifier netlist extracted in the same run,
+       fail when it is missing and print which netlist they used.
+     - not built yet (the drawn preamplifier and extracted_preamp_benches in the pending list).

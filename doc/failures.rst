@@ -32,3 +32,33 @@ Kit inverter loads wired by the wrong pin order
 -----------------------------------------------
 
 The receiver, start-up and lock benches connected the output load inverters as if their pins were A, Y, power and ground. The kit's order is A, VGND, VNB, VPB, VPWR, Y, so each inverter's output was tied to vdd and drove it, and the first lock deck drew 13.7 mA. The loads are now wired in the kit's order.
+
+Start-up bench held the inputs at ground
+----------------------------------------
+
+The first start-up bench drove inp and inn through 100 ohm from 0 V, so the input bias resistors pulled vcm down to 0.28 V. The preamplifier then sat with both stages off, and the loop nodes looked settled because nothing moved. The bench now drives the pins through the electrode network, and it fails when a loop node ends more than 20 mV from the operating point of the same circuit.
+
+Slow input common mode at start-up
+----------------------------------
+
+With 10 uA from cm_ref and 50 kohm input bias resistors, vcm needed about 6 us to charge the 22 pF of electrode and pad capacitance, and stage 2's common-mode loop settled at 2186 ns at tt. cm_ref now delivers 40 uA at the same voltage, and the input bias resistors are 20 kohm, which gave 1372 ns at tt.
+
+Second common-mode loop short of phase margin at ff_hot
+-------------------------------------------------------
+
+With the limiter in place of the estimated 100 fF load, stage 2's outputs carry less capacitance, the loop crosses 0 dB near 110 MHz, and the margin was 54.6 degrees at ff_hot. A 55 fF capacitor across each sensing resistor puts a zero near the sensing pole, which gave 59.5 degrees at ff_hot for 1.1 dB less gain at 60 MHz.
+
+Phase detector on the wrong branch
+----------------------------------
+
+A tri-state detector reads a phase within plus and minus one period, and which branch it reads depends on the edge that came first. During the trim the copy path is silent, so DN stays high, and when the tone arrives the detector can settle with DN high for 330 degrees instead of UP high for 30. At ff_hot this inverted every bit (28 errors at 1 mV). The detector is now cleared each time ref and fb are both low, which no valid pulse spans while the phase is within half a period, so it returns to the right branch within one period.
+
+Reset pulse too short at ff_hot
+-------------------------------
+
+After that fix, ff_hot still gave 10 errors. With fb leading, the reset pulse ended before the ref master's keeper had flipped, so the master re-armed and UP stayed high for a whole period. Two slower inverters in the reset path now hold the reset long enough at every corner, and a scratch deck with square inputs at 40 and 60 MHz read phases of plus and minus 5 to 45 degrees to within a degree at tt, ss_cold and ff_hot.
+
+Tone changes lost in the lock bench
+-----------------------------------
+
+The lock bench kept appending points to the PWL of its tone and amplitude sources. ngspice's alter stops taking a PWL of more than about 50 points without an error, so after about 20 steps the tone stayed at its old level and frequency and the 1 mV search at ss_cold found no lock at all. The sources now carry only the latest edge, and a test steps a pin through 60 levels.

@@ -89,7 +89,8 @@ class PinDriver:
     def set(self, when, level):
         if level == self.points[-1][1]:
             return
-        self.points += [(when, self.points[-1][1]), (when + PIN_EDGE, level)]
+        # only the new edge is kept, because alter silently stops taking a pwl of more than about 50 points
+        self.points = [(when, self.points[-1][1]), (when + PIN_EDGE, level)]
         values = " ".join(f"{t:.9e} {v:g}" for t, v in self.points)
         self.session.command(f"alter @v{self.name}[pwl] = [ {values} ]")
 

@@ -69,7 +69,7 @@ class Tone:
 
     def set(self, when, frequency, level):
         start_phase = self.phase[-1][1] + self.frequency * (when - self.phase[-1][0])
-        self.phase.append((when, start_phase))
+        self.phase = [(when, start_phase)]
         self.frequency = frequency
         corners = self.phase + [(HORIZON, start_phase + frequency * (HORIZON - when))]
         values = " ".join(f"{t:.9e} {p:.9e}" for t, p in corners)
@@ -132,10 +132,12 @@ class Bench:
         return locked, lag
 
     def edge(self, f0, direction, level):
-        """Last locked frequency of a bisection between NEAR and FAR from f0 in the given direction."""
+        """Last locked frequency of a bisection between NEAR and FAR from f0 in the given direction, or between f0
+        and NEAR where NEAR does not lock."""
         inside, outside = NEAR, FAR
         if not self.step(f0 + direction * inside, level)[0]:
-            raise BenchError(f"no lock {NEAR / 1e6:g} MHz from f0 at {level * 1e3:g} mV")
+            print(f"no lock {NEAR / 1e6:g} MHz from f0 at {level * 1e3:g} mV, so the edge is sought below it", flush=True)
+            inside, outside = 0.0, NEAR
         for _ in range(STEPS - 1):
             middle = (inside + outside) / 2
             if self.step(f0 + direction * middle, level)[0]:

@@ -28,6 +28,10 @@ xc1 load_bias vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * common-mode sensing
 xr1 outp cm vss sky130_fd_pr__res_high_po w=0.35 l=24
 xr2 outn cm vss sky130_fd_pr__res_high_po w=0.35 l=24
+* about 55 ff across each sensing resistor, a zero near 130 mhz that cancels the sensing pole of the
+* common-mode loop; a differential signal sees only 55 ff to the virtual ground at cm
+xc2 outp cm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc3 outn cm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * estimated wire load
 c1 outp vss 5f

@@ -83,3 +83,22 @@ def test_bench_outside_signoff_fails():
     from fumir.bench import BenchError, Environment
     with pytest.raises(BenchError):
         Environment({})
+
+
+def test_pin_takes_every_one_of_many_changes():
+    done = in_new_process(f"""
+        from fumir.bench import PinDriver
+        session = Session()
+        session.source("{CASES / 'pin_steps.sp'}")
+        pin = PinDriver(session, "level", 0.0)
+        misses = 0
+        for step in range(60):
+            now = session.now() if step else 0.0
+            pin.set(now, float(step + 1))
+            session.stop_at(now + 20e-9)
+            session.command("run" if step == 0 else "resume")
+            misses += abs(session.vector("v(level)")[-1] - (step + 1)) > 1e-3
+        print("misses", misses)
+    """)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split()[-1] == "0"
