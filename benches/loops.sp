@@ -58,11 +58,11 @@ xtrim nb trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
 * replica bias with its loop broken at the gate of the replica load
 * rebuilt from the devices of replica_bias, because a subcircuit instance can't take the probe;
 * tests/test_benches.py holds both rebuilt copies to their blocks
-xr_m1 r_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr_m2 r_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr_m3 r_replica vdd r_tail 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr_m4 r_replica r_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr_m5 r_replica r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr_m1 r_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr_m2 r_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xr_m3 r_replica vdd r_tail 0 sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xr_m4 r_replica r_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr_m5 r_replica r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr_m11 r_reference vbi 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xr_r1 vdd r_reference 0 sky130_fd_pr__res_high_po w=0.35 l=44
 xr_m6 r_amp_tail vbi 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -62,3 +62,8 @@ Tone changes lost in the lock bench
 -----------------------------------
 
 The lock bench kept appending points to the PWL of its tone and amplitude sources. ngspice's alter stops taking a PWL of more than about 50 points without an error, so after about 20 steps the tone stayed at its old level and frequency and the 1 mV search at ss_cold found no lock at all. The sources now carry only the latest edge, and a test steps a pin through 60 levels.
+
+Free-running frequency spread by mismatch
+-----------------------------------------
+
+With minimum-length ring pairs (16 by 0.15 um), loads of 4 and 8 by 0.35 um and tails of 8 by 0.5 um, six mismatch samples at tt and code 16 ran from 40.5 to 54.8 MHz (sigma 4.6 MHz), while the bias currents and the replica swing moved together. The trim codes of five samples then spread from 2 to 31, and in one sample, trimmed to 49.5 MHz at code 2, the ring and copy paths were so unequal that 16 of 31 bits failed at 2 mV with ripple. Every device of the delay-cell pattern now has four times the area at the same ratio (pairs 24 by 0.3 um, loads 8 and 16 by 0.7 um, tails 16 by 1 um), in the ring, replica, copy cell and limiter, and the node capacitors grew to keep 51 MHz at code 16. The same six samples then spread from 85 to 90 MHz before the capacitors were resized (sigma 1.8 MHz).

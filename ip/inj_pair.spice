@@ -1,8 +1,8 @@
 .subckt inj_pair inp inn outp outn vbi vss
 
 * tail
-* three quarters of a delay-cell tail, which puts the one-sided lock range near 15 mhz
-xm1 tail vbi vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 9 against the 16 um of a delay-cell tail, which puts the one-sided lock range near 16 mhz
+xm1 tail vbi vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * pair
 * small, so it adds little drain capacitance to stage 1, yet 0.3 v of input switches it fully

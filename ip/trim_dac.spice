@@ -34,7 +34,7 @@ xm15 s4 trim4 vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 
 * vbn diode
 * same as each ring tail
-xm16 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm16 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * decoupling
 * about 1.8 pf on each bias line, against coupling from the switching tails
