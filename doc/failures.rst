@@ -67,3 +67,18 @@ Free-running frequency spread by mismatch
 -----------------------------------------
 
 With minimum-length ring pairs (16 by 0.15 um), loads of 4 and 8 by 0.35 um and tails of 8 by 0.5 um, six mismatch samples at tt and code 16 ran from 40.5 to 54.8 MHz (sigma 4.6 MHz), while the bias currents and the replica swing moved together. The trim codes of five samples then spread from 2 to 31, and in one sample, trimmed to 49.5 MHz at code 2, the ring and copy paths were so unequal that 16 of 31 bits failed at 2 mV with ripple. Every device of the delay-cell pattern now has four times the area at the same ratio (pairs 24 by 0.3 um, loads 8 and 16 by 0.7 um, tails 16 by 1 um), in the ring, replica, copy cell and limiter, and the node capacitors grew to keep 51 MHz at code 16. The same six samples then spread from 85 to 90 MHz before the capacitors were resized (sigma 1.8 MHz).
+
+Lock range after the larger devices
+-----------------------------------
+
+With the larger delay-cell devices and the injection tail at 12 um against the 16 um tail, the lock range at tt grew to 26.9 MHz on the lower side, and the Adler angles at the two tones fell to 15 and 28 degrees, which left little room for phase errors between the paths. A 7 um injection tail gave 11.3 MHz, too near the 10 MHz limit. The tail is now 9 um, which gave 14.4 MHz on the lower side and 22.2 MHz on the upper side at tt, with angles of 26 and 33 degrees.
+
+Mismatch sample 2 at 2 mV with ripple
+-------------------------------------
+
+Sample 2 of the five fixed-seed mismatch samples at tt scored 16 errors in each of three designs: the minimum-size delay cells, the larger cells with a 7 um injection tail, and the larger cells with a 9 um tail. A scratch deck of the 7 um design, with the trim code fixed at the value that the bench found and the same seed, decoded the first 14 bits of the frame correctly, at phases of 30 and minus 40 degrees, so the failure was not reproduced outside the bench and its cause is still open.
+
+Replica loop margin at ss_cold
+------------------------------
+
+The larger replica devices lowered the pole at the replica node, and at ss_cold, where the diode load carries little current, the loop crossed 0 dB at 76 MHz with 19.9 degrees of margin. The compensation capacitor on vbp grew from 2 to 9 pF and the amplifier tail from 20 to 10 uA, which gave 60.3 degrees at ss_cold (loops bench, code 0) and moved the ring's start at ss_cold from 665 to 1422 ns.

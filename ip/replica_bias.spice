@@ -18,7 +18,8 @@ xr1 vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=44
 * error amplifier
 * drives vbp until the replica node at full current sits at the reference
 * lvt pair, its tail keeps 0.25 v with vbp near 0.95 v at ss_cold
-xm6 amp_tail vbi vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 10 ua, which with the 9 pf below keeps the loop's crossing under the replica node's pole at ss_cold
+xm6 amp_tail vbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm7 mirror replica amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm8 vbp reference amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * l=1 for gain
@@ -26,8 +27,8 @@ xm9 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xm10 vbp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
-* about 2 pf to vdd, the dominant pole, and it holds vbp to vdd under ripple
-xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* about 9 pf to vdd, the dominant pole, and it holds vbp to vdd under ripple
+xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 
 * estimated wire load
 c1 tail vss 3f
