@@ -17,7 +17,24 @@ inn ──► cmfb_amp 1  cmfb_amp 2      (inj_en)  │                         
 
 Each figure is from the schematic (no block is drawn yet) in the run named, on 2026-12-22 at the corner named. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C, ff_hot is ff at 1.98 V and 85 C.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| errors at 1 mV peak, 31-bit PRBS5 | at most 0 | 0 | 0 (stretch) | 0 (stretch) | met at tt |
+| errors at 2 mV peak with 50 mV ripple | at most 0 | 0 | 0 | 0 | met on the schematic; the extracted preamplifier is not drawn yet |
+| errors at 2 mV with ripple, worst of 5 mismatch samples at tt | at most 0 | 16 (sample 2) | | | not met, listed in pending |
+| preamplifier gain at 60 MHz | at least 30 dB | 37.0 dB | 38.2 dB | 34.6 dB | met on the schematic |
+| supply rejection at 50 MHz, worst of 5 mismatch samples at tt | at least 35 dB | 37.6 dB | | | met on the schematic |
+| phase margin, first common-mode loop | at least 55 deg | 108.6 | 113.9 | 109.2 | met |
+| phase margin, second common-mode loop | at least 55 deg | 65.0 | 73.4 | 59.4 | met |
+| phase margin, replica loop, worse of codes 0 and 31 | at least 55 deg | 82.9 | 60.3 | 88.7 | met |
+| loops settled after the supply ramp | at most 2000 ns | 1371 | 1417 | 1372 | met |
+| ring running after the supply ramp | at most 2000 ns | 1119 | 1422 | 832 | met |
+| one-sided lock range at 2 mV, smaller side | at least 10 MHz | 14.4 | 19.1 | 14.4 | met |
+| power | at most 3.6 mW | 2.49 mW | 2.07 mW | 3.20 mW | met at tt |
+
+Other figures from the same run at tt: decision margin 141 mV at 1 mV and 131 mV at 2 mV with ripple (the worst mid-bit filter difference over the record, 82 mV at ss_cold), trim code 12 at 49.71 MHz, one-sided lock range 14.4 MHz at 1 mV, Adler angles of 31 and minus 34 degrees at 60 and 40 MHz, and minus 4.5 degrees between the paths with injection at the trimmed free-running frequency.
+
+The run was `signoff run signoff/fumir.toml` on the commit that added the replica loop's 9 pF capacitor. Its verdict was SIGNOFF FAIL, on rx_2mv_mismatch alone before that row was entered in `signoff/pending`. The model, the drawn preamplifier, the trim logic and the planted faults are not built, and their rows are open.
 
 The whole list of what is not met or not built is `signoff/pending`, which CI prints.
 
@@ -71,4 +88,13 @@ The benches trim as the on-chip search will: successive approximation from code 
 
 ## CPU
 
-CPU_TABLE
+Measured in the same run, with eight benches sharing eight cores.
+
+| Bench | Circuit | Simulated us a run | Seconds a simulated us | Runs in CI |
+|---|---|---|---|---|
+| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 21 at tt alone, 24 to 39 when eight share the cores | 11 |
+| lock | preamplifier to both d2s | about 21 | 8 | 3 |
+| startup | whole receiver | 3 | | 3 |
+| loops, preamp_ac, preamp_psrr | AC decks | | | 3, 3, 3 plus 10 samples |
+
+The whole `signoff run` took 9 min 4 s of wall time (57 min of CPU).
