@@ -95,7 +95,7 @@ A second reading of the plan found two more cases, DR11 and DR12.
        limiter cells, so the injection pair sees no tone while Iinj keeps flowing and the ring keeps its operating
        point. The trim search holds inj_en low and raises it when the code is set.
      - the receiver and lock benches trim with a 60 MHz tone at the pins and inj_en low. In the scratch lock deck
-       at tt, code 16, the ring ran at 47.0 MHz with a 60 MHz tone present and inj_en low, and 2 mV peak of
+       at tt, code 16, with the first-cut delay cells, the ring ran at 47.0 MHz with a 60 MHz tone present and inj_en low, and 2 mV peak of
        differential signal was left at the injection pair.
    * - DR12
      - No bench was given the extracted preamplifier, so preamp_psrr and rx_2mv_ripple could pass on the schematic
