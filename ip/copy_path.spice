@@ -1,7 +1,7 @@
 .subckt copy_path inp inn outp outn vbp vbn vbi vdd vss
 
 * copy cell
-* injection tail on vbn as in the ring, so iinj is iss / 2 at every code
+* injection tail on vbn as in the ring, so iinj follows iss at every code
 xcopy inp inn cp cn vbp vbn vbn vdd vss copy_cell
 
 * dummy stage-2 input

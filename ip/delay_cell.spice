@@ -17,7 +17,7 @@ xm6 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=1
 xm7 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * node capacitors
-* about 500 ff to vdd, sets the stage delay near 2.5 ns; tied to vdd because the loads are
+* about 530 ff to vdd, sets the stage delay near 2.5 ns; tied to vdd because the loads are
 xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
 xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
 

@@ -1,7 +1,7 @@
 .subckt inj_pair inp inn outp outn vbi vss
 
 * tail
-* 9 against the 16 um of a delay-cell tail, which puts the one-sided lock range near 16 mhz
+* 9 against the 16 um of a delay-cell tail, which put the smaller side of the lock range near 14 mhz at tt
 xm1 tail vbi vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * pair

@@ -11,7 +11,7 @@ xr2 vdd gaten vss sky130_fd_pr__res_high_po w=0.35 l=110
 * first cell
 * delay-cell tail and loads, so the swing is the ring's
 xm1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* l=0.3 and 7 um2 a device hold the offset near 7 mv at 3 sigma
+* l=0.3 and 7 um2 a device, because its offset turns into duty error at the injection pair
 xm2 middlen gatep tail1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm3 middlep gaten tail1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm4 middlep middlep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58

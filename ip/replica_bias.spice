@@ -17,7 +17,7 @@ xr1 vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=44
 
 * error amplifier
 * drives vbp until the replica node at full current sits at the reference
-* lvt pair, its tail keeps 0.25 v with vbp near 0.95 v at ss_cold
+* lvt pair, for tail headroom with the inputs 0.5 v below vdd
 * 10 ua, which with the 9 pf below keeps the loop's crossing under the replica node's pole at ss_cold
 xm6 amp_tail vbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm7 mirror replica amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

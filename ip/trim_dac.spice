@@ -3,7 +3,7 @@
 * reference into the pmos diode
 * one to one with the bias line, 10 ua
 xm1 pref nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* l=2 for the bit sources below, which are ratioed to it; 0.86 ua a micron puts 50 mhz at code 16
+* l=2 for the bit sources below, which are ratioed to it; 0.86 ua a micron puts the ring near 50 mhz at mid-range
 xm2 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.6 l=2 ad=3.36 as=3.36 pd=23.78 ps=23.78
 
 * injection reference
