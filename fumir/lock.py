@@ -15,7 +15,7 @@ from .spice import Session, SpiceError
 
 SETTLE = 0.3e-6
 MEASURE = 0.4e-6
-STEPS = 5
+HALVINGS = 6
 NEAR = 5e6
 FAR = 30e6
 LOCK_TOLERANCE = 0.1e6
@@ -132,19 +132,23 @@ class Bench:
         return locked, lag
 
     def edge(self, f0, direction, level):
-        """Last locked frequency of a bisection between NEAR and FAR from f0 in the given direction, or between f0
-        and NEAR where NEAR does not lock."""
-        inside, outside = NEAR, FAR
-        if not self.step(f0 + direction * inside, level)[0]:
-            print(f"no lock {NEAR / 1e6:g} MHz from f0 at {level * 1e3:g} mV, so the edge is sought below it", flush=True)
-            inside, outside = 0.0, NEAR
-        for _ in range(STEPS - 1):
-            middle = (inside + outside) / 2
-            if self.step(f0 + direction * middle, level)[0]:
-                inside = middle
-            else:
-                outside = middle
-        return f0 + direction * inside
+        """Bracket of the lock edge on one side of f0, as offsets (last locked, first unlocked)."""
+        return bracket_edge(lambda offset: self.step(f0 + direction * offset, level)[0])
+
+
+def bracket_edge(locks, halvings=HALVINGS):
+    """Bisection of the lock edge between NEAR and FAR, or between 0 and NEAR where NEAR does not lock."""
+    inside, outside = NEAR, FAR
+    if not locks(inside):
+        print(f"no lock {NEAR / 1e6:g} MHz from f0, so the edge is sought below it", flush=True)
+        inside, outside = 0.0, NEAR
+    for _ in range(halvings):
+        middle = (inside + outside) / 2
+        if locks(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside, outside
 
 
 def run():
@@ -171,10 +175,12 @@ def run():
     adler_60 = bench.step(60e6, LEVELS[0])
     adler_40 = bench.step(40e6, LEVELS[0])
     ranges = {}
+    brackets = []
     for level in LEVELS:
         upper = bench.edge(f0, +1, level)
         lower = bench.edge(f0, -1, level)
-        ranges[level] = (lower, upper)
+        ranges[level] = (f0 - lower[0], f0 + upper[0])
+        brackets += [upper, lower]
     elapsed = clock.time() - started
 
     lower, upper = ranges[LEVELS[0]]
@@ -192,7 +198,7 @@ def run():
     report("f0_mhz", f0 / 1e6)
     report("trim_residual_mhz", result.residual / 1e6)
     report("trim_windows", windows)
-    report("bisection_step_mhz", (FAR - NEAR) / 2 ** STEPS / 1e6)
+    report("bisection_step_mhz", max(outside - inside for inside, outside in brackets) / 1e6)
     report("transient_seconds", elapsed)
     report("seconds_per_us", elapsed / (session.now() * 1e6))
     session.close()

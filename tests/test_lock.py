@@ -30,3 +30,16 @@ def test_too_few_edges_fail():
 def test_smaller_side_in_either_order():
     assert lock.smaller_side(50e6, 35e6, 66e6) == pytest.approx(15e6)
     assert lock.smaller_side(50e6, 34e6, 65e6) == pytest.approx(15e6)
+
+
+def test_bracket_holds_the_edge_within_half_a_megahertz():
+    for edge in (13.7e6, 6.2e6, 29.9e6):
+        inside, outside = lock.bracket_edge(lambda offset: offset <= edge)
+        assert inside <= edge < outside
+        assert outside - inside <= 0.5e6
+
+
+def test_bracket_below_near():
+    inside, outside = lock.bracket_edge(lambda offset: offset <= 2.3e6)
+    assert inside <= 2.3e6 < outside
+    assert outside - inside < 0.1e6
