@@ -2,8 +2,11 @@ CONFIG ?= signoff/fumir.toml
 BENCH ?= rx_1mv
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 8
+CROSSINGS = ss_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ff_cold,ss_cold_passives_low,ff_hot_passives_high
+RIPPLE_LEADS = 0.5,5,10,15,20,25,30,35
 
-.PHONY: setup rx test bench signoff pending crossings
+.PHONY: setup rx test bench signoff pending crossings mismatch ripple-phase
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -22,3 +25,18 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# sweeps outside CI; a missed row is recorded, a run that printed nothing fails the record
+crossings:
+	-signoff sim sweeps/crossings.toml preamp_ac loops startup lock rx_2mv_ripple --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners
+	$(PYTHON) -m fumir.record doc/crossings.rst "Crossings of the operating ranges" "make crossings" build/crossings/corners
+
+mismatch:
+	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 30 -j $(JOBS) --out build/mismatch/vdd_1.80
+	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 10 --at vdd=1.62 -j $(JOBS) --out build/mismatch/vdd_1.62
+	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 10 --at vdd=1.98 -j $(JOBS) --out build/mismatch/vdd_1.98
+	$(PYTHON) -m fumir.record doc/mismatch.rst "Mismatch samples at 2 mV with ripple" "make mismatch" build/mismatch/vdd_1.80 build/mismatch/vdd_1.62 build/mismatch/vdd_1.98
+
+ripple-phase:
+	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 0 --at ripple_lead_ns=$(RIPPLE_LEADS) -j $(JOBS) --out build/ripple_phase
+	$(PYTHON) -m fumir.record doc/ripple_phase.rst "Ripple phase against the bit clock" "make ripple-phase" build/ripple_phase

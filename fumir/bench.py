@@ -38,6 +38,8 @@ class Environment:
         self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
         self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
         self.vdd = float(environ["SIGNOFF_VDD"])
+        # the ripple phase sweep sets this through `signoff sim --at ripple_lead_ns=...`
+        self.ripple_lead = float(environ.get("SIGNOFF_RIPPLE_LEAD_NS") or source.RIPPLE_LEAD * 1e9) * 1e-9
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -163,11 +165,11 @@ def search_trim(session, vdd, clock_node, log=print):
     return result, len(windows)
 
 
-def supply(vdd, ripple, first_bit_start, amplitude=50e-3):
-    """vdd source: dc, or a square ripple whose edges lead every clk edge by RIPPLE_LEAD."""
+def supply(vdd, ripple, first_bit_start, amplitude=50e-3, lead=source.RIPPLE_LEAD):
+    """vdd source: dc, or a square ripple whose edges lead every clk edge by `lead`."""
     if not ripple:
         return f"dc {vdd}"
-    delay = source.ripple_delay(first_bit_start)
+    delay = source.ripple_delay(first_bit_start, lead=lead)
     half = source.RIPPLE_PERIOD / 2
     edge = source.RIPPLE_EDGE
     return (f"pulse({vdd - amplitude / 2} {vdd + amplitude / 2} {delay:.6e} {edge:g} {edge:g} "

@@ -56,14 +56,14 @@ def clock_delay(first_bit_start, bit_time=BIT_TIME):
 CLOCK_EDGE = 0.5e-9
 
 
-def ripple_delay(first_bit_start, bit_time=BIT_TIME):
-    """Delay of the ripple's first rising edge, so that the middle of a ripple edge lies RIPPLE_LEAD before
+def ripple_delay(first_bit_start, bit_time=BIT_TIME, lead=RIPPLE_LEAD):
+    """Delay of the ripple's first rising edge, so that the middle of a ripple edge lies `lead` before
     the middle of every clk rising edge.
 
     clk rises every 200 ns, 2.5 ripple periods, so successive clk edges meet rising and falling ripple edges in turn.
     """
     clock_middle = clock_delay(first_bit_start, bit_time) + CLOCK_EDGE / 2
-    return (clock_middle - RIPPLE_LEAD - RIPPLE_EDGE / 2) % (RIPPLE_PERIOD / 2)
+    return (clock_middle - lead - RIPPLE_EDGE / 2) % (RIPPLE_PERIOD / 2)
 
 
 def ripple_edges(delay, stop):
