@@ -82,3 +82,8 @@ Replica loop margin at ss_cold
 ------------------------------
 
 The larger replica devices lowered the pole at the replica node, and at ss_cold, where the diode load carries little current, the loop crossed 0 dB at 76 MHz with 19.9 degrees of margin. The compensation capacitor on vbp grew from 2 to 9 pF and the amplifier tail from 20 to 10 uA, which gave 60.3 degrees at ss_cold (loops bench, code 0) and moved the ring's start at ss_cold from 665 to 1422 ns.
+
+Detector reset released by the first side to clear
+--------------------------------------------------
+
+At tt and 1.98 V, mismatch sample 5 of rx_2mv_ripple read the second 0 after five 1s as 1 with fp - fn at +227 mV, and sample 1 passed with 14.5 mV of margin only. A rerun of both samples from their own run folders, with the detector's latches saved, showed the cause. The AND reset fell as soon as one flip-flop had cleared, and in both samples the side whose edge had just arrived was still set at that moment, so its master kept its state. UP (or DN) then stayed high for 13 ns until the clear pulse, and that one wrong pulse outweighed the bit at mid-bit. The reset is now held until the keepers of both masters have flipped. The same two reruns then gave 0 errors with margins of 154 and 79 mV. The 79 mV of sample 5 is set by its 1 bits, whose Adler angle reads 16 degrees because of the copy-path offset.

@@ -56,11 +56,26 @@ xm33 reset_b ref_slave reset_nand vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xm34 reset_nand fb_slave vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm35 reset_b ref_slave vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm36 reset_b fb_slave vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* asserted by both outputs high or by a clear pulse
-xm37 reset_early reset_b reset_nand2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm43 reset_nand2 clear_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* asserted by both outputs high, by a clear pulse or by the hold below
+* three in series, so 3 um each
+xm37 reset_early reset_b reset_nand2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm43 reset_nand2 clear_b reset_nand3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm67 reset_nand3 hold_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm38 reset_early reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm44 reset_early clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm68 reset_early hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset hold
+* a reset that ends as soon as one side has cleared can leave the other master set; at 1.98 v a mismatch
+* sample then held UP for half a period, so reset stays asserted until both master keepers have flipped
+xm69 masters_set ref_master_b masters_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm70 masters_mid fb_master_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm71 masters_set ref_master_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm72 masters_set fb_master_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm73 hold_b reset hold_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm74 hold_mid masters_set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm75 hold_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm76 hold_b masters_set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset delay
 * l=0.5 stretches the reset loop, so a master stays cleared until its keeper has flipped; at ff_hot a
@@ -122,6 +137,11 @@ c15 clear_b vss 1f
 c16 reset_nand2 vss 1f
 c19 reset_early vss 1f
 c20 reset_slow_b vss 1f
+c21 reset_nand3 vss 1f
+c22 masters_set vss 1f
+c23 masters_mid vss 1f
+c24 hold_b vss 1f
+c25 hold_mid vss 1f
 c17 nor_mid vss 1f
 c18 clear_mid vss 1f
 .ends pfd
