@@ -2,9 +2,17 @@ preamp supply rejection to the differential output
 
 vdd vdd 0 dc {vdd} ac 1
 
-* nb reference
-ibias vdd nb 10u
-xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* reference current and static pins from a quiet bench supply, as in the receiver bench
+vref vref 0 dc {vdd}
+iref vref ibias 10u
+rtrim4 vref trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+rinj_en vref inj_en 1k
+
+xbias ibias nb nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
 
 * electrode network, quiet
 rsp 0 ep 100
@@ -17,9 +25,14 @@ cpn inn 0 1p
 .include $ROOT/ip/preamp.spice
 xdut inp inn outp outn nb vdd 0 preamp
 
-* limiter input, estimated until the limiter lands
-cl1 outp 0 100f
-cl2 outn 0 100f
+* limiter at trim code 16, with the receiver's wire estimates
+xlimiter outp outn inj_p inj_n vbp vbn inj_en vdd 0 limiter
+xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
+xreplica vbn vbi vbp vdd 0 replica_bias
+cw1 outp 0 10f
+cw2 outn 0 10f
+cw3 inj_p 0 20f
+cw4 inj_n 0 20f
 
 .control
 save outp outn vdd
