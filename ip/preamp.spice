@@ -8,7 +8,9 @@ xr2 inn vcm vss sky130_fd_pr__res_high_po w=0.35 l=22
 * first stage
 xstage1 inp inn mid_p mid_n cm1 vcmfb1 nb vdd vss pre_stage
 xcmfb1 cm1 vcm vcmfb1 nb vdd vss cmfb_amp
-xr5 mid_p mid_n vss sky130_fd_pr__res_high_po w=0.35 l=30
+* about 15 kohm across, which gives up 1.3 db of gain at 60 mhz for 2 db of supply rejection
+* in the worst mismatch sample
+xr5 mid_p mid_n vss sky130_fd_pr__res_high_po w=0.35 l=16
 
 * coupling
 * bottom plate on the first stage side, 1 pf and 50 kohm put the corner near 3 mhz
