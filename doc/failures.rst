@@ -82,3 +82,42 @@ Replica loop margin at ss_cold
 ------------------------------
 
 The larger replica devices lowered the pole at the replica node, and at ss_cold, where the diode load carries little current, the loop crossed 0 dB at 76 MHz with 19.9 degrees of margin. The compensation capacitor on vbp grew from 2 to 9 pF and the amplifier tail from 20 to 10 uA, which gave 60.3 degrees at ss_cold (loops bench, code 0) and moved the ring's start at ss_cold from 665 to 1422 ns.
+
+Preamplifier benches on ideal loads
+-----------------------------------
+
+preamp_ac and preamp_psrr loaded the preamplifier with an ideal 100 fF on each output and fed nb from a bench diode. Both decks now load it with the limiter at trim code 16, biased by trim_dac and replica_bias, take nb from the bias block, and drive the reference current and static pins from a quiet bench supply as the receiver bench does. The worst of the ten fixed-seed samples at tt moved from 37.6 dB (sample 5) to 39.0 dB (sample 7), and the gain at 60 MHz from 37.0 to 37.3 dB at tt (``signoff sim`` on both decks at the commit that changed them).
+
+Supply rejection set by the first stage
+---------------------------------------
+
+Sample 7 at tt gave 39.0 dB. Its run folder was rerun with the mismatch of one device at a time removed (the instance given a large ``mult``, which keeps the draw sequence, so every other device keeps its draw). Removing the draw of stage 1's input device xm2 raised the rejection to 45.2 dB, the same in stage 2 changed nothing, and no other device moved it by more than 2 dB. Grounding stage 2's inputs in the same rerun gave 54.9 dB, so the differential signal is made in stage 1 and amplified by stage 2. At 50 MHz stage 1's outputs carry 13% of the supply ripple as common mode and the controlled load gates 2.2%, and the mismatched pair and loads turn this into a differential signal. Across all ten samples the converting device is always one of stage 1's matched pairs (input pair in samples 3, 4 and 7, controlled loads in 2 and 5, fixed loads in 1 and 4).
+
+Capacitance on stage 1's outputs, on the sensing node or on the load gates slows the common-mode loop and lowered the worst sample, and holding vcm quiet raised most samples but lowered sample 7. The stage-1 load resistor xr5 is now about 15 kohm instead of 27 kohm, which gave 41.1 dB in sample 7 and at least 43.9 dB in the others, for 1.3 dB less gain at 60 MHz (36.0 dB at tt, 37.3 dB at ss_cold, 33.5 dB at ff_hot). About 1.3 dB of the 2.1 dB comes from the lower gain, since the rejection is referred to the output. The layout adds unequal coupling from vdd to the two halves, which this figure does not include.
+
+Common-mode error at ss_cold
+----------------------------
+
+The outputs of both stages sat 110 mV below vcm at ss_cold and 50 mV below at tt. The operating point shows why. Each pair half takes 83.5 uA at ss_cold, and the fixed loads give 56.2 uA because their diode sits at 1.37 V source-drain against 0.72 V at the loads, so the controlled loads must carry 27.3 uA where they carry 20 uA with the sensing pair balanced. With 24.5 dB of loop gain that costs 110 mV. Raising the loop gain moved the crossing of the second loop, whose margin is set by the pole at the load gates:
+
+========================================================  =================  ===================  ====================
+Change                                                    error at ss_cold   pm_cmfb2 at ff_hot   worst psrr at tt
+========================================================  =================  ===================  ====================
+none                                                      110 mV             59.4 deg             39.0 dB
+cmfb_amp degeneration resistor l=3 instead of l=8         80 mV              50.7 deg             39.7 dB
+controlled loads 14 um instead of 12 um                   63 mV              51.0 deg             38.2 dB
+controlled loads and cmfb diodes at l=1, twice the width  104 mV             41.2 deg             38.4 dB
+fixed loads 25.5 um instead of 24 um                      72 mV              57.2 deg             37.9 dB
+========================================================  =================  ===================  ====================
+
+None was kept. The error is instead bounded by the row preamp_cm_error at 150 mV, from the headroom at the operating point (scratch reruns of the preamp_ac run folders at each corner, least source-drain voltage above saturation over both stages):
+
+=========  ==========  ==============  ==============  ===============================
+Corner     cm error    loads           input pairs     loads with the outputs at vcm
+=========  ==========  ==============  ==============  ===============================
+tt         -50 mV      0.60 V          0.58 V          0.55 V
+ss_cold    -110 mV     0.44 V          0.56 V          0.33 V
+ff_hot     +6 mV       0.76 V          0.57 V          0.76 V
+=========  ==========  ==============  ==============  ===============================
+
+The least margin with the outputs at vcm is 0.33 V at ss_cold, so 150 mV of error in either direction still leaves 80 mV of single-ended swing (2 mV peak at the pins) and 0.1 V of margin.
