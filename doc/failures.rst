@@ -91,7 +91,7 @@ preamp_ac and preamp_psrr loaded the preamplifier with an ideal 100 fF on each o
 Supply rejection set by the first stage
 ---------------------------------------
 
-Sample 7 at tt gave 39.0 dB. Its run folder was rerun with the mismatch of one device at a time removed (the instance given a large ``mult``, which keeps the draw sequence, so every other device keeps its draw). Removing the draw of stage 1's input device xm2 raised the rejection to 45.2 dB, the same in stage 2 changed nothing, and no other device moved it by more than 2 dB. Grounding stage 2's inputs in the same rerun gave 54.9 dB, so the differential signal is made in stage 1 and amplified by stage 2. At 50 MHz stage 1's outputs carry 13% of the supply ripple as common mode and the controlled load gates 2.2%, and the mismatched pair and loads turn this into a differential signal. Across all ten samples the converting device is always one of stage 1's matched pairs (input pair in samples 3, 4 and 7, controlled loads in 2 and 5, fixed loads in 1 and 4).
+Sample 7 at tt gave 39.0 dB. Its run folder was rerun with the mismatch of one device at a time removed (the instance given a large ``mult``, which keeps the draw sequence, so every other device keeps its draw). Removing the draw of stage 1's input device xm2 raised the rejection to 45.2 dB, the same in stage 2 changed nothing, and no other device moved it by more than 2 dB. Holding stage 2's inputs to ground at 50 MHz with 100 pF in the same rerun gave 54.9 dB, so the differential signal is made in stage 1 and amplified by stage 2. At 50 MHz stage 1's outputs carry 13% of the supply ripple as common mode and the controlled load gates 2.2%, and the mismatched pair and loads turn this into a differential signal. The same search over all ten samples, with both stages' copies of a device cleared together, found the largest share in one of pre_stage's matched pairs in nine of them: the input pair in samples 3, 4, 7 and 8 and the controlled loads in 1, 2, 5, 9 and 10. In sample 6, the best at 62 dB, it was a stage-2 input bias resistor.
 
 Capacitance on stage 1's outputs, on the sensing node or on the load gates slows the common-mode loop and lowered the worst sample, and holding vcm quiet raised most samples but lowered sample 7. The stage-1 load resistor xr5 is now about 15 kohm instead of 27 kohm, which gave 41.1 dB in sample 7 and at least 43.9 dB in the others, for 1.3 dB less gain at 60 MHz (36.0 dB at tt, 37.3 dB at ss_cold, 33.5 dB at ff_hot). About 1.3 dB of the 2.1 dB comes from the lower gain, since the rejection is referred to the output. The layout adds unequal coupling from vdd to the two halves, which this figure does not include.
 
