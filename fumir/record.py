@@ -11,7 +11,7 @@ import pathlib
 import re
 import sys
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 LOGS = ("command.log", "run.log")
 
 

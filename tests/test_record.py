@@ -10,8 +10,9 @@ def make_run(root, bench, run, text, log="command.log"):
 
 
 def test_figures_read_name_equals_number():
-    text = "trim window: code 16 50.1 MHz\nbit_errors = 3\ndecision_margin_mv = -12.5\nnote = text\n"
-    assert record.figures(text) == {"bit_errors": 3.0, "decision_margin_mv": -12.5}
+    text = ("trim window: code 16 50.1 MHz\nbit_errors = 3\ndecision_margin_mv = -12.5\nnote = text\n"
+            "gain_db             =  3.684899e+01\n")
+    assert record.figures(text) == {"bit_errors": 3.0, "decision_margin_mv": -12.5, "gain_db": 36.84899}
 
 
 def test_least_and_greatest_in_either_order():
