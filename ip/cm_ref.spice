@@ -16,9 +16,4 @@ xr1 drop vss vss sky130_fd_pr__res_high_po w=1.41 l=27
 * decoupling
 * nmos capacitor, about 0.8 pf, holds vcm against supply steps
 xm5 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* estimated wire load
-c1 vcm vss 10f
-c2 mirror vss 2f
-c3 drop vss 2f
 .ends cm_ref

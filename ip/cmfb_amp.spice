@@ -15,10 +15,4 @@ xr1 source_sense source_ref vss sky130_fd_pr__res_high_po w=0.35 l=8
 * half the controlled stage load, same l
 xm5 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 nf=3 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xm6 out out vdd vdd sky130_fd_pr__pfet_01v8 w=6 nf=3 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
-
-* estimated wire load
-c1 out vss 2f
-c2 mirror vss 2f
-c3 source_sense vss 2f
-c4 source_ref vss 2f
 .ends cmfb_amp

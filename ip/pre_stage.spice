@@ -32,11 +32,4 @@ xr2 outn cm vss sky130_fd_pr__res_high_po w=0.35 l=24
 * common-mode loop; a differential signal sees only 55 ff to the virtual ground at cm
 xc2 outp cm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xc3 outn cm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* estimated wire load
-c1 outp vss 5f
-c2 outn vss 5f
-c3 tail vss 2f
-c4 cm vss 2f
-c5 load_bias vss 2f
 .ends pre_stage

@@ -22,14 +22,4 @@ xstage2 in2_p in2_n outp outn cm2 vcmfb2 nb vdd vss pre_stage
 xcmfb2 cm2 vcm vcmfb2 nb vdd vss cmfb_amp
 
 xref vcm nb vdd vss cm_ref
-
-* estimated wire load
-* the first-stage side includes the mim bottom plate
-c1 mid_p vss 20f
-c2 mid_n vss 20f
-c3 in2_p vss 5f
-c4 in2_n vss 5f
-c5 vcm vss 10f
-c6 vcmfb1 vss 5f
-c7 vcmfb2 vss 5f
 .ends preamp

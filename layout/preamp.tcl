@@ -1,0 +1,578 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/preamp.tcl
+
+# device sizes as in the schematic: total width, fingers, length (um)
+set pair          {80 8 0.5}
+set tail          {80 8 1}
+set fixed_load    {24 6 1.5}
+set control_load  {12 6 0.5}
+set load_bias_n   {5 1 1}
+set load_bias_p   {4 1 1.5}
+set sense_pair    {10 2 0.5}
+set sense_tail    {5 1 1}
+set sense_load    {6 3 0.5}
+set ref_mirror_n  {5 1 1}
+set ref_mirror_p  {5 1 1}
+set ref_source    {20 4 1}
+set ref_replica   {40 8 0.5}
+set ref_decouple  {10 1 10}
+
+# fingers a unit
+set pair_unit 2
+set tail_unit 2
+set ref_replica_unit 2
+
+# resistors: width, length (um)
+set input_bias    {0.35 22}
+set stage_shunt   {0.35 30}
+set second_bias   {0.35 55}
+set sense_res     {0.35 24}
+set split_res     {0.35 8}
+set ref_drop      {1.41 27}
+
+# mim capacitors: width, length (um)
+set coupling_cap  {22 22}
+set sense_cap     {5 5}
+set load_bias_cap {32 32}
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+# routing pitches (um)
+set track_pitch 0.8
+set track_width 0.4
+set trunk_space 0.5
+set signal_trunk 0.4
+set supply_trunk 1.6
+set unit_gap 0.6
+set row_gap 1.6
+set ring_margin 0.9
+
+# nets in routing order, each differential pair together
+set net_pairs {{outp outn} {mid_p mid_n} {in2_p in2_n} {inp inn}}
+set net_singles {vcm cm1 cm2 vcmfb1 vcmfb2 nb tail1 tail2 load_bias1 load_bias2 \
+    cmfb1_mirror cmfb2_mirror cmfb1_sense cmfb2_sense cmfb1_ref cmfb2_ref ref_mirror ref_drop vdd vss}
+set ports {inp inn outp outn nb vdd vss}
+
+# units and drawing helpers
+
+proc units {um} { return [expr {int(round($um / 0.005))}] }
+
+proc box_um {x1 y1 x2 y2} {
+    box values [units [expr {min($x1, $x2)}]] [units [expr {min($y1, $y2)}]] \
+        [units [expr {max($x1, $x2)}]] [units [expr {max($y1, $y2)}]]
+}
+
+proc paint_um {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via_at {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]
+    box_um [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
+}
+
+proc layer_bbox {cell layer} {
+    load $cell -silent
+    box values -1000000 -1000000 1000000 1000000
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    return [lmap value $found {expr {$value * 0.005}}]
+}
+
+proc cell_name {args} {
+    return [string map {. p} [join $args _]]
+}
+
+# device cells from the kit's generators
+
+array set made {}
+
+proc mos_cell {type w l nf} {
+    global made
+    set name [cell_name preamp $type w$w l$l nf$nf]
+    if {![info exists made($name)]} {
+        cellname create $name
+        load $name -silent
+        set parameters [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
+            [dict create w $w l $l nf $nf guard 0 topc 1 botc 0]]
+        sky130::sky130_fd_pr__${type}_draw $parameters
+        set made($name) 1
+    }
+    return $name
+}
+
+proc res_cell {w l} {
+    global made
+    set kind [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $w]
+    set name [cell_name preamp res w$w l$l]
+    if {![info exists made($name)]} {
+        cellname create $name
+        load $name -silent
+        set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_${kind}_defaults] \
+            [dict create w $w l $l guard 0]]
+        sky130::sky130_fd_pr__res_high_po_${kind}_draw $parameters
+        set made($name) [layer_bbox $name metal1]
+    }
+    return $name
+}
+
+proc mim_cell {w l} {
+    global made
+    set name [cell_name preamp mim w$w l$l]
+    if {![info exists made($name)]} {
+        cellname create $name
+        load $name -silent
+        set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $w l $l]]
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+        set made($name) [list [layer_bbox $name mimcc] [layer_bbox $name via3] [layer_bbox $name metal3]]
+    }
+    return $name
+}
+
+proc place {cell x y {orientation 0}} {
+    load preamp -silent
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [units $x] [units $y]
+}
+
+# routing records, drawn once the trunks are placed
+set tracks {}
+set jumpers {}
+
+proc net_rank {net} {
+    global net_pairs net_singles
+    set order [concat {*}$net_pairs $net_singles]
+    set rank [lsearch $order $net]
+    return [expr {$rank < 0 ? [llength $order] : $rank}]
+}
+
+proc ranked {nets} {
+    return [lsort -command {apply {{a b} {expr {[net_rank $a] - [net_rank $b]}}}} [lsort -unique $nets]]
+}
+
+# pins are {x y net}; each gets an m1 stub to its net's m2 track in the band above or below
+proc band {pins edge direction} {
+    global tracks track_pitch track_width
+    set nets [ranked [lmap pin $pins {lindex $pin 2}]]
+    set level {}
+    foreach net $nets {
+        dict set level $net [expr {$edge + $direction * (0.7 + [llength [dict keys $level]] * $track_pitch)}]
+    }
+    foreach net $nets {
+        set y [dict get $level $net]
+        set xs {}
+        foreach pin $pins {
+            lassign $pin x pin_y pin_net
+            if {$pin_net ne $net} continue
+            load preamp -silent
+            paint_um metal1 [expr {$x - 0.115}] $pin_y [expr {$x + 0.115}] $y
+            via_at via1 $x $y
+            lappend xs $x
+        }
+        lappend tracks [list $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set count [llength $nets]
+    return [expr {$count == 0 ? $edge : $edge + $direction * (0.7 + ($count - 1) * $track_pitch + $track_width / 2)}]
+}
+
+# tap ring around a row, joined to its supply by m2 over its top and bottom sides
+# the kit's ring paints its substrate type over the whole inside, so wells are kept to be painted again
+set wells {}
+
+proc ring {x1 y1 x2 y2 net well} {
+    global tracks wells
+    load preamp -silent
+    if {$well eq "nwell"} {
+        set parameters [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
+        set area [list [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
+        paint_um nwell {*}$area
+        lappend wells $area
+    } else {
+        set parameters [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
+    }
+    set parameters [dict merge $sky130::ruleset $parameters [dict create viagt 100 viagb 100]]
+    box_um [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
+    foreach y [list $y1 $y2] {
+        set xs {}
+        for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 4.0}]} {
+            via_at via1 $x $y
+            lappend xs $x
+        }
+        lappend tracks [list $net $y [lindex $xs 0] [lindex $xs end]]
+    }
+}
+
+proc band_depth {nets} {
+    global track_pitch track_width
+    set count [llength [lsort -unique $nets]]
+    return [expr {$count == 0 ? 0.0 : 0.7 + ($count - 1) * $track_pitch + $track_width / 2}]
+}
+
+# a row of transistor units, each {type w_finger l nf drain gate source}, centred on x = 0; returns its top
+proc mos_row {y_start items} {
+    global unit_gap ring_margin
+    set well psub
+    set nets {}
+    foreach item $items {
+        lassign $item type w l nf drain gate source
+        if {[string match p* $type]} { set well nwell }
+        lappend nets $drain $source
+    }
+    set pad [expr {$well eq "nwell" ? 0.9 : 0.3}]
+    set ring_bottom [expr {$y_start + $pad}]
+    set y_base [expr {$ring_bottom + $ring_margin + [band_depth $nets]}]
+
+    set widths [lmap item $items {
+        lassign $item type w l nf
+        expr {$nf * ($l + 0.29) + 0.29}
+    }]
+    set total [expr {[tcl::mathop::+ {*}$widths] + $unit_gap * ([llength $items] - 1)}]
+    set x [expr {-$total / 2}]
+    set down {}
+    set up {}
+    set top $y_base
+    foreach item $items width $widths {
+        lassign $item type w l nf drain gate source
+        set pitch [expr {$l + 0.29}]
+        set center [expr {$x + $width / 2}]
+        place [mos_cell $type $w $l $nf] $center [expr {$y_base + $w / 2 + 0.155}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend down [list [expr {$center + ($k - $nf / 2.0) * $pitch}] $y_base [expr {$k % 2 ? $source : $drain}]]
+        }
+        set gate_y [expr {$y_base + $w + 0.12}]
+        set reach [expr {($nf - 1) / 2.0 * $pitch + $l / 2 - 0.02}]
+        load preamp -silent
+        paint_um metal1 [expr {$center - $reach}] [expr {$gate_y - 0.115}] [expr {$center + $reach}] [expr {$gate_y + 0.115}]
+        lappend up [list $center $gate_y $gate]
+        set top [expr {max($top, $gate_y + 0.3)}]
+        set x [expr {$x + $width + $unit_gap}]
+    }
+    band $down $y_base -1
+    set top [band $up $top 1]
+    set half [expr {$total / 2 + $ring_margin}]
+    set net [expr {$well eq "nwell" ? "vdd" : "vss"}]
+    set ring_top [expr {$top + $ring_margin}]
+    ring -$half $ring_bottom $half $ring_top $net $well
+    return [expr {$ring_top + $pad}]
+}
+
+# a row of resistors, each {w l top_net bottom_net}, top contacts aligned; returns its top
+proc res_row {y_start items} {
+    global made ring_margin
+    set cells [lmap item $items { res_cell {*}[lrange $item 0 1] }]
+    set widths [lmap cell $cells { lassign $made($cell) x1 y1 x2 y2; expr {$x2 - $x1} }]
+    set total [expr {[tcl::mathop::+ {*}$widths] + 1.4 * ([llength $items] - 1)}]
+    set tallest [tcl::mathfunc::max {*}[lmap cell $cells { lassign $made($cell) x1 y1 x2 y2; expr {$y2 - $y1} }]]
+    set ring_bottom [expr {$y_start + 0.3}]
+    set lowest [expr {$ring_bottom + $ring_margin + 0.5 + [band_depth [lmap item $items { lindex $item 3 }]]}]
+    set top_pad [expr {$lowest + $tallest}]
+    set x [expr {-$total / 2}]
+    set down {}
+    set up {}
+    foreach item $items cell $cells width $widths {
+        lassign $item w l top_net bottom_net
+        lassign $made($cell) x1 y1 x2 y2
+        set center [expr {$x + $width / 2}]
+        set y [expr {$top_pad - $y2}]
+        place $cell $center $y
+        lappend up [list $center $top_pad $top_net]
+        lappend down [list $center [expr {$y + $y1}] $bottom_net]
+        set x [expr {$x + $width + 1.4}]
+    }
+    band $down $lowest -1
+    set top [band $up $top_pad 1]
+    set half [expr {$total / 2 + $ring_margin + 0.5}]
+    set ring_top [expr {$top + $ring_margin + 0.5}]
+    ring -$half $ring_bottom $half $ring_top vss psub
+    return [expr {$ring_top + 0.3}]
+}
+
+# common-centroid order of two devices with count units each, mirror symmetric for even counts
+proc centroid {a b count {middle {}}} {
+    set order {}
+    for {set k 0} {$k < 2 * $count} {incr k} {
+        lappend order [expr {$k % 4 == 0 || $k % 4 == 3 ? $a : $b}]
+    }
+    if {$middle ne {}} {
+        set order [linsert $order $count {*}$middle]
+    }
+    return $order
+}
+
+proc repeat {item count} {
+    return [lrepeat $count $item]
+}
+
+proc unit {type size unit_nf drain gate source} {
+    lassign $size w nf l
+    if {$nf % $unit_nf} { error "$nf fingers do not split into units of $unit_nf" }
+    return [list $type [expr {$w / double($nf)}] $l $unit_nf $drain $gate $source]
+}
+
+proc unit_count {size unit_nf} {
+    return [expr {[lindex $size 1] / $unit_nf}]
+}
+
+# ends of a row get a shorted dummy like their neighbour
+proc with_dummies {items} {
+    set first [lindex $items 0]
+    set last [lindex $items end]
+    set rail [expr {[string match p* [lindex $first 0]] ? "vdd" : "vss"}]
+    set left [list {*}[lrange $first 0 2] 1 $rail $rail $rail]
+    set right [list {*}[lrange $last 0 2] 1 $rail $rail $rail]
+    return [list $left {*}$items $right]
+}
+
+# build
+
+cellname create preamp
+load preamp -silent
+snap internal
+box values 0 0 0 0
+
+set y 0.0
+
+# stages
+foreach stage {1 2} in_p {inp in2_p} in_n {inn in2_n} out_p {mid_p outp} out_n {mid_n outn} {
+    set tail_net tail$stage
+    set bias_net load_bias$stage
+    set control vcmfb$stage
+
+    set a [unit nfet_01v8 $tail $tail_unit $tail_net nb vss]
+    set half [repeat $a [expr {[unit_count $tail $tail_unit] / 2}]]
+    set middle [unit nfet_01v8 $load_bias_n 1 $bias_net nb vss]
+    set y [mos_row $y [with_dummies [concat $half [list $middle] $half]]]
+    set y [expr {$y + $row_gap}]
+
+    set a [unit nfet_01v8 $pair $pair_unit $out_n $in_p $tail_net]
+    set b [unit nfet_01v8 $pair $pair_unit $out_p $in_n $tail_net]
+    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $pair $pair_unit]]]]
+    set y [expr {$y + $row_gap}]
+
+    set a [unit pfet_01v8 $control_load 1 $out_n $control vdd]
+    set b [unit pfet_01v8 $control_load 1 $out_p $control vdd]
+    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $control_load 1]]]]
+    set y [expr {$y + $row_gap}]
+
+    set a [unit pfet_01v8 $fixed_load 1 $out_n $bias_net vdd]
+    set b [unit pfet_01v8 $fixed_load 1 $out_p $bias_net vdd]
+    set middle [unit pfet_01v8 $load_bias_p 1 $bias_net $bias_net vdd]
+    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $fixed_load 1] [list $middle]]]]
+    set y [expr {$y + $row_gap}]
+}
+
+# common-mode amplifiers
+foreach amp {1 2} {
+    set mirror cmfb${amp}_mirror
+    set sense cmfb${amp}_sense
+    set ref cmfb${amp}_ref
+
+    set a [unit nfet_01v8 $sense_tail 1 $sense nb vss]
+    set b [unit nfet_01v8 $sense_tail 1 $ref nb vss]
+    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $sense_tail 1]]]]
+    set y [expr {$y + $row_gap}]
+
+    set a [unit nfet_01v8 $sense_pair 1 $mirror cm$amp $sense]
+    set b [unit nfet_01v8 $sense_pair 1 vcmfb$amp vcm $ref]
+    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $sense_pair 1]]]]
+    set y [expr {$y + $row_gap}]
+
+    set a [unit pfet_01v8 $sense_load 1 $mirror $mirror vdd]
+    set b [unit pfet_01v8 $sense_load 1 vcmfb$amp vcmfb$amp vdd]
+    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $sense_load 1]]]]
+    set y [expr {$y + $row_gap}]
+}
+
+# common-mode reference
+set a [unit nfet_01v8 $ref_replica $ref_replica_unit vcm vcm ref_drop]
+set half [repeat $a [expr {[unit_count $ref_replica $ref_replica_unit] / 2}]]
+set middle [unit nfet_01v8 $ref_mirror_n 1 ref_mirror nb vss]
+set y [mos_row $y [with_dummies [concat $half [list $middle] $half]]]
+set y [expr {$y + $row_gap}]
+
+set y [mos_row $y [list [unit nfet_01v8 $ref_decouple 1 vss vcm vss]]]
+set y [expr {$y + $row_gap}]
+
+set a [unit pfet_01v8 $ref_source 1 vcm ref_mirror vdd]
+set half [repeat $a [expr {[unit_count $ref_source 1] / 2}]]
+set middle [unit pfet_01v8 $ref_mirror_p 1 ref_mirror ref_mirror vdd]
+set y [mos_row $y [with_dummies [concat $half [list $middle] $half]]]
+set y [expr {$y + $row_gap}]
+
+# resistors, the p side mirrored on the n side
+set y [res_row $y [list \
+    [list {*}$second_bias in2_p vcm] [list {*}$sense_res outp cm2] [list {*}$sense_res mid_p cm1] \
+    [list {*}$input_bias inp vcm] [list {*}$split_res cmfb1_sense cmfb1_ref] [list {*}$stage_shunt mid_p mid_n] \
+    [list {*}$ref_drop ref_drop vss] [list {*}$split_res cmfb2_sense cmfb2_ref] [list {*}$input_bias inn vcm] \
+    [list {*}$sense_res mid_n cm1] [list {*}$sense_res outn cm2] [list {*}$second_bias in2_n vcm]]]
+set top $y
+
+# capacitor columns, {cell top_net bottom_net} from the top down, the n side mirrored
+set columns {}
+foreach {size p_top p_bottom n_top n_bottom} [list \
+    $coupling_cap mid_p in2_p mid_n in2_n \
+    $sense_cap mid_p cm1 mid_n cm1 \
+    $sense_cap outp cm2 outn cm2 \
+    $load_bias_cap load_bias1 vdd load_bias2 vdd] {
+    lappend columns [list [mim_cell {*}$size] $p_top $p_bottom $n_top $n_bottom]
+}
+
+set cap_y $top
+set cap_places {}
+foreach column $columns {
+    lassign $column cell
+    lassign [lindex $made($cell) 2] x1 y1 x2 y2
+    set center [expr {$cap_y - 1.5 - $y2}]
+    lappend cap_places $center
+    set cap_y [expr {$center + $y1 - 3.0}]
+}
+set bottom [expr {min(0.0, $cap_y)}]
+
+# m4 jumpers of the left column; the right column is its mirror image
+foreach column $columns center $cap_places {
+    lassign $column cell p_top p_bottom n_top n_bottom
+    lassign $made($cell) plate strap metal3
+    lappend jumpers [list $p_top $n_top [expr {$center + [lindex $metal3 3] + 1.0}] $cell $center top]
+    lappend jumpers [list $p_bottom $n_bottom $center $cell $center bottom]
+}
+
+# trunks: two mirror-image m3 columns a net, packed outward from the axis
+set spans {}
+foreach track $tracks {
+    lassign $track net y
+    dict lappend spans $net $y
+}
+foreach jumper $jumpers {
+    lassign $jumper p n y
+    dict lappend spans $p $y
+    dict lappend spans $n $y
+}
+
+set placed {}
+proc fits {x1 x2 y1 y2} {
+    global placed trunk_space
+    foreach trunk $placed {
+        lassign $trunk a1 a2 b1 b2
+        if {$x1 < $a2 + $trunk_space && $x2 > $a1 - $trunk_space && $y1 < $b2 + 1.0 && $y2 > $b1 - 1.0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc pack {width y1 y2} {
+    global placed trunk_space
+    set candidates [list 0.5]
+    foreach trunk $placed { lappend candidates [expr {[lindex $trunk 1] + $trunk_space}] }
+    foreach x1 [lsort -real $candidates] {
+        if {[fits $x1 [expr {$x1 + $width}] $y1 $y2]} { return $x1 }
+    }
+}
+
+set trunk_x {}
+set groups [concat $net_pairs [lmap net $net_singles { list $net }]]
+foreach group $groups {
+    set ys {}
+    foreach net $group { if {[dict exists $spans $net]} { lappend ys {*}[dict get $spans $net] } }
+    if {$ys eq {}} continue
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    set width [expr {[lsearch {vdd vss} [lindex $group 0]] >= 0 ? $supply_trunk : $signal_trunk}]
+    set whole [expr {[llength $group] * $width + ([llength $group] - 1) * $trunk_space}]
+    set x1 [pack $whole $y1 $y2]
+    lappend placed [list $x1 [expr {$x1 + $whole}] $y1 $y2]
+    foreach net $group {
+        dict set trunk_x $net [list [expr {$x1 + $width / 2}] $width $y1 $y2]
+        set x1 [expr {$x1 + $width + $trunk_space}]
+    }
+}
+foreach net [dict keys $spans] {
+    if {![dict exists $trunk_x $net]} { error "net $net has no trunk order" }
+}
+
+load preamp -silent
+dict for {net trunk} $trunk_x {
+    lassign $trunk x width y1 y2
+    foreach side {-1 1} {
+        paint_um metal3 [expr {$side * $x - $width / 2}] $y1 [expr {$side * $x + $width / 2}] $y2
+    }
+}
+
+# tracks reach both trunks of their net
+foreach track $tracks {
+    lassign $track net y x1 x2
+    set x [lindex [dict get $trunk_x $net] 0]
+    paint_um metal2 [expr {min($x1, -$x - 0.2)}] [expr {$y - $track_width / 2}] [expr {max($x2, $x + 0.2)}] [expr {$y + $track_width / 2}]
+    via_at via2 -$x $y
+    via_at via2 $x $y
+}
+
+# capacitors and their jumpers
+set reach [tcl::mathfunc::max 20.0 {*}[lmap {net trunk} $trunk_x { expr {[lindex $trunk 0] + [lindex $trunk 1]} }]]
+set cap_x {}
+foreach column $columns center $cap_places {
+    lassign $column cell
+    lassign $made($cell) plate strap metal3
+    set x [expr {-$reach - 2.0 - [lindex $metal3 2]}]
+    place $cell $x $center
+    place $cell [expr {-$x}] $center h
+    dict set cap_x $cell $x
+}
+load preamp -silent
+foreach jumper $jumpers {
+    lassign $jumper p n y cell center end
+    lassign $made($cell) plate strap metal3
+    set x [dict get $cap_x $cell]
+    foreach side {-1 1} net [list $p $n] {
+        set trunk [expr {$side * [lindex [dict get $trunk_x $net] 0]}]
+        if {$end eq "top"} {
+            set start [expr {$x + ([lindex $plate 0] + [lindex $plate 2]) / 2}]
+            set plate_top [expr {$center + [lindex $plate 3]}]
+            paint_um metal4 [expr {$side * -($start - 0.3)}] [expr {$plate_top - 0.5}] [expr {$side * -($start + 0.3)}] [expr {$y + 0.3}]
+        } else {
+            set start [expr {$x + [lindex $strap 0]}]
+        }
+        paint_um metal4 [expr {$side * -$start}] [expr {$y - 0.3}] [expr {$trunk - $side * 0.2}] [expr {$y + 0.3}]
+        via_at via3 $trunk $y
+    }
+}
+
+# outer guard ring
+set outer $reach
+foreach column $columns {
+    lassign $column cell
+    set outer [expr {max($outer, -[dict get $cap_x $cell] - [lindex [lindex $made($cell) 2] 0] + 2.0)}]
+}
+set tracks {}
+ring -$outer [expr {$bottom - 2.0}] $outer [expr {$top + 2.0}] vss psub
+foreach area $wells {
+    paint_um nwell {*}$area
+}
+set x [lindex [dict get $trunk_x vss] 0]
+foreach track $tracks {
+    lassign $track net y x1 x2
+    paint_um metal2 $x1 [expr {$y - $track_width / 2}] $x2 [expr {$y + $track_width / 2}]
+    foreach side {-1 1} {
+        paint_um metal3 [expr {$side * $x - 0.8}] [expr {min($y, $bottom)}] [expr {$side * $x + 0.8}] [expr {max($y, $top)}]
+        via_at via2 [expr {$side * $x}] $y
+    }
+}
+
+# port labels on the left trunks
+foreach port $ports {
+    lassign [dict get $trunk_x $port] x width y1 y2
+    box_um [expr {-$x - 0.15}] [expr {$y2 - 0.45}] [expr {-$x + 0.15}] [expr {$y2 - 0.15}]
+    label $port center metal3
+    port make
+}
+
+# output
+file mkdir $out_dir
+select top cell
+puts "preamp: [expr {[box width] * 0.005}] um by [expr {[box height] * 0.005}] um"
+gds write $out_dir/preamp.gds
+quit -noprompt
