@@ -99,7 +99,9 @@ proc mos_cell {type w l nf} {
         set parameters [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
             [dict create w $w l $l nf $nf guard 0 topc 1 botc 0]]
         sky130::sky130_fd_pr__${type}_draw $parameters
-        set made($name) 1
+        set diffusion [layer_bbox $name [expr {[string match p* $type] ? "pdiff" : "ndiff"}]]
+        set metal [layer_bbox $name metal1]
+        set made($name) [list [lindex $diffusion 1] [expr {[lindex $metal 3] - 0.115}]]
     }
     return $name
 }
@@ -214,7 +216,7 @@ proc band_depth {nets} {
 
 # a row of transistor units, each {type w_finger l nf drain gate source}, centred on x = 0; returns its top
 proc mos_row {y_start items} {
-    global unit_gap ring_margin
+    global made unit_gap ring_margin
     set well psub
     set nets {}
     foreach item $items {
@@ -239,11 +241,13 @@ proc mos_row {y_start items} {
         lassign $item type w l nf drain gate source
         set pitch [expr {$l + 0.29}]
         set center [expr {$x + $width / 2}]
-        place [mos_cell $type $w $l $nf] $center [expr {$y_base + $w / 2 + 0.155}]
+        set cell [mos_cell $type $w $l $nf]
+        lassign $made($cell) diffusion_bottom gate_center
+        place $cell $center [expr {$y_base - $diffusion_bottom}]
         for {set k 0} {$k <= $nf} {incr k} {
             lappend down [list [expr {$center + ($k - $nf / 2.0) * $pitch}] $y_base [expr {$k % 2 ? $source : $drain}]]
         }
-        set gate_y [expr {$y_base + $w + 0.12}]
+        set gate_y [expr {$y_base + $gate_center - $diffusion_bottom}]
         set reach [expr {($nf - 1) / 2.0 * $pitch + $l / 2 - 0.02}]
         load preamp -silent
         paint_um metal1 [expr {$center - $reach}] [expr {$gate_y - 0.115}] [expr {$center + $reach}] [expr {$gate_y + 0.115}]
