@@ -338,10 +338,8 @@ load preamp -silent
 snap internal
 box values 0 0 0 0
 
-set y 0.0
-
-# stages
-foreach stage {1 2} in_p {inp in2_p} in_n {inn in2_n} out_p {mid_p outp} out_n {mid_n outn} {
+proc stage_rows {y stage in_p in_n out_p out_n} {
+    global tail tail_unit load_bias_n pair pair_unit control_load fixed_load load_bias_p row_gap
     set tail_net tail$stage
     set bias_net load_bias$stage
     set control vcmfb$stage
@@ -349,70 +347,72 @@ foreach stage {1 2} in_p {inp in2_p} in_n {inn in2_n} out_p {mid_p outp} out_n {
     set a [unit nfet_01v8 $tail $tail_unit $tail_net nb vss]
     set half [repeat $a [expr {[unit_count $tail $tail_unit] / 2}]]
     set middle [unit nfet_01v8 $load_bias_n 1 $bias_net nb vss]
-    set y [mos_row $y [with_dummies [concat $half [list $middle] $half]]]
-    set y [expr {$y + $row_gap}]
+    set y [expr {[mos_row $y [with_dummies [concat $half [list $middle] $half]]] + $row_gap}]
 
     set a [unit nfet_01v8 $pair $pair_unit $out_n $in_p $tail_net]
     set b [unit nfet_01v8 $pair $pair_unit $out_p $in_n $tail_net]
-    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $pair $pair_unit]]]]
-    set y [expr {$y + $row_gap}]
+    set y [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $pair $pair_unit]]]] + $row_gap}]
 
     set a [unit pfet_01v8 $control_load 1 $out_n $control vdd]
     set b [unit pfet_01v8 $control_load 1 $out_p $control vdd]
-    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $control_load 1]]]]
-    set y [expr {$y + $row_gap}]
+    set y [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $control_load 1]]]] + $row_gap}]
 
     set a [unit pfet_01v8 $fixed_load 1 $out_n $bias_net vdd]
     set b [unit pfet_01v8 $fixed_load 1 $out_p $bias_net vdd]
     set middle [unit pfet_01v8 $load_bias_p 1 $bias_net $bias_net vdd]
-    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $fixed_load 1] [list $middle]]]]
-    set y [expr {$y + $row_gap}]
+    return [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $fixed_load 1] [list $middle]]]] + $row_gap}]
 }
 
-# common-mode amplifiers
-foreach amp {1 2} {
+proc amplifier_rows {y amp} {
+    global sense_tail sense_pair sense_load row_gap
     set mirror cmfb${amp}_mirror
     set sense cmfb${amp}_sense
     set ref cmfb${amp}_ref
 
     set a [unit nfet_01v8 $sense_tail 1 $sense nb vss]
     set b [unit nfet_01v8 $sense_tail 1 $ref nb vss]
-    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $sense_tail 1]]]]
-    set y [expr {$y + $row_gap}]
+    set y [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $sense_tail 1]]]] + $row_gap}]
 
     set a [unit nfet_01v8 $sense_pair 1 $mirror cm$amp $sense]
     set b [unit nfet_01v8 $sense_pair 1 vcmfb$amp vcm $ref]
-    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $sense_pair 1]]]]
-    set y [expr {$y + $row_gap}]
+    set y [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $sense_pair 1]]]] + $row_gap}]
 
     set a [unit pfet_01v8 $sense_load 1 $mirror $mirror vdd]
     set b [unit pfet_01v8 $sense_load 1 vcmfb$amp vcmfb$amp vdd]
-    set y [mos_row $y [with_dummies [centroid $a $b [unit_count $sense_load 1]]]]
-    set y [expr {$y + $row_gap}]
+    return [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $sense_load 1]]]] + $row_gap}]
 }
 
-# common-mode reference
-set a [unit nfet_01v8 $ref_replica $ref_replica_unit vcm vcm ref_drop]
-set half [repeat $a [expr {[unit_count $ref_replica $ref_replica_unit] / 2}]]
-set middle [unit nfet_01v8 $ref_mirror_n 1 ref_mirror nb vss]
-set y [mos_row $y [with_dummies [concat $half [list $middle] $half]]]
-set y [expr {$y + $row_gap}]
+proc reference_rows {y} {
+    global ref_replica ref_replica_unit ref_mirror_n ref_decouple ref_source ref_mirror_p row_gap
+    set a [unit nfet_01v8 $ref_replica $ref_replica_unit vcm vcm ref_drop]
+    set half [repeat $a [expr {[unit_count $ref_replica $ref_replica_unit] / 2}]]
+    set middle [unit nfet_01v8 $ref_mirror_n 1 ref_mirror nb vss]
+    set y [expr {[mos_row $y [with_dummies [concat $half [list $middle] $half]]] + $row_gap}]
 
-set y [mos_row $y [list [unit nfet_01v8 $ref_decouple 1 vss vcm vss]]]
-set y [expr {$y + $row_gap}]
+    set y [expr {[mos_row $y [list [unit nfet_01v8 $ref_decouple 1 vss vcm vss]]] + $row_gap}]
 
-set a [unit pfet_01v8 $ref_source 1 vcm ref_mirror vdd]
-set half [repeat $a [expr {[unit_count $ref_source 1] / 2}]]
-set middle [unit pfet_01v8 $ref_mirror_p 1 ref_mirror ref_mirror vdd]
-set y [mos_row $y [with_dummies [concat $half [list $middle] $half]]]
-set y [expr {$y + $row_gap}]
+    set a [unit pfet_01v8 $ref_source 1 vcm ref_mirror vdd]
+    set half [repeat $a [expr {[unit_count $ref_source 1] / 2}]]
+    set middle [unit pfet_01v8 $ref_mirror_p 1 ref_mirror ref_mirror vdd]
+    return [expr {[mos_row $y [with_dummies [concat $half [list $middle] $half]]] + $row_gap}]
+}
+
+# from the bottom: reference, first amplifier, first stage, resistors, second stage, second amplifier
+set y [reference_rows 0.0]
+set y [amplifier_rows $y 1]
+set y [stage_rows $y 1 inp inn mid_p mid_n]
 
 # resistors, the p side mirrored on the n side
-set y [res_row $y [list \
+set res_bottom $y
+set y [expr {[res_row $y [list \
     [list {*}$second_bias in2_p vcm] [list {*}$sense_res outp cm2] [list {*}$sense_res mid_p cm1] \
     [list {*}$input_bias inp vcm] [list {*}$split_res cmfb1_sense cmfb1_ref] [list {*}$stage_shunt mid_p mid_n] \
     [list {*}$ref_drop ref_drop vss] [list {*}$split_res cmfb2_sense cmfb2_ref] [list {*}$input_bias inn vcm] \
-    [list {*}$sense_res mid_n cm1] [list {*}$sense_res outn cm2] [list {*}$second_bias in2_n vcm]]]
+    [list {*}$sense_res mid_n cm1] [list {*}$sense_res outn cm2] [list {*}$second_bias in2_n vcm]]] + $row_gap}]
+set res_middle [expr {($res_bottom + $y) / 2}]
+
+set y [stage_rows $y 2 in2_p in2_n outp outn]
+set y [amplifier_rows $y 2]
 set top $y
 
 # capacitor columns, {cell top_net bottom_net} from the top down, the n side mirrored
@@ -425,7 +425,13 @@ foreach {size p_top p_bottom n_top n_bottom} [list \
     lappend columns [list [mim_cell {*}$size] $p_top $p_bottom $n_top $n_bottom]
 }
 
-set cap_y $top
+set height 0.0
+foreach column $columns {
+    lassign $column cell
+    lassign [lindex $made($cell) 2] x1 y1 x2 y2
+    set height [expr {$height + $y2 - $y1 + 4.5}]
+}
+set cap_y [expr {$res_middle + $height / 2}]
 set cap_places {}
 foreach column $columns {
     lassign $column cell
@@ -435,6 +441,7 @@ foreach column $columns {
     set cap_y [expr {$center + $y1 - 3.0}]
 }
 set bottom [expr {min(0.0, $cap_y)}]
+set top [expr {max($top, $res_middle + $height / 2)}]
 
 # m4 jumpers of the left column; the right column is its mirror image
 foreach column $columns center $cap_places {
@@ -477,7 +484,9 @@ proc pack {width y1 y2} {
     }
 }
 
+# each differential pair runs between two vss shields
 set trunk_x {}
+set shields {}
 set groups [concat $net_pairs [lmap net $net_singles { list $net }]]
 foreach group $groups {
     set ys {}
@@ -486,11 +495,18 @@ foreach group $groups {
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     set width [expr {[lsearch {vdd vss} [lindex $group 0]] >= 0 ? $supply_trunk : $signal_trunk}]
-    set whole [expr {[llength $group] * $width + ([llength $group] - 1) * $trunk_space}]
+    set pair [expr {[llength $group] == 2}]
+    set lanes [expr {$pair ? [list vss {*}$group vss] : $group}]
+    set whole [expr {[llength $lanes] * $width + ([llength $lanes] - 1) * $trunk_space}]
     set x1 [pack $whole $y1 $y2]
     lappend placed [list $x1 [expr {$x1 + $whole}] $y1 $y2]
-    foreach net $group {
-        dict set trunk_x $net [list [expr {$x1 + $width / 2}] $width $y1 $y2]
+    foreach net $lanes index [lsearch -all $lanes *] {
+        set trunk [list [expr {$x1 + $width / 2}] $width $y1 $y2]
+        if {$pair && ($index == 0 || $index == 3)} {
+            lappend shields $trunk
+        } else {
+            dict set trunk_x $net $trunk
+        }
         set x1 [expr {$x1 + $width + $trunk_space}]
     }
 }
@@ -499,7 +515,7 @@ foreach net [dict keys $spans] {
 }
 
 load preamp -silent
-dict for {net trunk} $trunk_x {
+foreach trunk [concat [dict values $trunk_x] $shields] {
     lassign $trunk x width y1 y2
     foreach side {-1 1} {
         paint_um metal3 [expr {$side * $x - $width / 2}] $y1 [expr {$side * $x + $width / 2}] $y2
@@ -513,6 +529,14 @@ foreach track $tracks {
     paint_um metal2 [expr {min($x1, -$x - 0.2)}] [expr {$y - $track_width / 2}] [expr {max($x2, $x + 0.2)}] [expr {$y + $track_width / 2}]
     via_at via2 -$x $y
     via_at via2 $x $y
+    if {$net ne "vss"} continue
+    foreach shield $shields {
+        lassign $shield x width y1 y2
+        if {$y > $y1 + 0.2 && $y < $y2 - 0.2} {
+            via_at via2 -$x $y
+            via_at via2 $x $y
+        }
+    }
 }
 
 # capacitors and their jumpers
