@@ -3,6 +3,11 @@ loop gain of both preamp cmfb loops and of the replica-bias loop
 * the preamp netlist is rebuilt from its leaf cells here, because each loop is broken between
 * cmfb_amp and the stage loads by a tian probe, which a subcircuit instance can't take
 
+* schematic deck: the leaf cells of the drawn preamp come from ip/, not from its extraction
+.include $ROOT/ip/pre_stage.spice
+.include $ROOT/ip/cmfb_amp.spice
+.include $ROOT/ip/cm_ref.spice
+
 vdd vdd 0 {vdd}
 
 * nb reference
@@ -30,13 +35,29 @@ xr4 in2_n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=55
 xstage2 in2_p in2_n outp outn cm2 load2 nb vdd 0 pre_stage
 xcmfb2 cm2 vcm amp2 nb vdd 0 cmfb_amp
 xref vcm nb vdd 0 cm_ref
-c1 mid_p 0 20f
-c2 mid_n 0 20f
-c3 in2_p 0 5f
-c4 in2_n 0 5f
-c5 vcm 0 10f
-c6 load1 0 5f
-c7 load2 0 5f
+
+* estimated wire load: each net's whole capacitance in the extracted layout, taken to ground
+c1 mid_p 0 150f
+c2 mid_n 0 162f
+c3 in2_p 0 94f
+c4 in2_n 0 96f
+c5 vcm 0 158f
+c6 load1 0 34f
+c7 load2 0 34f
+c8 outp 0 84f
+c9 outn 0 94f
+c10 cm1 0 71f
+c11 cm2 0 97f
+c12 xstage1.tail 0 53f
+c13 xstage2.tail 0 55f
+c14 xcmfb1.mirror 0 18f
+c15 xcmfb1.source_sense 0 68f
+c16 xcmfb1.source_ref 0 54f
+c17 xcmfb2.mirror 0 14f
+c18 xcmfb2.source_sense 0 54f
+c19 xcmfb2.source_ref 0 83f
+c20 xref.mirror 0 16f
+c21 xref.drop 0 93f
 
 * tian probes
 vprobe1 load1 amp1 dc 0 ac 0

@@ -6,10 +6,12 @@ import sys
 
 import numpy as np
 
-from . import source, timing, trim
+from . import netlist, source, timing, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PARENTS = ("preamp", "ring", "copy_path", "fumir_rx")
+# preamp is a leaf cell: signoff puts its extracted layout in SIGNOFF_NETLIST, and an include of the
+# schematic here would silently replace it
+PARENTS = ("ring", "copy_path", "fumir_rx")
 PIN_EDGE = 0.5e-9
 PIN_RESISTANCE = 1e3
 ELECTRODE_RESISTANCE = "100"
@@ -41,6 +43,10 @@ class Environment:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
+        try:
+            netlist.announce(self.netlist)
+        except netlist.NetlistError as error:
+            raise BenchError(str(error)) from None
 
     def includes(self, parents=PARENTS):
         lines = [f".include {self.header}", f".include {self.netlist}"]
@@ -99,7 +105,7 @@ def calibration_deck(env, frequencies):
     """The loaded input network in AC: electrode model, pads and the preamplifier."""
     start, stop, count = frequencies
     return f"""* fumir input network calibration
-{env.includes(("preamp",))}
+{env.includes(())}
 vdd vdd 0 {env.vdd}
 iref vdd nb 10u
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

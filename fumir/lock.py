@@ -25,7 +25,7 @@ HORIZON = 1e-3
 
 def lock_deck(env):
     return f"""* fumir lock bench
-{env.includes(("preamp", "ring", "copy_path"))}
+{env.includes(("ring", "copy_path"))}
 
 vdd vdd 0 dc {env.vdd}
 vref vref 0 dc {env.vdd}

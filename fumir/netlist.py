@@ -1,0 +1,115 @@
+"""Which preamplifier netlist a bench ran on: the extracted layout, or else the bench fails."""
+
+import os
+import pathlib
+import re
+import sys
+
+CELL = "preamp"
+SCHEMATIC_BLOCKS = ("pre_stage", "cmfb_amp", "cm_ref")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise NetlistError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Bodies of the netlist's subcircuits, by lower-case name."""
+    bodies = {}
+    name = None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if name is not None:
+                raise NetlistError(f"subcircuit {words[1]} starts inside {name}")
+            name = words[1]
+            bodies[name] = []
+        elif words[0] == ".ends":
+            if name is None:
+                raise NetlistError(".ends without .subckt")
+            name = None
+        elif name is not None:
+            bodies[name].append(words)
+    if name is not None:
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    return bodies
+
+
+def summary(path):
+    """Devices and parasitic capacitance of the extracted preamplifier in a netlist file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path} is missing")
+    bodies = subcircuits(path.read_text())
+    if CELL not in bodies:
+        raise NetlistError(f"{path} holds no subcircuit {CELL}")
+    devices = 0
+    capacitors = []
+    for words in bodies[CELL]:
+        if words[0].startswith("x"):
+            model = next((word for word in reversed(words) if "=" not in word), "")
+            if model in bodies or model in SCHEMATIC_BLOCKS:
+                raise NetlistError(f"{CELL} in {path} is the schematic: it instantiates {model}")
+            if model.startswith("sky130_fd_pr__"):
+                devices += 1
+        elif words[0].startswith("c"):
+            if len(words) < 4:
+                raise NetlistError(f"capacitor {words[0]} in {path} has no value")
+            capacitors.append(value(words[3]))
+    if devices == 0:
+        raise NetlistError(f"{CELL} in {path} has no kit devices")
+    if not capacitors or sum(capacitors) <= 0:
+        raise NetlistError(f"{CELL} in {path} has no parasitic capacitors, so it was not extracted")
+    return {"devices": devices, "capacitors": len(capacitors), "wiring_ff": sum(capacitors) * 1e15}
+
+
+def announce(path, out=sys.stdout):
+    """Print which netlist ran; raises NetlistError unless it is the extracted layout."""
+    found = summary(path)
+    print(f"preamp netlist: extracted layout in {path}, {found['devices']} devices, "
+          f"{found['capacitors']} parasitic capacitors", file=out, flush=True)
+    print("preamp_extracted = 1", file=out, flush=True)
+    print(f"preamp_wiring_ff = {found['wiring_ff']:.6g}", file=out, flush=True)
+    return found
+
+
+def main(argv=None):
+    """For a deck's post step: the cells that signoff wrote into the run folder."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = pathlib.Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "cells.spice"
+    else:
+        print("error: no netlist named and SIGNOFF_DIR unset", file=sys.stderr)
+        return 1
+    try:
+        announce(path)
+    except NetlistError as error:
+        print("preamp_extracted = 0", flush=True)
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+import io
+import pathlib
+
+import pytest
+
+from fumir import netlist
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_extracted_netlist_is_announced():
+    out = io.StringIO()
+    found = netlist.announce(CASES / "preamp_extracted.spice", out)
+    assert found["devices"] == 3
+    assert found["capacitors"] == 2
+    assert found["wiring_ff"] == pytest.approx(4.0)
+    assert "preamp_extracted = 1" in out.getvalue()
+
+
+def test_schematic_fails():
+    with pytest.raises(netlist.NetlistError, match="schematic"):
+        netlist.summary(CASES / "preamp_schematic.spice")
+
+
+def test_missing_or_cut_netlist_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        netlist.summary(tmp_path / "cells.spice")
+    cut = tmp_path / "cut.spice"
+    cut.write_text("\n".join((CASES / "preamp_extracted.spice").read_text().splitlines()[:4]))
+    with pytest.raises(netlist.NetlistError, match="no .ends"):
+        netlist.summary(cut)
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt limiter a b\nr1 a b 1k\n.ends limiter\n")
+    with pytest.raises(netlist.NetlistError, match="no subcircuit preamp"):
+        netlist.summary(other)
+
+
+def test_netlist_without_parasitics_fails(tmp_path):
+    bare = tmp_path / "bare.spice"
+    text = (CASES / "preamp_extracted.spice").read_text()
+    bare.write_text("\n".join(line for line in text.splitlines() if not line.startswith(("Cw", "+"))))
+    with pytest.raises(netlist.NetlistError, match="not extracted"):
+        netlist.summary(bare)
+
+
+def test_post_step_exit_status(tmp_path, capsys):
+    assert netlist.main([str(CASES / "preamp_extracted.spice")]) == 0
+    assert netlist.main([str(CASES / "preamp_schematic.spice")]) == 1
+    assert "preamp_extracted = 0" in capsys.readouterr().out
+
+
+def test_values():
+    assert netlist.value("4.57952e-15") == pytest.approx(4.57952e-15)
+    assert netlist.value("20f") == pytest.approx(20e-15)
+    assert netlist.value("1.5fF") == pytest.approx(1.5e-15)
+    assert netlist.value("2meg") == pytest.approx(2e6)
+    with pytest.raises(netlist.NetlistError):
+        netlist.value("abc")
