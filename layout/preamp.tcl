@@ -155,32 +155,65 @@ proc ranked {nets} {
     return [lsort -command {apply {{a b} {expr {[net_rank $a] - [net_rank $b]}}}} [lsort -unique $nets]]
 }
 
+# the nets of a band in track order, each differential pair between two vss shields
+proc slots {nets} {
+    global net_pairs
+    set order {}
+    foreach net [ranked $nets] {
+        if {[lsearch $order $net] >= 0} continue
+        set pair [lsearch -inline $net_pairs [list $net *]]
+        if {$pair ne {} && [lsearch $nets [lindex $pair 1]] >= 0} {
+            if {[lindex $order end] ne "vss"} { lappend order vss }
+            lappend order {*}$pair vss
+        } else {
+            lappend order $net
+        }
+    }
+    return $order
+}
+
 # pins are {x y net}; each gets an m1 stub to its net's m2 track in the band above or below
 proc band {pins edge direction} {
-    global tracks track_pitch track_width
-    set nets [ranked [lmap pin $pins {lindex $pin 2}]]
-    set level {}
-    foreach net $nets {
-        dict set level $net [expr {$edge + $direction * (0.7 + [llength [dict keys $level]] * $track_pitch)}]
-    }
-    foreach net $nets {
-        set y [dict get $level $net]
-        set xs {}
-        foreach pin $pins {
-            lassign $pin x pin_y pin_net
-            if {$pin_net ne $net} continue
-            load preamp -silent
-            paint_um metal1 [expr {$x - 0.115}] $pin_y [expr {$x + 0.115}] $y
-            via_at via1 $x $y
-            lappend xs $x
+    global tracks track_pitch track_width net_pairs
+    set order [slots [lmap pin $pins {lindex $pin 2}]]
+    set xs [lmap pin $pins {lindex $pin 0}]
+    set reach [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    foreach net $order index [lsearch -all $order *] {
+        set y [expr {$edge + $direction * (0.7 + $index * $track_pitch)}]
+        # both nets of a pair get stubs of the same length, the nearer one running on past its via
+        set depth $index
+        foreach pair $net_pairs {
+            set side [lsearch -exact $pair $net]
+            if {$side < 0} continue
+            set mate [lsearch -exact $order [lindex $pair [expr {1 - $side}]]]
+            if {$mate >= 0} { set depth [expr {max($depth, $mate)}] }
         }
-        lappend tracks [list $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        set stub_end [expr {$edge + $direction * (0.7 + $depth * $track_pitch)}]
+        set ends $reach
+        if {[lsearch $order $net] == $index} {
+            set ends {}
+            foreach pin $pins {
+                lassign $pin x pin_y pin_net
+                if {$pin_net ne $net} continue
+                load preamp -silent
+                paint_um metal1 [expr {$x - 0.115}] $pin_y [expr {$x + 0.115}] $stub_end
+                via_at via1 $x $y
+                lappend ends $x
+            }
+            if {$ends eq {}} { set ends $reach }
+        }
+        lappend tracks [list $net $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
     }
-    set count [llength $nets]
+    set count [llength $order]
     return [expr {$count == 0 ? $edge : $edge + $direction * (0.7 + ($count - 1) * $track_pitch + $track_width / 2)}]
 }
 
-# tap ring around a row, joined to its supply by m2 over its top and bottom sides
+proc band_depth {nets} {
+    global track_pitch track_width
+    set count [llength [slots [lsort -unique $nets]]]
+    return [expr {$count == 0 ? 0.0 : 0.7 + ($count - 1) * $track_pitch + $track_width / 2}]
+}
+
 # the kit's ring paints its substrate type over the whole inside, so wells are kept to be painted again
 set wells {}
 
@@ -206,12 +239,6 @@ proc ring {x1 y1 x2 y2 net well} {
         }
         lappend tracks [list $net $y [lindex $xs 0] [lindex $xs end]]
     }
-}
-
-proc band_depth {nets} {
-    global track_pitch track_width
-    set count [llength [lsort -unique $nets]]
-    return [expr {$count == 0 ? 0.0 : 0.7 + ($count - 1) * $track_pitch + $track_width / 2}]
 }
 
 # a row of transistor units, each {type w_finger l nf drain gate source}, centred on x = 0; returns its top
@@ -244,8 +271,10 @@ proc mos_row {y_start items} {
         set cell [mos_cell $type $w $l $nf]
         lassign $made($cell) diffusion_bottom gate_center
         place $cell $center [expr {$y_base - $diffusion_bottom}]
+        # units right of the axis are drawn mirrored, source and drain stripes exchanged
         for {set k 0} {$k <= $nf} {incr k} {
-            lappend down [list [expr {$center + ($k - $nf / 2.0) * $pitch}] $y_base [expr {$k % 2 ? $source : $drain}]]
+            set stripe [expr {$center > 0.001 ? $nf - $k : $k}]
+            lappend down [list [expr {$center + ($k - $nf / 2.0) * $pitch}] $y_base [expr {$stripe % 2 ? $source : $drain}]]
         }
         set gate_y [expr {$y_base + $gate_center - $diffusion_bottom}]
         set reach [expr {($nf - 1) / 2.0 * $pitch + $l / 2 - 0.02}]
@@ -295,16 +324,15 @@ proc res_row {y_start items} {
     return [expr {$ring_top + 0.3}]
 }
 
-# common-centroid order of two devices with count units each, mirror symmetric for even counts
+# common-centroid order of two devices with count units each; the right half is the left half
+# mirrored with the devices exchanged, so a differential pair sees the same parasitics on both sides
 proc centroid {a b count {middle {}}} {
-    set order {}
-    for {set k 0} {$k < 2 * $count} {incr k} {
-        lappend order [expr {$k % 4 == 0 || $k % 4 == 3 ? $a : $b}]
+    set left {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend left [expr {$k % 4 == 0 || $k % 4 == 3 ? $a : $b}]
     }
-    if {$middle ne {}} {
-        set order [linsert $order $count {*}$middle]
-    }
-    return $order
+    set right [lmap item [lreverse $left] { expr {$item eq $a ? $b : $a} }]
+    return [concat $left $middle $right]
 }
 
 proc repeat {item count} {
