@@ -23,7 +23,7 @@ set ref_replica_unit 2
 
 # resistors: width, length (um)
 set input_bias    {0.35 22}
-set stage_shunt   {0.35 30}
+set stage_shunt   {0.35 16}
 set second_bias   {0.35 55}
 set sense_res     {0.35 24}
 set split_res     {0.35 8}
@@ -39,8 +39,8 @@ set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/lay
 # routing pitches (um)
 set track_pitch 0.8
 set track_width 0.4
-set trunk_space 0.5
-set signal_trunk 0.4
+set trunk_space 1.0
+set signal_trunk 0.3
 set supply_trunk 1.6
 set unit_gap 0.6
 set row_gap 1.6
