@@ -48,7 +48,7 @@ set ring_margin 0.9
 
 # nets in routing order, each differential pair together
 set net_pairs {{outp outn} {mid_p mid_n} {in2_p in2_n} {inp inn}}
-set net_singles {vcm cm1 cm2 vcmfb1 vcmfb2 nb tail1 tail2 load_bias1 load_bias2 \
+set net_singles {vcm shunt_mid cm1 cm2 vcmfb1 vcmfb2 nb tail1 tail2 load_bias1 load_bias2 \
     cmfb1_mirror cmfb2_mirror cmfb1_sense cmfb2_sense cmfb1_ref cmfb2_ref ref_mirror ref_drop vdd vss}
 set ports {inp inn outp outn nb vdd vss}
 
@@ -430,12 +430,15 @@ set y [reference_rows 0.0]
 set y [amplifier_rows $y 1]
 set y [stage_rows $y 1 inp inn mid_p mid_n]
 
-# resistors, the p side mirrored on the n side
+# resistors, the p side mirrored on the n side; the shunt across the first stage is two halves in
+# series, so that mid_p and mid_n reach it alike
+set shunt_half [list [lindex $stage_shunt 0] [expr {[lindex $stage_shunt 1] / 2.0}]]
 set res_bottom $y
 set y [expr {[res_row $y [list \
     [list {*}$second_bias in2_p vcm] [list {*}$sense_res outp cm2] [list {*}$sense_res mid_p cm1] \
-    [list {*}$input_bias inp vcm] [list {*}$split_res cmfb1_sense cmfb1_ref] [list {*}$stage_shunt mid_p mid_n] \
-    [list {*}$ref_drop ref_drop vss] [list {*}$split_res cmfb2_sense cmfb2_ref] [list {*}$input_bias inn vcm] \
+    [list {*}$input_bias inp vcm] [list {*}$split_res cmfb1_sense cmfb1_ref] [list {*}$shunt_half mid_p shunt_mid] \
+    [list {*}$ref_drop ref_drop vss] [list {*}$shunt_half mid_n shunt_mid] \
+    [list {*}$split_res cmfb2_sense cmfb2_ref] [list {*}$input_bias inn vcm] \
     [list {*}$sense_res mid_n cm1] [list {*}$sense_res outn cm2] [list {*}$second_bias in2_n vcm]]] + $row_gap}]
 set res_middle [expr {($res_bottom + $y) / 2}]
 
@@ -520,8 +523,8 @@ foreach group $groups {
     set ys {}
     foreach net $group { if {[dict exists $spans $net]} { lappend ys {*}[dict get $spans $net] } }
     if {$ys eq {}} continue
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
     set width [expr {[lsearch {vdd vss} [lindex $group 0]] >= 0 ? $supply_trunk : $signal_trunk}]
     set pair [expr {[llength $group] == 2}]
     set lanes [expr {$pair ? [list vss {*}$group vss] : $group}]
