@@ -37,27 +37,27 @@ xcmfb2 cm2 vcm amp2 nb vdd 0 cmfb_amp
 xref vcm nb vdd 0 cm_ref
 
 * estimated wire load: each net's whole capacitance in the extracted layout, taken to ground
-c1 mid_p 0 150f
-c2 mid_n 0 162f
-c3 in2_p 0 94f
+c1 mid_p 0 151f
+c2 mid_n 0 153f
+c3 in2_p 0 95f
 c4 in2_n 0 96f
-c5 vcm 0 158f
-c6 load1 0 34f
+c5 vcm 0 150f
+c6 load1 0 32f
 c7 load2 0 34f
-c8 outp 0 84f
-c9 outn 0 94f
-c10 cm1 0 71f
-c11 cm2 0 97f
+c8 outp 0 89f
+c9 outn 0 90f
+c10 cm1 0 68f
+c11 cm2 0 87f
 c12 xstage1.tail 0 53f
-c13 xstage2.tail 0 55f
-c14 xcmfb1.mirror 0 18f
-c15 xcmfb1.source_sense 0 68f
-c16 xcmfb1.source_ref 0 54f
+c13 xstage2.tail 0 52f
+c14 xcmfb1.mirror 0 16f
+c15 xcmfb1.source_sense 0 72f
+c16 xcmfb1.source_ref 0 50f
 c17 xcmfb2.mirror 0 14f
-c18 xcmfb2.source_sense 0 54f
-c19 xcmfb2.source_ref 0 83f
+c18 xcmfb2.source_sense 0 45f
+c19 xcmfb2.source_ref 0 78f
 c20 xref.mirror 0 16f
-c21 xref.drop 0 93f
+c21 xref.drop 0 85f
 
 * tian probes
 vprobe1 load1 amp1 dc 0 ac 0

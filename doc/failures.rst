@@ -82,3 +82,23 @@ Replica loop margin at ss_cold
 ------------------------------
 
 The larger replica devices lowered the pole at the replica node, and at ss_cold, where the diode load carries little current, the loop crossed 0 dB at 76 MHz with 19.9 degrees of margin. The compensation capacitor on vbp grew from 2 to 9 pF and the amplifier tail from 20 to 10 uA, which gave 60.3 degrees at ss_cold (loops bench, code 0) and moved the ring's start at ss_cold from 665 to 1422 ns.
+
+Drawn preamplifier: gain lost to coupled trunks
+-----------------------------------------------
+
+The first extraction of the drawn preamplifier gave 28.8 dB at 60 MHz at tt against 37.3 dB for the same schematic with no wire load (``signoff sim signoff/preamp.toml preamp_ac``, runs ``build/preamp_layout/ac1`` and ``ac_sch``). Every net had a metal3 column over the whole height of the block, and the columns of the differential pairs were nested side by side, so mid_p ran beside outn for about 200 um. The extraction held 41 fF from mid_p to outn, which the second stage multiplies as a Miller capacitance, and 40 to 64 fF between the other neighbouring signal columns. The rows are now stacked as reference, first amplifier, first stage, resistors, second stage and second amplifier, the capacitor columns sit beside the resistor row, and each pair of columns runs between two vss shields. That gave 33.1 dB at tt (run ``ac4``) with the same sizes.
+
+Drawn preamplifier: supply rejection lost to routing asymmetry
+----------------------------------------------------------------
+
+With those changes the extracted preamplifier gave 25.9 to 27.7 dB of supply rejection over the ten mismatch samples at tt (run ``build/preamp_layout/f_psrr``) and 27.1 dB with no mismatch, where the schematic gives 243 dB. The extraction held 3.8 fF more from mid_n to vdd than from mid_p, and 2.6 fF more on outn. Each n track lay next to the vdd track of its row, the end units of every load row were n devices beside the vdd dummies, and the n stubs ran one track further beside the vdd stubs. The right half of each pair row is now the left half mirrored with the two devices exchanged, every pair of tracks runs between two vss tracks, and both stubs of a pair reach the farther track. The difference to vdd fell below 0.3 fF and the rejection with no mismatch rose to 45.4 dB (run ``psrr_ext4``, on the bench before it was loaded with the limiter).
+
+Drawn preamplifier after the 16 um shunt
+----------------------------------------
+
+With the first-stage shunt at 16 um and the benches loaded by the limiter, the extracted gain at ff_hot was 29.83 dB (run ``build/preamp_layout/m_ac_ff_hot``). The signal columns were narrowed from 0.4 to 0.3 um and spaced 1.0 um instead of 0.5 um from their neighbours, which gave 30.24 dB. The worst of the ten mismatch samples then gave 34.98 dB of supply rejection (run ``g_psrr``, sample 1) and 40.6 dB with no mismatch (run ``g_psrr_nom``). The shunt was one resistor with mid_p at its top and mid_n at its bottom, so mid_n alone had a track in the lower band beside vcm and vss, and carried 3.9 fF more to vss and 1.4 fF more to vcm. The shunt is now two halves in series, mirrored about the axis, with mid_p and mid_n both in the upper band, which gave 50.5 dB with no mismatch (run ``h_psrr_nom``) and 30.40 dB of gain at ff_hot.
+
+Wells erased by the kit's guard ring
+------------------------------------
+
+The first layout failed LVS with vdd and vss shorted. The kit's guard-ring routine paints its substrate type over the whole inside of the ring, so the outer p-tap ring, drawn last, replaced every n-well of the PMOS rows with p-well, and the n-tap rings sat in the substrate. The layout script keeps the n-well areas and paints them again after the outer ring.
