@@ -6,7 +6,10 @@ JOBS ?= 8
 CROSSINGS = ss_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 RIPPLE_LEADS = 0.5,5,10,15,20,25,30,35
 
-.PHONY: setup rx test bench signoff pending crossings mismatch ripple-phase
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: setup rx test bench signoff pending crossings mismatch ripple-phase layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +28,17 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# magic exits 0 after a script error, so the gds must be new
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/preamp.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/preamp.tcl > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	@test -s build/layout/preamp.gds || (cat build/layout.log; echo "error: layout/preamp.tcl wrote no build/layout/preamp.gds"; exit 1)
+	@grep "^preamp:" build/layout.log
+
+layout-png: layout
+	$(PYTHON_EXE) layout/preamp_png.py
 
 # sweeps outside CI; a missed row is recorded, a run that printed nothing fails the record
 crossings:
