@@ -13,7 +13,7 @@ xcmfb1 cm1 vcm vcmfb1 nb vdd vss cmfb_amp
 xr5 mid_p mid_n vss sky130_fd_pr__res_high_po w=0.35 l=16
 
 * coupling
-* bottom plate on the first stage side, 1 pf and 50 kohm put the corner near 3 mhz
+* top plate on the first stage side, 1 pf and 50 kohm put the corner near 3 mhz
 xc1 mid_p in2_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2 mid_n in2_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xr3 in2_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
