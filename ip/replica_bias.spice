@@ -10,14 +10,14 @@ xm4 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.3
 xm5 replica vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * swing reference
-* 10 ua through about 50 kohm to vdd, so the swing is 0.5 v at every corner and the ring
-* frequency goes as iss over this drop, not with the pmos threshold
+* 10 ua through about 39 kohm to vdd, 0.43 v at tt; at 0.63 v (ff, 85 c, high passives) the load
+* diodes conduct, the ring leaves its small-signal range and ran at 22 mhz at code 16
 xm11 reference vbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr1 vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=44
+xr1 vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=38
 
 * error amplifier
 * drives vbp until the replica node at full current sits at the reference
-* lvt pair, for tail headroom with the inputs 0.5 v below vdd
+* lvt pair, for tail headroom with the inputs 0.45 v below vdd
 * 10 ua, which with the 9 pf below keeps the loop's crossing under the replica node's pole at ss_cold
 xm6 amp_tail vbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm7 mirror replica amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
