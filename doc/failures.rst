@@ -148,3 +148,22 @@ before the change                       22.0 to 66.4 MHz                        
 ======================================  ======================================  ==================================================
 
 With version 4 codes 0 and 31 bracket 50 MHz at every corner, the narrowest span being 36.0 to 61.6 MHz at ss_cold and the highest code-0 frequency 41.7 MHz at ff_cold, and the mean step is at most 1.14 MHz a code (ff, 85 C, high passives). At tt the ring runs at 39.5, 53.0 and 65.2 MHz at codes 0, 16 and 31. Six fixed-seed mismatch samples at tt gave 50.4 to 55.5 MHz at code 16 (sigma 1.9 MHz). The replica loop keeps 87.5 to 88.9 degrees at codes 0 and 31 at tt, ss_cold and ff_hot (loops bench).
+
+With version 4 the benches gave, at the commit that made it (``signoff sim signoff/fumir.toml`` on the schematic): a one-sided lock range of 15.5, 23.8 and 14.4 MHz at tt, ss_cold and ff_hot, with trim codes 12, 17 and 9, residuals of 0.19, 0.21 and 0.03 MHz, and Adler angles of 21 and -38, 21 and -34, 31 and -37 degrees at 60 and 40 MHz (lock); bias_settle_ns of 1371, 1589 and 1372 and ring_start_ns of 1312, 1634 and 1078 at code 0 (startup); and at tt 0 errors at 1 mV with a 120 mV decision margin and 2.43 mW (rx_1mv). The range at ss_cold is above the 20 MHz of the lock-range budget and the angle at 60 MHz is below its 30 degrees at tt and ss_cold, so the phase-error budget is tighter than planned there.
+
+The lock bench at the eight crossings (``signoff sim sweeps/crossings.toml lock --samples 0``) trimmed at every one of them:
+
+=====================  ==========  ================  ============  ==============================
+Crossing               trim code   residual (MHz)    range (MHz)   Adler angles at 60 and 40 MHz
+=====================  ==========  ================  ============  ==============================
+ss_hot                 12          0.37              18.7          25, -36
+ss_high_cold           12          0.37              17.1          25, -34
+ss_high_hot            9           0.47              15.9          30, -36
+ff_low_cold            12          0.23              20.6          21, -37
+ff_low_hot             11          0.23              14.4          30, -40
+ff_cold                9           0.41              17.9          24, -36
+ss_cold_passives_low   10          0.42              none          bench error
+ff_hot_passives_high   18          0.07              14.8          52, -34
+=====================  ==========  ================  ============  ==============================
+
+At ss_cold_passives_low the ring, trimmed to 49.58 MHz, stayed locked at 1 mV down to 20.36 MHz (lag -63 degrees), and the bench stopped because its input calibration ends at 20 MHz. The ring node there swings 41 mV at code 16, with the replica drop at 0.33 V, so the ring is close to its oscillation limit and is pulled far by the injection. This is still open.
