@@ -154,7 +154,8 @@ def bracket_edge(locks, halvings=HALVINGS):
 def run():
     env = Environment()
     session = Session(env.folder / "ngspice.log")
-    gain = calibrate(session, env)
+    # the bisection reaches f0 minus FAR, and a weak ring can still be locked there
+    gain = calibrate(session, env, frequencies=(10e6, 90e6, 81))
     path = env.folder / "lock.sp"
     path.write_text(lock_deck(env))
     session.source(path)
