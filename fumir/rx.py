@@ -17,6 +17,33 @@ FRAME_START = TRIM_END + 0.2e-6
 SUPPLY_RESISTANCE = 0.2
 
 
+def duty_cycle(time, value, level, start, stop):
+    """Percentage of start to stop that value spends above level, with the waveform linear between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise timing.TimingError("time and value must be equal vectors of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise timing.TimingError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise timing.TimingError("time must increase")
+    if not time[0] <= start < stop <= time[-1]:
+        raise timing.TimingError(f"window {start:.4g} to {stop:.4g} s is not inside the record")
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(points, time, value) - level
+    t0, t1 = points[:-1], points[1:]
+    v0, v1 = levels[:-1], levels[1:]
+    high = np.where((v0 >= 0) & (v1 >= 0), t1 - t0, 0.0)
+
+    # segments that cross the level count only their part above it
+    crossing = (v0 >= 0) != (v1 >= 0)
+    at = t0[crossing] + v0[crossing] * (t1[crossing] - t0[crossing]) / (v0[crossing] - v1[crossing])
+    high[crossing] = np.where(v1[crossing] >= 0, t1[crossing] - at, at - t0[crossing])
+    return 100.0 * float(np.sum(high)) / (stop - start)
+
+
 def receiver_deck(env, phase, amplitude, stop, ripple):
     return f"""* fumir receiver bench
 {env.includes()}
@@ -39,7 +66,7 @@ xrx vdd 0 inp inn ibias trim4 trim3 trim2 trim1 trim0 inj_en clk data ring_clk f
 xload_data data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
 xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 
-.save v(data) v(ring_clk) v(inp) v(inn) v(xrx.fp) v(xrx.fn) i(vsupply)
+.save v(data) v(ring_clk) v(inp) v(inn) v(xrx.fp) v(xrx.fn) v(xrx.ref) v(xrx.fb) i(vsupply)
 .tran 0.1n {stop:.6e} 0 0.25n
 .end
 """
@@ -92,6 +119,8 @@ def run(level, ripple, lead_in=True):
     report("decision_margin_mv", scoring.decision_margin(fp - fn, scored) * 1e3)
     report("filter_high_mv", float(np.mean(np.maximum(fp, fn))) * 1e3)
     report("filter_low_mv", float(np.mean(np.minimum(fp, fn))) * 1e3)
+    report("ref_duty_pct", duty_cycle(time, session.vector("v(xrx.ref)"), env.vdd / 2, FRAME_START, stop))
+    report("fb_duty_pct", duty_cycle(time, session.vector("v(xrx.fb)"), env.vdd / 2, FRAME_START, stop))
     report("power_mw", (average + 10e-6) * env.vdd * 1e3)
     report("trim_code", result.code)
     report("f0_mhz", result.frequency / 1e6)

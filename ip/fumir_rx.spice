@@ -14,8 +14,8 @@ xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd vss copy_path
 * detector
 xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd vss d2s
 xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd vss d2s
-xpfd ref fb up dn vdd vss pfd
-xfilter up dn fp fn vdd vss det_filter
+xedges ref fb up_rise dn_rise up_fall dn_fall vdd vss edge_pair
+xfilter up_rise up_fall dn_rise dn_fall fp fn vdd vss det_filter
 xcomparator fp fn clk data vdd vss comparator
 
 * estimated wire load
@@ -29,7 +29,9 @@ cw7 copyp vss 10f
 cw8 copyn vss 10f
 cw9 ref vss 10f
 cw10 fb vss 10f
-cw11 up vss 5f
-cw12 dn vss 5f
+cw11 up_rise vss 5f
+cw12 dn_rise vss 5f
+cw14 up_fall vss 5f
+cw15 dn_fall vss 5f
 cw13 copy_aux vss 5f
 .ends fumir_rx
