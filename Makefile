@@ -2,8 +2,9 @@ CONFIG ?= signoff/fumir.toml
 BENCH ?= rx_1mv
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 4
 
-.PHONY: setup rx test bench signoff pending crossings
+.PHONY: setup rx test bench signoff pending crossings copy-offset
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,6 +20,9 @@ bench:
 
 signoff:
 	signoff run $(CONFIG)
+
+copy-offset:
+	signoff sim sweeps/copy_offset.toml copy_offset --samples 100 -j $(JOBS) --out build/copy_offset
 
 pending:
 	@cat signoff/pending

@@ -9,11 +9,37 @@ xcopy inp inn cp cn vbp vbn vbn vdd vss copy_cell
 xdummy cp cn dp dn vbp vbn vdd vss delay_cell
 xinjd vbp vbp dp dn vbn vss inj_pair
 
-* buffers, twins of the ring's tap buffers
-xbuffer1 cp cn b1p b1n vbp vbn vdd vss delay_cell
+* coupling into buffer 1
+xc1 cp g1p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2 cn g1n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xr1 cp cm1 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr2 cn cm1 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr3 cm1 g1p vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr4 cm1 g1n vss sky130_fd_pr__res_high_po w=0.35 l=110
+
+* buffer 1, twin of the ring's tap buffer
+xbuffer1 g1p g1n b1p b1n vbp vbn vdd vss delay_cell
 xinjb1 vbp vbp b1p b1n vbn vss inj_pair
-xbuffer2 b1p b1n outp outn vbp vbn vdd vss delay_cell
-xinjb2 vbp vbp outp outn vbn vss inj_pair
+
+* coupling into buffer 2
+xc3 b1p g2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc4 b1n g2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xr5 b1p cm2 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr6 b1n cm2 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr7 cm2 g2p vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr8 cm2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=110
+
+* buffer 2
+xbuffer2 g2p g2n b2p b2n vbp vbn vdd vss delay_cell
+xinjb2 vbp vbp b2p b2n vbn vss inj_pair
+
+* coupling into the d2s
+xc5 b2p outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc6 b2n outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xr9 b2p cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr10 b2n cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr11 cm3 outp vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr12 cm3 outn vss sky130_fd_pr__res_high_po w=0.35 l=110
 
 * estimated wire load
 c1 cp vss 5f
@@ -22,4 +48,13 @@ c3 dp vss 3f
 c4 dn vss 3f
 c5 b1p vss 3f
 c6 b1n vss 3f
+c7 g1p vss 3f
+c8 g1n vss 3f
+c9 g2p vss 3f
+c10 g2n vss 3f
+c11 cm1 vss 2f
+c12 cm2 vss 2f
+c13 b2p vss 3f
+c14 b2n vss 3f
+c15 cm3 vss 2f
 .ends copy_path

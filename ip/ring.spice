@@ -14,10 +14,29 @@ xinj3 vbp vbp s3p s3n vbn vss inj_pair
 xinj4 vbp vbp s4p s4n vbn vss inj_pair
 
 * tap buffers
-xbuffer1 s1p s1n b1p b1n vbp vbn vdd vss delay_cell
+* coupled exactly as the copy path, so both paths keep the same delay and s1 the same load as the copy node
+xc1 s1p g1p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2 s1n g1n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xr1 s1p cm1 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr2 s1n cm1 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr3 cm1 g1p vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr4 cm1 g1n vss sky130_fd_pr__res_high_po w=0.35 l=110
+xbuffer1 g1p g1n b1p b1n vbp vbn vdd vss delay_cell
 xinjb1 vbp vbp b1p b1n vbn vss inj_pair
-xbuffer2 b1p b1n tapp tapn vbp vbn vdd vss delay_cell
-xinjb2 vbp vbp tapp tapn vbn vss inj_pair
+xc3 b1p g2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc4 b1n g2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xr5 b1p cm2 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr6 b1n cm2 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr7 cm2 g2p vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr8 cm2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=110
+xbuffer2 g2p g2n b2p b2n vbp vbn vdd vss delay_cell
+xinjb2 vbp vbp b2p b2n vbn vss inj_pair
+xc5 b2p tapp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc6 b2n tapn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xr9 b2p cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr10 b2n cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr11 cm3 tapp vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr12 cm3 tapn vss sky130_fd_pr__res_high_po w=0.35 l=110
 
 * estimated wire load
 c1 s1p vss 5f
@@ -30,4 +49,13 @@ c7 s4p vss 5f
 c8 s4n vss 5f
 c9 b1p vss 3f
 c10 b1n vss 3f
+c11 g1p vss 3f
+c12 g1n vss 3f
+c13 g2p vss 3f
+c14 g2n vss 3f
+c15 b2p vss 3f
+c16 b2n vss 3f
+c17 cm1 vss 2f
+c18 cm2 vss 2f
+c19 cm3 vss 2f
 .ends ring

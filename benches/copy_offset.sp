@@ -1,0 +1,70 @@
+copy path offset against its 60 mhz amplitude, limiter to d2s
+
+vdd vdd 0 {vdd}
+
+* bias at trim code 16
+ibias vdd ibias 10u
+xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
+xtrim nb_trim vdd 0 0 0 0 vbn vbi vdd 0 trim_dac
+xreplica vbn vbi vbp vdd 0 replica_bias
+
+* preamplifier output, 100 mv peak differential at 60 mhz through its output resistance
+vsp sp 0 dc {vdd / 2} sin({vdd / 2} 50m 60meg)
+vsn sn 0 dc {vdd / 2} sin({vdd / 2} -50m 60meg)
+rsp sp pre_p 2k
+rsn sn pre_n 2k
+
+* injection held off in the operating point and the dc sweep, as during the trim
+vinj_en inj_en_drive 0 pwl(0 0 5n 0 5.5n {vdd})
+rinj_en inj_en_drive inj_en 1k
+xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
+
+* the ring's injection pair, as a copy cell of the same pair on the same load
+xring_load inj_p inj_n ring_p ring_n vbp vbn vbn vdd 0 copy_cell
+
+.include $ROOT/ip/copy_path.spice
+xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
+
+* offset source, 0 v except in the dc sweep, which finds the differential input at which ref switches
+vtest d2s_p copyp dc 0
+xd2s d2s_p copyn ref copy_aux nb_d2s_copy vdd 0 d2s
+xload ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
+
+* estimated wire load
+cw1 inj_p 0 20f
+cw2 inj_n 0 20f
+cw3 copyp 0 10f
+cw4 copyn 0 10f
+cw5 ref 0 10f
+cw6 copy_aux 0 5f
+
+* measurement nodes
+* the fundamental by quadrature products averaged over whole periods, ref against mid-supply, ref duty
+bin in_phase 0 v = (v(d2s_p) - v(copyn)) * cos(2 * pi * 60e6 * time)
+bquadrature quadrature 0 v = (v(d2s_p) - v(copyn)) * sin(2 * pi * 60e6 * time)
+bswitch switch 0 v = v(ref) - 0.5 * v(vdd)
+bduty duty 0 v = v(ref) / v(vdd)
+bdifference difference 0 v = v(d2s_p) - v(copyn)
+
+.control
+dc vtest -0.12 0.12 1m
+meas dc trip when v(switch)=0 cross=1
+let offset_mv = -1e3 * trip
+
+* twelve periods after the coupling has settled
+tran 0.05n 800n 0 0.1n
+meas tran in_phase_mean avg v(in_phase) from=600n to=800n
+meas tran quadrature_mean avg v(quadrature) from=600n to=800n
+meas tran duty_mean avg v(duty) from=600n to=800n
+meas tran mean_difference avg v(difference) from=600n to=800n
+let copy_amplitude_mv = 2e3 * sqrt(in_phase_mean * in_phase_mean + quadrature_mean * quadrature_mean)
+let offset_ratio = dc1.offset_mv / copy_amplitude_mv
+let mean_difference_mv = 1e3 * mean_difference
+let ref_duty_pct = 100 * duty_mean
+echo "offset_mv = $&dc1.offset_mv"
+echo "copy_amplitude_mv = $&copy_amplitude_mv"
+echo "offset_ratio = $&offset_ratio"
+echo "mean_difference_mv = $&mean_difference_mv"
+echo "ref_duty_pct = $&ref_duty_pct"
+.endc
+.end
