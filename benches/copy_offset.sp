@@ -51,12 +51,12 @@ dc vtest -0.12 0.12 1m
 meas dc trip when v(switch)=0 cross=1
 let offset_mv = -1e3 * trip
 
-* twelve periods after the coupling has settled
-tran 0.05n 800n 0 0.1n
-meas tran in_phase_mean avg v(in_phase) from=600n to=800n
-meas tran quadrature_mean avg v(quadrature) from=600n to=800n
-meas tran duty_mean avg v(duty) from=600n to=800n
-meas tran mean_difference avg v(difference) from=600n to=800n
+* twelve periods, the amplitude settles within a few periods and the offset is read in the dc sweep
+tran 0.05n 400n 0 0.1n
+meas tran in_phase_mean avg v(in_phase) from=200n to=400n
+meas tran quadrature_mean avg v(quadrature) from=200n to=400n
+meas tran duty_mean avg v(duty) from=200n to=400n
+meas tran mean_difference avg v(difference) from=200n to=400n
 let copy_amplitude_mv = 2e3 * sqrt(in_phase_mean * in_phase_mean + quadrature_mean * quadrature_mean)
 let offset_ratio = dc1.offset_mv / copy_amplitude_mv
 let mean_difference_mv = 1e3 * mean_difference
