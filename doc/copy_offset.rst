@@ -85,3 +85,34 @@ The sweep was run as ``make copy-offset JOBS=1``, which is ``signoff sim sweeps/
 The row is met at both corners. At ss_cold the margin is small, and the 3 sigma offset (19.9 mV) exceeds half of the least amplitude of any sample (17.2 mV), though not half of the mean amplitude (22.1 mV). The worst single sample at ss_cold has a ratio of 0.33.
 
 Before the couplings, the same deck with the offset read as the mean of the copy output gave 23.9 mV (1 sigma) at tt, and ref did not switch in two of the 100 samples.
+
+Effect on the receiver
+----------------------
+
+The following figures come from ``signoff sim signoff/fumir.toml`` on the schematic, in the runs named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Errors
+     - Decision margin
+     - Run
+   * - rx_2mv_ripple, tt, nominal and five samples
+     - 0
+     - 116 mV nominal, 86 mV worst sample
+     - build/detector/final_s5
+   * - rx_1mv, tt
+     - 0
+     - 121 mV
+     - build/detector/final_tt
+   * - rx_2mv_ripple, ss_cold
+     - 0
+     - 66 mV
+     - build/detector/final_corners
+   * - rx_2mv_ripple, ff_hot
+     - 0
+     - 51 mV
+     - build/detector/final_corners
+
+The couplings lowered the nominal margin of rx_2mv_ripple at tt from 131 to 116 mV (runs build/detector/pair_s5 and build/detector/final_s5, both with the edge pair). The cause is not found. The first-cut d2s with the couplings gave 118 mV (run build/detector/exp_d2s_small), so the larger d2s is not the cause. Sensing resistors five times larger on the first coupling gave 117 mV (run build/detector/exp_sense500), so the load on stage 1 and on the copy node is not the cause at 100 kohm. Sensing and bias resistors of 25 kohm gave 92 mV and raised the ring's frequency at code 16 from about 52 to 55 MHz (run build/detector/exp_tau25).

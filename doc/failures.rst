@@ -86,9 +86,9 @@ The larger replica devices lowered the pole at the replica node, and at ss_cold,
 Copy-path offset read as phase
 ------------------------------
 
-A node-level rerun of sample 2 of rx_2mv_ripple at tt (the failure above) found a static offset of -39 mV at copyp and copyn, -15 mV from the copy cell, -19 mV from copy buffer 1 and -5 mV from buffer 2, against a 55 mV fundamental at 60 MHz. Each buffer gains 1.85 at DC and 1.16 at 60 MHz, so the path raises its own offset more than the signal. The offset moved the rising edge of ref 45 degrees late, beyond the 26 degree Adler angle, and the rising-edge detector read DN at every bit (16 errors, decision margin -71 mV). The detector is now an edge pair, a second pfd on the falling edges of ref and fb, and det_filter averages both through split first-section resistors, because an offset moves the two crossings by equal and opposite amounts. With the copy path unchanged, the five samples then gave 0 errors with decision margins of 120, 91, 137, 124 and 137 mV, and 131 mV on the nominal die (``signoff sim signoff/fumir.toml rx_2mv_ripple --corner tt --samples 5``, run build/detector/pair_s5). The duty of ref in sample 2 was 39.3 percent against 51.8 percent for fb.
+A node-level rerun of sample 2 of rx_2mv_ripple at tt (the failure above) found a static offset of -39 mV at copyp and copyn, -15 mV from the copy cell, -19 mV from copy buffer 1 and -5 mV from buffer 2, against a 55 mV fundamental at 60 MHz. Each buffer gains 1.85 at DC and 1.16 at 60 MHz, so the path raises its own offset more than the signal. The offset moved the rising edge of ref 45 degrees late, beyond the 26 degree Adler angle, and the rising-edge detector read DN at every bit (16 errors, decision margin -71 mV). The detector is now an edge pair, a second pfd on the falling edges of ref and fb, and det_filter averages both through split first-section resistors, because an offset moves the two crossings by equal and opposite amounts. With the copy path unchanged, the five samples then gave 0 errors with decision margins of 120, 91, 137, 124 and 137 mV, and 131 mV on the nominal die (``signoff sim signoff/fumir.toml rx_2mv_ripple --corner tt --samples 5``, run build/detector/pair_s5). The duty of ref in sample 2 was 39.3 percent against 51.8 percent for fb. The falling detector is cleared while ref and fb are both high. A scratch deck of the edge pair alone, with square inputs at 40 and 60 MHz and phases of plus and minus 5 to 45 degrees, read every phase to within 2.1 degrees at tt, ss_cold and ff_hot, with the two detectors within 0.15 degrees of each other. The same deck held ref or fb silent, low or high, for 200 ns at plus and minus 30 degrees, and both detectors read the phase again within the next 200 ns at every corner (runs build/detector/pp_tt and build/detector/pp_corners).
 
 Copy-path offset near the copy swing
 ------------------------------------
 
-The edge pair needs edges. A new copy_offset deck, with the limiter fully switched at 60 MHz, put the static offset at the d2s input at 23.9 mV (1 sigma) over 100 samples at tt against amplitudes from 68 to 122 mV, and in two samples ref did not switch at all (run build/detector/co_nom, first version of the deck with the offset read as the mean of copyp minus copyn). Coupling the copy path through 1 pF and taking each gate bias from the common mode of the stage before removed the copy cell's and buffer 1's offsets. With couplings into both buffers, the offset at the d2s input fell to 10.9 mV (run build/detector/draft_tt), and with a third coupling into the d2s, what remained was the d2s's own input offset, 9.0 mV over 40 samples (run build/detector/draft3_tt). The d2s pair and mirror are now three times their first area, which gave 5.9 mV over 53 samples at tt (run build/detector/draft3big). The ring's tap buffers carry the same three couplings.
+The edge pair needs edges. A new copy_offset deck, with the limiter fully switched at 60 MHz, put the static offset at the d2s input at 23.9 mV (1 sigma) over 100 samples at tt against amplitudes from 68 to 122 mV, and in two samples ref did not switch at all (run build/detector/co_nom, first version of the deck with the offset read as the mean of copyp minus copyn). Coupling the copy path through 1 pF and taking each gate bias from the common mode of the stage before removed the copy cell's and buffer 1's offsets. With couplings into both buffers, the offset at the d2s input fell to 10.9 mV (run build/detector/draft_tt), and with a third coupling into the d2s, what remained was the d2s's own input offset, 9.0 mV over 40 samples (run build/detector/draft3_tt). The d2s pair and mirror are now three times their first area, which gave 5.9 mV over 53 samples at tt (run build/detector/draft3big). The ring's tap buffers carry the same three couplings. With the three couplings and the larger d2s, rx_2mv_ripple at tt gave 0 errors on the nominal die and in all five samples, with decision margins of 116 mV nominal and 119, 86, 124, 135 and 113 mV in samples 1 to 5 (run build/detector/final_s5). The copy_offset sweep then met its row at tt and ss_cold (Copy-path offset, Results).
