@@ -10,8 +10,12 @@ xdummy cp cn dp dn vbp vbn vdd vss delay_cell
 xinjd vbp vbp dp dn vbn vss inj_pair
 
 * coupling into buffer 1
+* each stage gains more at dc than at 60 mhz, so every stage is ac coupled and its gates take the common
+* mode of the stage before; only the d2s offset then reaches the decision
+* about 1 pf, a corner near 1.5 mhz with the bias resistors
 xc1 cp g1p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2 cn g1n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* about 100 kohm each, a light load on the copy node
 xr1 cp cm1 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr2 cn cm1 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr3 cm1 g1p vss sky130_fd_pr__res_high_po w=0.35 l=110
@@ -21,7 +25,7 @@ xr4 cm1 g1n vss sky130_fd_pr__res_high_po w=0.35 l=110
 xbuffer1 g1p g1n b1p b1n vbp vbn vdd vss delay_cell
 xinjb1 vbp vbp b1p b1n vbn vss inj_pair
 
-* coupling into buffer 2
+* coupling into buffer 2, same as into buffer 1
 xc3 b1p g2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc4 b1n g2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xr5 b1p cm2 vss sky130_fd_pr__res_high_po w=0.35 l=110
@@ -33,7 +37,7 @@ xr8 cm2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=110
 xbuffer2 g2p g2n b2p b2n vbp vbn vdd vss delay_cell
 xinjb2 vbp vbp b2p b2n vbn vss inj_pair
 
-* coupling into the d2s
+* coupling into the d2s, same as into buffer 1
 xc5 b2p outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc6 b2n outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xr9 b2p cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110

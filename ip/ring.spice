@@ -15,6 +15,7 @@ xinj4 vbp vbp s4p s4n vbn vss inj_pair
 
 * tap buffers
 * coupled exactly as the copy path, so both paths keep the same delay and s1 the same load as the copy node
+* about 1 pf and 100 kohm, as in the copy path
 xc1 s1p g1p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2 s1n g1n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xr1 s1p cm1 vss sky130_fd_pr__res_high_po w=0.35 l=110
