@@ -9,7 +9,7 @@ RIPPLE_LEADS = 0.5,5,10,15,20,25,30,35
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: setup rx test bench signoff pending crossings mismatch ripple-phase layout layout-png
+.PHONY: setup rx test bench signoff pending crossings mismatch ripple-phase layout layout-png copy-offset
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +25,9 @@ bench:
 
 signoff:
 	signoff run $(CONFIG)
+
+copy-offset:
+	signoff sim sweeps/copy_offset.toml copy_offset --samples 100 -j $(JOBS) --out build/copy_offset
 
 pending:
 	@cat signoff/pending

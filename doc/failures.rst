@@ -76,7 +76,7 @@ With the larger delay-cell devices and the injection tail at 12 um against the 1
 Mismatch sample 2 at 2 mV with ripple
 -------------------------------------
 
-Sample 2 of the five fixed-seed mismatch samples at tt scored 16 errors in each of three designs: the minimum-size delay cells, the larger cells with a 7 um injection tail, and the larger cells with a 9 um tail. A scratch deck of the 7 um design, with the trim code fixed at the value that the bench found and the same seed, decoded the first 14 bits of the frame correctly, at phases of 30 and minus 40 degrees, so the failure was not reproduced outside the bench and its cause is still open.
+Sample 2 of the five fixed-seed mismatch samples at tt scored 16 errors in each of three designs: the minimum-size delay cells, the larger cells with a 7 um injection tail, and the larger cells with a 9 um tail. A scratch deck of the 7 um design, with the trim code fixed at the value that the bench found and the same seed, decoded the first 14 bits of the frame correctly, at phases of 30 and minus 40 degrees, so the failure was not reproduced outside the bench. A scratch deck draws other values than the bench, so it is another die. A rerun from the sample's own run folder later found the cause (Copy-path offset read as phase).
 
 Replica loop margin at ss_cold
 ------------------------------
@@ -187,3 +187,13 @@ ff_hot_passives_high   18          0.07              14.8          52, -34
 =====================  ==========  ================  ============  ==============================
 
 At ss_cold_passives_low the ring, trimmed to 49.58 MHz, stayed locked at 1 mV down to 20.36 MHz (lag -63 degrees), and the bench stopped because its input calibration ends at 20 MHz. The ring node there swings 41 mV at code 16, with the replica drop at 0.33 V, so the ring is close to its oscillation limit and is pulled far by the injection. This is still open.
+
+Copy-path offset read as phase
+------------------------------
+
+A node-level rerun of sample 2 of rx_2mv_ripple at tt (the failure above) found a static offset of -39 mV at copyp and copyn, -15 mV from the copy cell, -19 mV from copy buffer 1 and -5 mV from buffer 2, against a 55 mV fundamental at 60 MHz. Each buffer gains 1.85 at DC and 1.16 at 60 MHz, so the path raises its own offset more than the signal. The offset moved the rising edge of ref 45 degrees late, beyond the 26 degree Adler angle, and the rising-edge detector read DN at every bit (16 errors, decision margin -71 mV). The detector is now an edge pair, a second pfd on the falling edges of ref and fb, and det_filter averages both through split first-section resistors, because an offset moves the two crossings by equal and opposite amounts. With the copy path unchanged, the five samples then gave 0 errors with decision margins of 120, 91, 137, 124 and 137 mV, and 131 mV on the nominal die (``signoff sim signoff/fumir.toml rx_2mv_ripple --corner tt --samples 5``, run build/detector/pair_s5). The duty of ref in sample 2 was 39.3 percent against 51.8 percent for fb. The falling detector is cleared while ref and fb are both high. A scratch deck of the edge pair alone, with square inputs at 40 and 60 MHz and phases of plus and minus 5 to 45 degrees, read every phase to within 2.1 degrees at tt, ss_cold and ff_hot, with the two detectors within 0.15 degrees of each other. The same deck held ref or fb silent, low or high, for 200 ns at plus and minus 30 degrees, and both detectors read the phase again within the next 200 ns at every corner (runs build/detector/pp_tt and build/detector/pp_corners).
+
+Copy-path offset near the copy swing
+------------------------------------
+
+The edge pair needs edges. A new copy_offset deck, with the limiter fully switched at 60 MHz, put the static offset at the d2s input at 23.9 mV (1 sigma) over 100 samples at tt against amplitudes from 68 to 122 mV, and in two samples ref did not switch at all (run build/detector/co_nom, first version of the deck with the offset read as the mean of copyp minus copyn). Coupling the copy path through 1 pF and taking each gate bias from the common mode of the stage before removed the copy cell's and buffer 1's offsets. With couplings into both buffers, the offset at the d2s input fell to 10.9 mV (run build/detector/draft_tt), and with a third coupling into the d2s, what remained was the d2s's own input offset, 9.0 mV over 40 samples (run build/detector/draft3_tt). The d2s pair and mirror are now three times their first area, which gave 5.9 mV over 53 samples at tt (run build/detector/draft3big). The ring's tap buffers carry the same three couplings. With the three couplings and the larger d2s, rx_2mv_ripple at tt gave 0 errors on the nominal die and in all five samples, with decision margins of 116 mV nominal and 119, 86, 124, 135 and 113 mV in samples 1 to 5 (run build/detector/final_s5). The copy_offset sweep then met its row at tt and ss_cold (Copy-path offset, Results).
