@@ -49,7 +49,7 @@ def receiver_deck(env, phase, amplitude, stop, ripple):
 {env.includes()}
 
 * supply, reference and pins
-vsupply vsupply 0 {supply(env.vdd, ripple, FRAME_START)}
+vsupply vsupply 0 {supply(env.vdd, ripple, FRAME_START, lead=env.ripple_lead)}
 rsupply vsupply vdd {SUPPLY_RESISTANCE}
 vref vref 0 dc {env.vdd}
 iref vref ibias 10u
@@ -128,6 +128,8 @@ def run(level, ripple, lead_in=True):
     report("trim_windows", windows)
     report("pin_mv", float(np.mean(peaks)) * 1e3)
     report("pin_spread_mv", float(np.max(peaks) - np.min(peaks)) * 1e3)
+    if ripple:
+        report("ripple_lead_ns", env.ripple_lead * 1e9)
     report("transient_seconds", elapsed)
     report("seconds_per_us", elapsed / (time[-1] * 1e6))
     session.close()
