@@ -8,22 +8,23 @@ RIPPLE_LEADS = 0.5,5,10,15,20,25,30,35
 
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
+LAYOUT = build/layout/preamp.gds
 
 .PHONY: setup rx test bench signoff pending crossings mismatch ripple-phase layout layout-png copy-offset
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-rx:
+rx: $(LAYOUT)
 	signoff sim $(CONFIG) rx_1mv --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-bench:
+bench: $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: $(LAYOUT)
 	signoff run $(CONFIG)
 
 copy-offset:
@@ -33,27 +34,31 @@ pending:
 	@cat signoff/pending
 
 # magic exits 0 after a script error, so the gds must be new
+# always redrawn, as CI does before sign-off
 layout:
+	rm -f $(LAYOUT)
+	$(MAKE) $(LAYOUT)
+
+$(LAYOUT): layout/preamp.tcl
 	mkdir -p build/layout
-	rm -f build/layout/preamp.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/preamp.tcl > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
-	@test -s build/layout/preamp.gds || (cat build/layout.log; echo "error: layout/preamp.tcl wrote no build/layout/preamp.gds"; exit 1)
+	@test -s $(LAYOUT) || (cat build/layout.log; echo "error: layout/preamp.tcl wrote no $(LAYOUT)"; exit 1)
 	@grep "^preamp:" build/layout.log
 
 layout-png: layout
 	$(PYTHON_EXE) layout/preamp_png.py
 
 # sweeps outside CI; a missed row is recorded, a run that printed nothing fails the record
-crossings:
+crossings: $(LAYOUT)
 	-signoff sim sweeps/crossings.toml preamp_ac loops startup lock rx_2mv_ripple --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners
 	$(PYTHON) -m fumir.record doc/crossings.rst "Crossings of the operating ranges" "make crossings" build/crossings/corners
 
-mismatch:
+mismatch: $(LAYOUT)
 	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 30 -j $(JOBS) --out build/mismatch/vdd_1.80
 	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 10 --at vdd=1.62 -j $(JOBS) --out build/mismatch/vdd_1.62
 	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 10 --at vdd=1.98 -j $(JOBS) --out build/mismatch/vdd_1.98
 	$(PYTHON) -m fumir.record doc/mismatch.rst "Mismatch samples at 2 mV with ripple" "make mismatch" build/mismatch/vdd_1.80 build/mismatch/vdd_1.62 build/mismatch/vdd_1.98
 
-ripple-phase:
+ripple-phase: $(LAYOUT)
 	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 0 --at ripple_lead_ns=$(RIPPLE_LEADS) -j $(JOBS) --out build/ripple_phase
 	$(PYTHON) -m fumir.record doc/ripple_phase.rst "Ripple phase against the bit clock" "make ripple-phase" build/ripple_phase
