@@ -10,7 +10,7 @@ MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 LAYOUT = build/layout/preamp.gds
 
-.PHONY: setup rx test bench signoff pending crossings mismatch ripple-phase layout layout-png copy-offset
+.PHONY: setup rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -54,10 +54,14 @@ crossings: $(LAYOUT)
 	$(PYTHON) -m fumir.record doc/crossings.rst "Crossings of the operating ranges" "make crossings" build/crossings/corners
 
 mismatch: $(LAYOUT)
-	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 30 -j $(JOBS) --out build/mismatch/vdd_1.80
-	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 10 --at vdd=1.62 -j $(JOBS) --out build/mismatch/vdd_1.62
-	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 10 --at vdd=1.98 -j $(JOBS) --out build/mismatch/vdd_1.98
+	$(MAKE) -j3 mismatch-1.80 mismatch-1.62 mismatch-1.98
 	$(PYTHON) -m fumir.record doc/mismatch.rst "Mismatch samples at 2 mV with ripple" "make mismatch" build/mismatch/vdd_1.80 build/mismatch/vdd_1.62 build/mismatch/vdd_1.98
+
+mismatch-1.80:
+	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 30 -j $(JOBS) --out build/mismatch/vdd_1.80
+
+mismatch-1.62 mismatch-1.98: mismatch-%:
+	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 10 --at vdd=$* -j $(JOBS) --out build/mismatch/vdd_$*
 
 ripple-phase: $(LAYOUT)
 	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 0 --at ripple_lead_ns=$(RIPPLE_LEADS) -j $(JOBS) --out build/ripple_phase
