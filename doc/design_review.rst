@@ -104,3 +104,65 @@ A second reading of the plan found two more cases, DR11 and DR12.
      - preamp_ac, preamp_psrr and rx_2mv_ripple are to use the preamplifier netlist extracted in the same run,
        fail when it is missing and print which netlist they used.
      - not built yet (the drawn preamplifier and extracted_preamp_benches in the pending list).
+
+The first landing was reviewed again at the schematic level, with its failing mismatch sample rerun from its own run
+folder, and the falling-edge detector that answers it was read against the specification and the plan. Six more
+cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - In mismatch sample 2 at tt with 2 mV and ripple, the copy path's DC offset (-39 mV at copyp and copyn against
+       a 55 mV copy signal at 60 MHz) moved ref's rising edge 45 degrees late, past the 26 degree Adler angle, so
+       every bit read 0. The copy buffers gain more at DC than at 60 MHz, so they add offset faster than signal.
+     - serious
+     - A second detector works on the falling edges of ref and fb, and the filter sums both, so the duty error of
+       the copy path and of both d2s cancels.
+     - row rx_2mv_mismatch (five fixed-seed samples at tt), and ``make mismatch`` over 30 samples at 1.8 V and 10
+       at 1.62 and 1.98 V (Mismatch samples at 2 mV with ripple). The receiver benches print ref_duty_pct and
+       fb_duty_pct, so a duty error names itself.
+   * - DR14
+     - The edge pair cancels an offset only while the copy signal still crosses it. At 55 mV of offset ref has no
+       edges, the falling detector holds DN and every 1 reads 0.
+     - serious
+     - The copy path's 3 sigma offset must stay at most half the copy node's 60 MHz amplitude at tt and ss_cold,
+       met at the source: the copy path is AC coupled at three points with twins on the ring's taps, and the d2s
+       pair has three times its first area, so only the d2s offset is left.
+     - ``make copy-offset``, 100 fixed-seed samples of the copy path at tt and ss_cold against its own row on the
+       offset over the amplitude (Copy-path offset, Results).
+   * - DR15
+     - At tt and 1.98 V, mismatch sample 5 read a 0 as 1 with fp - fn at +227 mV, and sample 1 passed with only
+       14.5 mV. A wrong sign that large is no offset.
+     - moderate
+     - A rerun of both samples found the detector's reset released by the first flip-flop to clear, which left the
+       other one set for half a period. The reset is now held until both masters have cleared (Design failures,
+       Detector reset released by the first side to clear).
+     - rerun of both samples after the fix (0 errors, margins of 154 and 79 mV); ``make mismatch`` at 1.62 and
+       1.98 V.
+   * - DR16
+     - The preamplifier benches loaded the outputs with an ideal 100 fF and fed nb from an ideal diode, so the
+       gain and supply rejection were not those of the loaded block.
+     - moderate
+     - preamp_ac and preamp_psrr load the preamplifier with the limiter and take nb from the bias block.
+     - rows preamp_gain and preamp_psrr, whose decks now carry those loads.
+   * - DR17
+     - With 24.5 dB of common-mode loop gain at ss_cold, the output common mode missed vcm by 110 mV.
+     - moderate
+     - The loop gain was not raised, because every larger gain tried cost the second loop its phase margin at
+       ff_hot (Design failures, Common-mode error at ss_cold). The error is bounded from the headroom at the
+       operating point instead.
+     - the project's own row preamp_cm_error (preamp_ac.cm_error_mv at most 150 mV) at every corner.
+   * - DR18
+     - The lock bench printed a bisection step of 0.78 MHz while its step was 1.5625 MHz, so every lock figure sat
+       on a 1.56 MHz grid.
+     - moderate
+     - Six halvings of the 5 to 30 MHz bracket, and the bench prints the widest bracket that it ended with.
+     - the lock bench prints bisection_step_mhz, 0.39 MHz at tt (``signoff sim signoff/fumir.toml lock --corner
+       tt``); tests/test_lock.py holds the bracket to 0.5 MHz on synthetic edges.
