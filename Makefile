@@ -5,6 +5,7 @@ PYTHON ?= python3
 JOBS ?= 8
 CROSSINGS = ss_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 RIPPLE_LEADS = 0.5,5,10,15,20,25,30,35
+CROSSING_FIGURES = --require rx_2mv_ripple:bit_errors --require lock:lock_range_mhz --require startup:ring_start_ns --require preamp_ac:gain_db --require loops:pm_cmfb2_deg
 
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
@@ -51,11 +52,11 @@ layout-png: layout
 # sweeps outside CI; a missed row is recorded, a run that printed nothing fails the record
 crossings: $(LAYOUT)
 	-signoff sim sweeps/crossings.toml preamp_ac loops startup lock rx_2mv_ripple --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners
-	$(PYTHON) -m fumir.record doc/crossings.rst "Crossings of the operating ranges" "make crossings" build/crossings/corners
+	$(PYTHON) -m fumir.record $(CROSSING_FIGURES) doc/crossings.rst "Crossings of the operating ranges" "make crossings" build/crossings/corners
 
 mismatch: $(LAYOUT)
 	$(MAKE) -j3 mismatch-1.80 mismatch-1.62 mismatch-1.98
-	$(PYTHON) -m fumir.record doc/mismatch.rst "Mismatch samples at 2 mV with ripple" "make mismatch" build/mismatch/vdd_1.80 build/mismatch/vdd_1.62 build/mismatch/vdd_1.98
+	$(PYTHON) -m fumir.record --require rx_2mv_ripple:bit_errors doc/mismatch.rst "Mismatch samples at 2 mV with ripple" "make mismatch" build/mismatch/vdd_1.80 build/mismatch/vdd_1.62 build/mismatch/vdd_1.98
 
 mismatch-1.80:
 	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 30 -j $(JOBS) --out build/mismatch/vdd_1.80
@@ -65,4 +66,4 @@ mismatch-1.62 mismatch-1.98: mismatch-%:
 
 ripple-phase: $(LAYOUT)
 	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 0 --at ripple_lead_ns=$(RIPPLE_LEADS) -j $(JOBS) --out build/ripple_phase
-	$(PYTHON) -m fumir.record doc/ripple_phase.rst "Ripple phase against the bit clock" "make ripple-phase" build/ripple_phase
+	$(PYTHON) -m fumir.record --require rx_2mv_ripple:bit_errors doc/ripple_phase.rst "Ripple phase against the bit clock" "make ripple-phase" build/ripple_phase

@@ -26,17 +26,36 @@ def test_least_and_greatest_in_either_order():
 def test_runs_of_a_folder(tmp_path):
     make_run(tmp_path, "rx", "tt_sample_1", "bit_errors = 0\n")
     make_run(tmp_path, "loops", "tt", "pm_cmfb1_deg = 60\n", log="run.log")
-    assert record.runs(tmp_path) == {("loops", "tt"): {"pm_cmfb1_deg": 60.0}, ("rx", "tt_sample_1"): {"bit_errors": 0.0}}
+    found, unfinished = record.runs(tmp_path)
+    assert found == {("loops", "tt"): {"pm_cmfb1_deg": 60.0}, ("rx", "tt_sample_1"): {"bit_errors": 0.0}}
+    assert unfinished == []
 
 
-def test_garbled_or_missing_runs_fail(tmp_path):
+def test_a_missing_folder_fails(tmp_path):
     with pytest.raises(record.RecordError):
         record.runs(tmp_path)
-    make_run(tmp_path, "rx", "tt", "Segmentation fault\n")
-    with pytest.raises(record.RecordError):
-        record.runs(tmp_path)
+
+
+def test_a_garbled_run_is_listed_and_fails_the_page(tmp_path):
+    make_run(tmp_path, "rx", "tt", "bit_errors = 0\n")
+    make_run(tmp_path, "rx", "ss_cold", "trim window: code 16 50.1 MHz\nSegmentation fault\n")
+    (tmp_path / "spec" / "table.md").write_text("| Row |\n")
+    found, unfinished = record.runs(tmp_path)
+    assert list(found) == [("rx", "tt")]
+    assert unfinished == [("rx", "ss_cold", "figures missing, last line: Segmentation fault")]
+    target = tmp_path / "page.rst"
+    assert record.main([str(target), "Title", "make it", str(tmp_path)]) == 1
+    assert "Segmentation fault" in target.read_text()
 
 
 def test_a_figure_nobody_printed_fails():
     with pytest.raises(record.RecordError):
         record.least({("rx", "a"): {"margin": 1.0}}, "bit_errors")
+
+
+def test_a_run_without_its_required_figure_is_unfinished(tmp_path):
+    make_run(tmp_path, "rx", "tt", "preamp_extracted = 1\nbit_errors = 0\n")
+    make_run(tmp_path, "rx", "tt_sample_1", "preamp_extracted = 1\ntrim window: code 16 50.1 MHz\n")
+    found, unfinished = record.runs(tmp_path, {"rx": ["bit_errors"]})
+    assert list(found) == [("rx", "tt")]
+    assert unfinished == [("rx", "tt_sample_1", "figures missing, last line: trim window: code 16 50.1 MHz")]
