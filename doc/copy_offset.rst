@@ -52,7 +52,7 @@ sweeps/copy_offset.toml runs the deck over 100 fixed-seed mismatch samples at tt
 Results
 -------
 
-The sweep was run as ``make copy-offset JOBS=1``, which is ``signoff sim sweeps/copy_offset.toml copy_offset --samples 100 -j 1 --out build/copy_offset``, on the schematic. All 200 samples gave every figure.
+The sweep was run as ``make copy-offset JOBS=1``, which is ``signoff sim sweeps/copy_offset.toml copy_offset --samples 100 -j 1 --out build/copy_offset``, on the schematic of the receiver with the tracking tail-current reference of the trim DAC. All 200 samples gave every figure.
 
 .. list-table::
    :header-rows: 1
@@ -66,23 +66,23 @@ The sweep was run as ``make copy-offset JOBS=1``, which is ``signoff sim sweeps/
      - offset_ratio, mean plus and minus 3 sigma
      - ref duty
    * - tt
-     - 2.8 mV
-     - 5.8 mV
-     - -14.6 to 20.2 mV
-     - 51.1 mV
-     - 67.6 mV
-     - -0.22 to 0.30
-     - 48.6 to 63.0 %
+     - 2.5 mV
+     - 5.3 mV
+     - -13.4 to 18.5 mV
+     - 41.7 mV
+     - 55.1 mV
+     - -0.24 to 0.34
+     - 48.2 to 64.7 %
    * - ss_cold
-     - 1.6 mV
-     - 6.1 mV
-     - -16.7 to 19.9 mV
-     - 34.3 mV
-     - 44.1 mV
-     - -0.38 to 0.45
-     - 41.1 to 64.2 %
+     - 1.3 mV
+     - 5.6 mV
+     - -15.5 to 18.1 mV
+     - 26.5 mV
+     - 36.0 mV
+     - -0.43 to 0.51
+     - 41.0 to 67.4 %
 
-The row is met at both corners. At ss_cold the margin is small, and the 3 sigma offset (19.9 mV) exceeds half of the least amplitude of any sample (17.2 mV), though not half of the mean amplitude (22.1 mV). The worst single sample at ss_cold has a ratio of 0.33.
+The row is met at tt and missed at ss_cold, where the mean plus 3 sigma of the ratio is 0.508 against 0.5. The worst single sample at ss_cold has a ratio of 0.40. The offset is what it was before the tracking reference, but the copy amplitude at ss_cold fell from a mean of 44.1 mV to 36.0 mV after that change, for a reason not traced yet. The same sweep before that change, on the detector's own branch, gave -0.22 to 0.30 at tt and -0.38 to 0.45 at ss_cold, with a least amplitude of 51.1 and 34.3 mV.
 
 Before the couplings, the same deck with the offset read as the mean of the copy output gave 23.9 mV (1 sigma) at tt, and ref did not switch in two of the 100 samples.
 

@@ -186,7 +186,7 @@ ss_cold_passives_low   10          0.42              none          bench error
 ff_hot_passives_high   18          0.07              14.8          52, -34
 =====================  ==========  ================  ============  ==============================
 
-At ss_cold_passives_low the ring, trimmed to 49.58 MHz, stayed locked at 1 mV down to 20.36 MHz (lag -63 degrees), and the bench stopped because its input calibration ends at 20 MHz. The ring node there swings 41 mV at code 16, with the replica drop at 0.33 V, so the ring is close to its oscillation limit and is pulled far by the injection. This is still open.
+At ss_cold_passives_low the ring, trimmed to 49.58 MHz, stayed locked at 1 mV down to 20.36 MHz (lag -63 degrees), and the bench stopped because its input calibration ends at 20 MHz. The ring node there swings 41 mV at code 16, with the replica drop at 0.33 V, so the ring is close to its oscillation limit and is pulled far by the injection. The lock bench now calibrates its source from 10 to 90 MHz, so the search can reach f0 minus 30 MHz on either side. In ``make crossings`` on the final design, the start-up bench at the same crossing (trim code 0) ended with the ring's oscillation not steady over the last periods. Neither case has had a node-level rerun yet, and both are open in the pending list.
 
 Copy-path offset read as phase
 ------------------------------
