@@ -1,42 +1,43 @@
 # Fumir
 
-Fumir is a body-coupled BFSK receiver IP in SKY130 on the 1.8 V devices. It demodulates 5 Mb/s binary FSK, 0 at 40 MHz and 1 at 60 MHz, from a capacitive body channel, at 1.62 to 1.98 V and 0 to 85 C. The tone injection-locks a trimmed four-stage differential ring that runs free at 50 MHz. A copy cell reproduces the phase that the injected current alone would give the ring's first node, and the sign of the Adler angle between ring and copy is the bit: the ring lags at 60 MHz and leads at 40 MHz. Everything up to the phase detector is fully differential, so supply ripple reaches the decision only through mismatch.
+Fumir is a body-coupled BFSK receiver IP in SKY130 on the 1.8 V devices. It demodulates 5 Mb/s binary FSK, 0 at 40 MHz and 1 at 60 MHz, from a capacitive body channel, at 1.62 to 1.98 V and 0 to 85 C. The tone injection-locks a trimmed four-stage differential ring that runs free at 50 MHz. A copy cell reproduces the phase that the injected current alone would give the ring's first node, and the sign of the Adler angle between ring and copy is the bit: the ring lags at 60 MHz and leads at 40 MHz. Everything up to the phase detector is fully differential, so supply ripple reaches the decision only through mismatch. The detector is a pair of phase-frequency detectors, one on the rising and one on the falling edges, so a static offset in either path, which moves the two edges in opposite directions, cancels in the filter.
 
 ```
-         preamp                     limiter        ring, replica_bias, trim_dac
-inp ──► stage 1 ─C─ stage 2 ──────► 2 cells ──┬──► inj_pair → stage 1 … 4 ──► 2 buffers ──► d2s ──┬──► ring_clk
-inn ──► cmfb_amp 1  cmfb_amp 2      (inj_en)  │                                                    │ fb
-        cm_ref                                └──► copy_cell → 2 buffers ──────────────────► d2s ──┤ ref
-                                                                                                    ▼
-                                          clk ──► comparator ◄── fp, fn ── det_filter ◄── UP, DN ── pfd
-                                                      │
-                                                     data
+         preamp (drawn)             limiter        ring, replica_bias, trim_dac
+inp ──► stage 1 ─C─ stage 2 ──────► 2 cells ──┬──► inj_pair → stage 1 … 4 ─C─► 2 buffers ─C─► d2s ──┬──► ring_clk
+inn ──► cmfb_amp 1  cmfb_amp 2      (inj_en)  │                                                      │ fb
+        cm_ref                                └──► copy_cell ─C─► 2 buffers ─C────────────────► d2s ──┤ ref
+                                                                                                       ▼
+                               clk ──► comparator ◄── fp, fn ── det_filter ◄── UP, DN rise and fall ── edge_pair
+                                           │
+                                          data
 ```
+
+C marks an AC coupling. The copy path and the ring's tap buffers carry the same three couplings, so both paths keep the same delay and only the d2s offset reaches the detector.
 
 ## Results
 
-Each figure is from the schematic (no block is drawn yet) in the run named, on 2026-12-22 at the corner named. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C, ff_hot is ff at 1.98 V and 85 C.
+Each figure is from the CI run of `.ci/run` on a clean clone of commit 06fb6e7, on 2026-12-23, which ran `signoff run signoff/fumir.toml` (last line SIGNOFF OPEN, every failure on the pending list) and `signoff run signoff/preamp.toml` (SIGNOFF PASS). The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| errors at 1 mV peak, 31-bit PRBS5 | at most 0 | 0 | 0 (stretch) | 0 (stretch) | met at tt |
-| errors at 2 mV peak with 50 mV ripple | at most 0 | 0 | 0 | 0 | met on the schematic; the extracted preamplifier is not drawn yet |
-| errors at 2 mV with ripple, worst of 5 mismatch samples at tt | at most 0 | 16 (sample 2) | | | not met, listed in pending |
-| preamplifier gain at 60 MHz | at least 30 dB | 37.0 dB | 38.2 dB | 34.6 dB | met on the schematic |
-| supply rejection at 50 MHz, worst of 5 mismatch samples at tt | at least 35 dB | 37.6 dB | | | met on the schematic |
-| phase margin, first common-mode loop | at least 55 deg | 108.6 | 113.9 | 109.2 | met |
-| phase margin, second common-mode loop | at least 55 deg | 65.0 | 73.4 | 59.4 | met |
-| phase margin, replica loop, worse of codes 0 and 31 | at least 55 deg | 82.9 | 60.3 | 88.7 | met |
-| loops settled after the supply ramp | at most 2000 ns | 1371 | 1417 | 1372 | met |
-| ring running after the supply ramp | at most 2000 ns | 1119 | 1422 | 832 | met |
-| one-sided lock range at 2 mV, smaller side | at least 10 MHz | 14.4 | 19.1 | 14.4 | met |
-| power | at most 3.6 mW | 2.49 mW | 2.07 mW | 3.20 mW | met at tt |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| errors at 1 mV peak, 31-bit PRBS5 | at most 0 | 0 | 0 (stretch) | 0 (stretch) | extracted preamplifier | met |
+| errors at 2 mV peak with 50 mV ripple | at most 0 | 0 | 0 | 0 | extracted preamplifier | met |
+| errors at 2 mV with ripple, worst of 5 mismatch samples at tt | at most 0 | 0 | | | extracted preamplifier | met |
+| preamplifier gain at 60 MHz | at least 30 dB | 32.7 dB | 33.8 dB | 30.4 dB | extracted | met |
+| supply rejection at 50 MHz, worst of 10 mismatch samples at tt | at least 35 dB | 40.0 dB | | | extracted | met |
+| phase margin, first common-mode loop | at least 55 deg | 88.3 | 93.3 | 86.5 | schematic | met |
+| phase margin, second common-mode loop | at least 55 deg | 61.8 | 69.4 | 56.3 | schematic | met |
+| phase margin, replica loop, worse of codes 0 and 31 | at least 55 deg | 88.2 | 87.5 | 88.9 | schematic | met |
+| loops settled after the supply ramp | at most 2000 ns | 1377 | 1589 | 1378 | extracted preamplifier | met |
+| ring running after the supply ramp | at most 2000 ns | 1327 | 1711 | 1076 | extracted preamplifier | met |
+| one-sided lock range at 2 mV, smaller side | at least 10 MHz | 20.2 | 23.4 | 14.4 | extracted preamplifier | met |
+| power | at most 3.6 mW | 2.48 mW | 2.10 mW | 3.01 mW | extracted preamplifier | met at tt |
+| common-mode error of the preamplifier (the project's own row) | at most 150 mV | 49.7 | 107.4 | 4.2 | extracted | met |
 
-Other figures from the same run at tt: decision margin 141 mV at 1 mV and 131 mV at 2 mV with ripple (the worst mid-bit filter difference over the record, 82 mV at ss_cold), trim code 12 at 49.71 MHz, one-sided lock range 14.4 MHz at 1 mV, Adler angles of 31 and minus 34 degrees at 60 and 40 MHz, and minus 4.5 degrees between the paths with injection at the trimmed free-running frequency.
+Other figures from the same run: decision margins at 2 mV with ripple of 94, 62 and 172 mV at tt, ss_cold and ff_hot, and 110, 114, 89, 133 and 99 mV in mismatch samples 1 to 5; 116 mV at 1 mV and tt. Trim codes 11, 16 and 8 with residuals of 0.25, 0.34 and 0.43 MHz. Adler angles of 22 and minus 39 degrees at 60 and 40 MHz at tt, minus 6.9 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 15.6 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.4 and 54.9% at tt. Supply rejection ranged from 40.0 to 53.8 dB over the ten samples.
 
-The run was `signoff run signoff/fumir.toml` on the commit that added the replica loop's 9 pF capacitor. Its verdict was SIGNOFF FAIL, on rx_2mv_mismatch alone before that row was entered in `signoff/pending`. The model, the drawn preamplifier, the trim logic and the planted faults are not built, and their rows are open.
-
-The whole list of what is not met or not built is `signoff/pending`, which CI prints.
+The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built. Their rows, the crossing that still fails, the sweeps that were stopped unfinished and the copy-path budget missed at ss_cold are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -47,7 +48,7 @@ The subcircuit line is `.subckt fumir_rx vdd vss inp inn ibias trim4 trim3 trim2
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | electrodes, AC coupled, biased on chip |
 | ibias | input | 10 uA reference current into a diode-connected NMOS |
-| trim4 to trim0 | input | ring tail-current trim, CMOS levels, trim4 is the MSB, about 1 MHz a code at tt |
+| trim4 to trim0 | input | ring tail-current trim, CMOS levels, trim4 is the MSB, each code 2% of the tail current at code 16 (about 1 MHz at tt) |
 | inj_en | input | high to inject; held low during the trim search, so a tone already present does not pull the ring |
 | clk | input | 5 MHz bit clock, rising at mid-bit |
 | data | output | 1 for the 60 MHz tone, valid from clk rising plus the comparator delay to the next rising edge |
@@ -55,10 +56,10 @@ The subcircuit line is `.subckt fumir_rx vdd vss inp inn ibias trim4 trim3 trim2
 
 ## Polarity
 
-| Tone | Ring against copy | pfd | det_filter | data |
+| Tone | Ring against copy | edge_pair | det_filter | data |
 |---|---|---|---|---|
-| 60 MHz | lags | UP pulses | fp above fn | 1 |
-| 40 MHz | leads | DN pulses | fn above fp | 0 |
+| 60 MHz | lags | UP pulses on both edges | fp above fn | 1 |
+| 40 MHz | leads | DN pulses on both edges | fn above fp | 0 |
 
 ## Use
 
@@ -67,34 +68,53 @@ python3 -m pip install -r requirements.txt && make rx
 make test
 ```
 
-The first command runs the receiver at 1 mV and tt (trim, source calibration and the 35-bit frame in one transient). The second runs the measurement code's tests. `make bench BENCH=lock CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every row at every corner.
+The first command draws the preamplifier and runs the receiver at 1 mV and tt (trim, source calibration and the 35-bit frame in one transient). The second runs the measurement code's tests. `make bench BENCH=lock CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every row at every corner.
 
-The project needs ngspice with its shared library, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, this machine's sign-off command. `signoff run signoff/fumir.toml` simulates every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with its shared library, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, this machine's sign-off command. `signoff run signoff/fumir.toml` simulates every bench at every corner and judges each figure against the specification's limits, and `signoff run signoff/preamp.toml` checks the drawn preamplifier (DRC, LVS, C-only extraction and its gain). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+| Target | What it runs |
+|---|---|
+| `make layout` | draws the preamplifier from layout/preamp.tcl into build/layout/preamp.gds |
+| `make layout-png` | redraws doc/preamp_layout.png with KLayout |
+| `make crossings` | preamp_ac, loops, startup, lock and rx_2mv_ripple at the eight crossings of sweeps/crossings.toml |
+| `make mismatch` | rx_2mv_ripple over 30 fixed-seed samples at tt and 1.8 V, and the first 10 at 1.62 and 1.98 V |
+| `make ripple-phase` | rx_2mv_ripple at tt with the ripple edge 0.5 to 35 ns ahead of each clk edge |
+| `make copy-offset` | the copy path's offset against its 60 MHz amplitude over 100 samples at tt and ss_cold |
+
+The sweeps run outside CI. Their records are written by fumir/record.py into the pages Crossings of the operating ranges, Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock, and the copy-path sweep is described in Copy-path offset.
+
+## Layout
+
+The preamplifier with both common-mode loops, cm_ref, the coupling capacitors and the bias resistors is drawn by layout/preamp.tcl on the kit's device generators. Both input pairs are common-centroid with dummies at the ends, the two halves are mirror images, and every differential pair of nets runs side by side between vss shields. The extracted netlist (capacitance only) replaces the schematic in every bench that includes the preamplifier, and those benches print `preamp_extracted = 1` and fail on any other netlist. The loops bench breaks the common-mode loops with Tian probes, which an extracted subcircuit can't take, so it stays a schematic deck of the leaf cells with the extraction's net capacitances as its wire estimates.
+
+![preamplifier layout](doc/preamp_layout.png)
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | ip/ | one block a file, hand-written SPICE on the kit's devices |
-| benches/ | plain ngspice decks: preamp_ac, preamp_psrr, loops |
-| fumir/ | the command benches (rx, lock, startup) with source generation, trim search, period timing and scoring |
-| tests/ | pytest tests of the measurement code; test inputs in tests/cases |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| layout/ | the preamplifier's Magic script and the KLayout script that draws its picture |
+| benches/ | plain ngspice decks: preamp_ac, preamp_psrr, loops, copy_offset |
+| fumir/ | the command benches (rx, lock, startup) with source generation, trim search, period timing, scoring, the extracted-netlist check and the sweep records |
+| tests/ | pytest tests of the measurement code; test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the configurations, the locked limits and the pending list |
+| sweeps/ | configurations of the sweeps that CI does not run |
+| doc/ | design review, design failures, the sweep records and the layout picture |
 
 ## Trim
 
 The benches trim as the on-chip search will: successive approximation from code 16, MSB first, then the nearer of c and c + 1. Each window lasts 0.5 us, the first 0.15 us is skipped, and ten ring periods are timed from interpolated crossings of ring_clk. Codes are applied with `alter` on the pin sources inside the one transient, so the mismatch sample is kept. The bench fails on a residual over 0.7 MHz or on a code pinned at 0 or 31.
 
+The ring runs close to its small-signal limit, so its frequency follows the conductance of its loads, which falls when hot. The tail current therefore comes from a reference that rises with temperature, with the poly and MIM corner and at the fast corner, and each code is 2% of the tail current at code 16 at every corner.
+
 ## CPU
 
-Measured in the same run, with eight benches sharing eight cores.
+Measured in the same CI run, with eight benches sharing eight cores. The whole `.ci/run` took 20 min 25 s.
 
 | Bench | Circuit | Simulated us a run | Seconds a simulated us | Runs in CI |
 |---|---|---|---|---|
-| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 21 at tt alone, 24 to 39 when eight share the cores | 11 |
-| lock | preamplifier to both d2s | about 21 | 8 | 3 |
+| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 47 to 52 | 11 |
+| lock | preamplifier to both d2s | about 26 | 14 to 15 | 3 |
 | startup | whole receiver | 3 | | 3 |
-| loops, preamp_ac, preamp_psrr | AC decks | | | 3, 3, 3 plus 10 samples |
-
-The whole `signoff run` took 9 min 4 s of wall time (57 min of CPU).
+| loops, preamp_ac, preamp_psrr | AC decks | | | 3, 3, 10 samples |
