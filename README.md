@@ -37,7 +37,7 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit 06fb6e7, 
 
 Other figures from the same run: decision margins at 2 mV with ripple of 94, 62 and 172 mV at tt, ss_cold and ff_hot, and 110, 114, 89, 133 and 99 mV in mismatch samples 1 to 5; 116 mV at 1 mV and tt. Trim codes 11, 16 and 8 with residuals of 0.25, 0.34 and 0.43 MHz. Adler angles of 22 and minus 39 degrees at 60 and 40 MHz at tt, minus 6.9 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 15.6 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.4 and 54.9% at tt. Supply rejection ranged from 40.0 to 53.8 dB over the ten samples.
 
-The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built. Their rows, the crossing that still fails, the sweeps that were stopped unfinished and the copy-path budget missed at ss_cold are listed in `signoff/pending`, which CI prints.
+The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built. Their rows, the start-up that still fails at one crossing (ss at 1.62 V and 0 C with low passives), the mismatch sweep that was stopped after 9 of its 53 runs and the copy-path budget missed at ss_cold are listed in `signoff/pending`, which CI prints. Every other run of the crossings and all eight ripple leads gave 0 errors (least margins 59 and 93 mV), as recorded in Crossings of the operating ranges and Ripple phase against the bit clock.
 
 ## Ports
 
