@@ -54,8 +54,10 @@ crossings: $(LAYOUT)
 	-signoff sim sweeps/crossings.toml preamp_ac loops startup lock rx_2mv_ripple --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners
 	$(PYTHON) -m fumir.record $(CROSSING_FIGURES) doc/crossings.rst "Crossings of the operating ranges" "make crossings" build/crossings/corners
 
+# one supply after the other, so that no more than JOBS simulations share the machine and none nears
+# the rx benches' 30-minute limit
 mismatch: $(LAYOUT)
-	$(MAKE) -j3 mismatch-1.80 mismatch-1.62 mismatch-1.98
+	$(MAKE) -j1 mismatch-1.80 mismatch-1.62 mismatch-1.98
 	$(PYTHON) -m fumir.record --require rx_2mv_ripple:bit_errors doc/mismatch.rst "Mismatch samples at 2 mV with ripple" "make mismatch" build/mismatch/vdd_1.80 build/mismatch/vdd_1.62 build/mismatch/vdd_1.98
 
 mismatch-1.80:

@@ -1,7 +1,7 @@
 Copy-path offset
 ================
 
-The copy node carries the injected current alone, so it swings far less than the ring. At 60 MHz the signal at the copy d2s input is 51 to 95 mV at tt and 34 to 61 mV at ss_cold. A static offset at that input shifts the rising and the falling crossings of ref by equal and opposite amounts. The edge pair cancels that shift as long as ref still has edges, which needs the offset to stay well below the amplitude. The budget is a 3 sigma offset of at most half the 60 MHz amplitude, at tt and ss_cold, so that neither edge moves by more than 30 degrees.
+The copy node carries the injected current alone, so it swings far less than the ring. At 60 MHz the signal at the copy d2s input is 67 to 104 mV at tt and 40 to 66 mV at ss_cold over 100 mismatch samples (Results). A static offset at that input shifts the rising and the falling crossings of ref by equal and opposite amounts. The edge pair cancels that shift as long as ref still has edges, which needs the offset to stay well below the amplitude. The budget is a 3 sigma offset of at most half the 60 MHz amplitude, at tt and ss_cold, so that neither edge moves by more than 30 degrees.
 
 Design
 ------
@@ -52,7 +52,7 @@ sweeps/copy_offset.toml runs the deck over 100 fixed-seed mismatch samples at tt
 Results
 -------
 
-The sweep was run as ``make copy-offset JOBS=1``, which is ``signoff sim sweeps/copy_offset.toml copy_offset --samples 100 -j 1 --out build/copy_offset``, on the schematic of the receiver with the tracking tail-current reference of the trim DAC. All 200 samples gave every figure.
+The sweep was run as ``signoff sim sweeps/copy_offset.toml copy_offset --samples 100 -j 4 --out build/fix/copy_offset``, the command of ``make copy-offset`` with four jobs and another folder, on the schematic of the receiver with the 8 um vbp-gated loads (Design failures, Ring gain at code 0 at a crossing). All 200 samples gave every figure. Sigma is that of the 100 samples.
 
 .. list-table::
    :header-rows: 1
@@ -68,21 +68,23 @@ The sweep was run as ``make copy-offset JOBS=1``, which is ``signoff sim sweeps/
    * - tt
      - 2.5 mV
      - 5.3 mV
-     - -13.4 to 18.5 mV
-     - 41.7 mV
-     - 55.1 mV
-     - -0.24 to 0.34
-     - 48.2 to 64.7 %
+     - -13.5 to 18.5 mV
+     - 67.0 mV
+     - 84.1 mV
+     - -0.16 to 0.22
+     - 50.1 to 61.5 %
    * - ss_cold
      - 1.3 mV
      - 5.6 mV
      - -15.5 to 18.1 mV
-     - 26.5 mV
-     - 36.0 mV
-     - -0.43 to 0.51
-     - 41.0 to 67.4 %
+     - 40.3 mV
+     - 52.3 mV
+     - -0.30 to 0.35
+     - 44.2 to 62.6 %
 
-The row is met at tt and missed at ss_cold, where the mean plus 3 sigma of the ratio is 0.508 against 0.5. The worst single sample at ss_cold has a ratio of 0.40. The offset is what it was before the tracking reference, but the copy amplitude at ss_cold fell from a mean of 44.1 mV to 36.0 mV after that change, for a reason not traced yet. The same sweep before that change, on the detector's own branch, gave -0.22 to 0.30 at tt and -0.38 to 0.45 at ss_cold, with a least amplitude of 51.1 and 34.3 mV.
+The row is met at both corners, with the mean plus 3 sigma of the ratio at 0.35 against 0.5 at ss_cold. The worst single sample at ss_cold has a ratio of 0.29. The offset is the same as before the load change, and the copy amplitude rose, because the narrower loads have more resistance at the same current.
+
+The sweep before the load change missed the row at ss_cold: with the 16 um loads and the tracking reference, the mean plus 3 sigma of the ratio was 0.508 and the mean amplitude 36.0 mV at ss_cold, against 55.1 mV at tt (``make copy-offset JOBS=1``, run build/copy_offset). The fall of the amplitude at ss_cold from 44.1 mV, on the detector's own branch before the tracking reference, was not traced.
 
 Before the couplings, the same deck with the offset read as the mean of the copy output gave 23.9 mV (1 sigma) at tt, and ref did not switch in two of the 100 samples.
 

@@ -186,7 +186,7 @@ ss_cold_passives_low   10          0.42              none          bench error
 ff_hot_passives_high   18          0.07              14.8          52, -34
 =====================  ==========  ================  ============  ==============================
 
-At ss_cold_passives_low the ring, trimmed to 49.58 MHz, stayed locked at 1 mV down to 20.36 MHz (lag -63 degrees), and the bench stopped because its input calibration ends at 20 MHz. The ring node there swings 41 mV at code 16, with the replica drop at 0.33 V, so the ring is close to its oscillation limit and is pulled far by the injection. The lock bench now calibrates its source from 10 to 90 MHz, so the search can reach f0 minus 30 MHz on either side. In ``make crossings`` on the final design, the start-up bench at the same crossing (trim code 0) ended with the ring's oscillation not steady over the last periods. Neither case has had a node-level rerun yet, and both are open in the pending list.
+At ss_cold_passives_low the ring, trimmed to 49.58 MHz, stayed locked at 1 mV down to 20.36 MHz (lag -63 degrees), and the bench stopped because its input calibration ends at 20 MHz. The ring node there swings 41 mV at code 16, with the replica drop at 0.33 V, so the ring is close to its oscillation limit and is pulled far by the injection. The lock bench now calibrates its source from 10 to 90 MHz, so the search can reach f0 minus 30 MHz on either side. In ``make crossings`` on that design, the start-up bench at the same crossing (trim code 0) ended with the ring's oscillation not steady over the last periods. A node-level rerun of that run found the stage gain too low, and the loads were changed (Ring gain at code 0 at a crossing). The lock bench at this crossing is in Crossings of the operating ranges, run after that change.
 
 Copy-path offset read as phase
 ------------------------------
@@ -197,3 +197,15 @@ Copy-path offset near the copy swing
 ------------------------------------
 
 The edge pair needs edges. A new copy_offset deck, with the limiter fully switched at 60 MHz, put the static offset at the d2s input at 23.9 mV (1 sigma) over 100 samples at tt against amplitudes from 68 to 122 mV, and in two samples ref did not switch at all (run build/detector/co_nom, first version of the deck with the offset read as the mean of copyp minus copyn). Coupling the copy path through 1 pF and taking each gate bias from the common mode of the stage before removed the copy cell's and buffer 1's offsets. With couplings into both buffers, the offset at the d2s input fell to 10.9 mV (run build/detector/draft_tt), and with a third coupling into the d2s, what remained was the d2s's own input offset, 9.0 mV over 40 samples (run build/detector/draft3_tt). The d2s pair and mirror are now three times their first area, which gave 5.9 mV over 53 samples at tt (run build/detector/draft3big). The ring's tap buffers carry the same three couplings. With the three couplings and the larger d2s, rx_2mv_ripple at tt gave 0 errors on the nominal die and in all five samples, with decision margins of 116 mV nominal and 119, 86, 124, 135 and 113 mV in samples 1 to 5 (run build/detector/final_s5). The copy_offset sweep then met its row at tt and ss_cold (Copy-path offset, Results).
+
+Ring gain at code 0 at a crossing
+---------------------------------
+
+In ``make crossings``, the start-up bench at ss_cold_passives_low (ss, 1.62 V, 0 C, res and cap low, trim code 0) ended with the ring's oscillation not steady. Its run folder was rerun with the bench's own header and cells and with the ring, bias and trim nodes saved. The ring never started: the differential swing at stage 1 grew to 17 mV peak to peak near 1.5 us and died away, and from 2.5 us every ring node sat still at 1.549 V, 71 mV below vdd. An operating point of the same netlist gave each stage pair 218 uS of transconductance against 150 uS of output conductance, a stage gain of 1.46, where four stages need at least 1.41 from their own poles alone, before the injection pairs' drains, the tap couplings and the wires. The 16 um vbp-gated load carries half of Iss plus Iinj in triode at 70 mV, so its conductance is set by its overdrive, which is least when cold and at the lowest current. The tracking reference passes no current at this crossing, so code 0 leaves 17.5 uA in each tail. The same operating point gave a stage gain of 1.70, 1.61 and 2.14 at code 0 at tt, ss_cold and ff_hot.
+
+The vbp-gated device is now 8 um wide, as wide as the diode beside it, in delay_cell, copy_cell, replica_bias and the limiter, which raises its overdrive at the same current. Alone, that moved the ring at code 16 at tt from 53.9 to 47.1 MHz (scratch free-run deck of the receiver with injection off and one 20 uA kick, ten periods at 1.2 us), so the node capacitors are now 15 um square instead of 16.3 um, which gave 53.8 MHz. The stage gain at code 0 is then 1.72 at this crossing and 2.02 at tt. The start-up bench at the crossing gave ring_start_ns 1385.6 and bias_settle_ns 1364.8 (``signoff sim sweeps/crossings.toml startup --corner ss_cold_passives_low``, run build/fix/startup_sscl), and the configuration signoff/startup_crossing.toml keeps the case as two rows that CI runs. The replica loop keeps 89.3 and 88.5 degrees at tt and ss_cold (loops bench, runs build/fix/loops_tt and build/fix/loops_ss). The lock bench at ff_hot, run on copies of one netlist before and after the change, gave 14.38 and 13.98 MHz on the smaller side, with trim codes 8 and 6.
+
+Detector race made by the time step
+-----------------------------------
+
+After the load change, ``make crossings`` read one bit wrong at ff_cold (ff, 1.98 V, 0 C, low passives): the first scored 1 after a 0, with fp - fn at -146 mV at mid-bit (run build/crossings/corners, rx_2mv_ripple ff_cold). A rerun of that run folder with the detectors' outputs saved showed the rising detector clearing UP just before fb's edge and then holding DN high for 10 ns, until the clear pulse at both-low. In nine of the 1 bits DN was high for 7 to 13% of the bit. The saved points lay 0.25 ns apart across that fb edge, so ngspice had stepped across the detector's reset loop, which lasts about 0.3 ns at ff. The same run folder with the largest step at 0.05 ns gave 0 errors and a decision margin of 163.7 mV, with DN high for 2 to 3% of every 1 bit, and at 0.1 and 0.15 ns it gave 164.2 and 160.6 mV. With 0.25 ns and the print step at 0.01 ns instead of 0.1 ns it gave 13.4 mV, so the largest step is what matters. The receiver bench now steps at 0.15 ns at most, at about 1.6 times the CPU (95 against 61 seconds a simulated us, with eight or nine runs sharing eight cores). The lock and start-up benches keep 0.25 ns: the lock bench holds no detector, and the start-up bench reads only the bias nodes and ring_clk. The crossings, the ripple-phase sweep and the mismatch sweep were run with the 0.25 ns step.

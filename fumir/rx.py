@@ -15,6 +15,11 @@ from .spice import Session, SpiceError
 
 FRAME_START = TRIM_END + 0.2e-6
 SUPPLY_RESISTANCE = 0.2
+# largest time step. The detector's reset loop lasts about 0.3 ns at ff, and at 0.25 ns ngspice stepped
+# across it: at ff, 1.98 V, 0 C the same run folder read one bit wrong (decision margin -146 mV) at
+# 0.25 ns and gave 0 errors with 160.6, 164.2 and 163.7 mV at 0.15, 0.1 and 0.05 ns (Design failures,
+# Detector race made by the time step). 0.15 ns costs about 1.6 times the CPU of 0.25 ns.
+MAX_STEP = 0.15e-9
 
 
 def duty_cycle(time, value, level, start, stop):
@@ -67,7 +72,7 @@ xload_data data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
 xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 
 .save v(data) v(ring_clk) v(inp) v(inn) v(xrx.fp) v(xrx.fn) v(xrx.ref) v(xrx.fb) i(vsupply)
-.tran 0.1n {stop:.6e} 0 0.25n
+.tran 0.1n {stop:.6e} 0 {MAX_STEP:g}
 .end
 """
 

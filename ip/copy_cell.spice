@@ -2,11 +2,11 @@
 
 * ring-stage loads and node capacitors
 xm1 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm3 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xm4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * balanced dummy of the ring pair
 * gates tied at vbp, so each load carries half of iss and sees the pair's drain capacitance

@@ -7,7 +7,7 @@ xm2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps
 * gate at vdd as in a fully switched ring pair
 xm3 replica vdd tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm4 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm5 replica vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm5 replica vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * swing reference
 * 10 ua through about 39 kohm to vdd, 0.43 v at tt; at 0.63 v (ff, 85 c, high passives) the load

@@ -37,7 +37,7 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit 06fb6e7, 
 
 Other figures from the same run: decision margins at 2 mV with ripple of 94, 62 and 172 mV at tt, ss_cold and ff_hot, and 110, 114, 89, 133 and 99 mV in mismatch samples 1 to 5; 116 mV at 1 mV and tt. Trim codes 11, 16 and 8 with residuals of 0.25, 0.34 and 0.43 MHz. Adler angles of 22 and minus 39 degrees at 60 and 40 MHz at tt, minus 6.9 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 15.6 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.4 and 54.9% at tt. Supply rejection ranged from 40.0 to 53.8 dB over the ten samples.
 
-The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built. Their rows, the start-up that still fails at one crossing (ss at 1.62 V and 0 C with low passives), the mismatch sweep that was stopped after 9 of its 53 runs and the copy-path budget missed at ss_cold are listed in `signoff/pending`, which CI prints. Every other run of the crossings and all eight ripple leads gave 0 errors (least margins 59 and 93 mV), as recorded in Crossings of the operating ranges and Ripple phase against the bit clock.
+The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built. Their rows, and the sweeps still to run on the receiver bench's 0.15 ns step (the crossings' receiver runs, the ripple phase and the mismatch sweep), are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -70,7 +70,7 @@ make test
 
 The first command draws the preamplifier and runs the receiver at 1 mV and tt (trim, source calibration and the 35-bit frame in one transient). The second runs the measurement code's tests. `make bench BENCH=lock CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every row at every corner.
 
-The project needs ngspice with its shared library, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, this machine's sign-off command. `signoff run signoff/fumir.toml` simulates every bench at every corner and judges each figure against the specification's limits, and `signoff run signoff/preamp.toml` checks the drawn preamplifier (DRC, LVS, C-only extraction and its gain). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice with its shared library, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, this machine's sign-off command. `signoff run signoff/fumir.toml` simulates every bench at every corner and judges each figure against the specification's limits, `signoff run signoff/preamp.toml` checks the drawn preamplifier (DRC, LVS, C-only extraction and its gain), and `signoff run signoff/startup_crossing.toml` runs the start-up bench at the crossing where the ring once failed to start (ss, 1.62 V, 0 C, low passives). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 | Target | What it runs |
 |---|---|
@@ -106,7 +106,7 @@ The preamplifier with both common-mode loops, cm_ref, the coupling capacitors an
 
 The benches trim as the on-chip search will: successive approximation from code 16, MSB first, then the nearer of c and c + 1. Each window lasts 0.5 us, the first 0.15 us is skipped, and ten ring periods are timed from interpolated crossings of ring_clk. Codes are applied with `alter` on the pin sources inside the one transient, so the mismatch sample is kept. The bench fails on a residual over 0.7 MHz or on a code pinned at 0 or 31.
 
-The ring runs close to its small-signal limit, so its frequency follows the conductance of its loads, which falls when hot. The tail current therefore comes from a reference that rises with temperature, with the poly and MIM corner and at the fast corner, and each code is 2% of the tail current at code 16 at every corner.
+The ring runs with a stage gain at code 0 of 2.0 at tt and 1.7 at the coldest, slowest crossing (operating points of the start-up deck), close to its small-signal limit, so its frequency follows the conductance of its loads, which falls when hot. The vbp-gated half of each load is as wide as its diode, because at twice that width the gain at code 0 fell to 1.46 at ss, 1.62 V, 0 C with low passives and the ring did not start there. The tail current therefore comes from a reference that rises with temperature, with the poly and MIM corner and at the fast corner, and each code is 2% of the tail current at code 16 at every corner.
 
 ## CPU
 
