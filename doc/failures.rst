@@ -201,11 +201,11 @@ The edge pair needs edges. A new copy_offset deck, with the limiter fully switch
 Ring gain at code 0 at a crossing
 ---------------------------------
 
-In ``make crossings``, the start-up bench at ss_cold_passives_low (ss, 1.62 V, 0 C, res and cap low, trim code 0) ended with the ring's oscillation not steady. Its run folder was rerun with the bench's own header and cells and with the ring, bias and trim nodes saved. The ring never started: the differential swing at stage 1 grew to 17 mV peak to peak near 1.5 us and died away, and from 2.5 us every ring node sat still at 1.549 V, 71 mV below vdd. An operating point of the same netlist gave each stage pair 218 uS of transconductance against 150 uS of output conductance, a stage gain of 1.46, where four stages need at least 1.41 from their own poles alone, before the injection pairs' drains, the tap couplings and the wires. The 16 um vbp-gated load carries half of Iss plus Iinj in triode at 70 mV, so its conductance is set by its overdrive, which is least when cold and at the lowest current. The tracking reference passes no current at this crossing, so code 0 leaves 17.5 uA in each tail. The same operating point gave a stage gain of 1.70, 1.61 and 2.14 at code 0 at tt, ss_cold and ff_hot.
+In ``make crossings``, the start-up bench at ss_cold_passives_low (ss, 1.62 V, 0 C, res and cap low, trim code 0) ended with the ring's oscillation not steady. Its run folder was rerun with the bench's own header and cells and with the ring, bias and trim nodes saved. The ring never started: the differential swing at stage 1 grew to 17 mV peak to peak near 1.5 us and died away, and from 2.5 us every ring node sat still at 1.549 V, 71 mV below vdd. An operating point of the same netlist gave each stage pair 218 uS of transconductance against 150 uS of output conductance, a stage gain of 1.46, where four stages need at least 1.41 from their own poles alone, before the injection pairs' drains, the tap couplings and the wires. The 16 um vbp-gated load carries half of Iss plus Iinj in triode at 70 mV, so its conductance is set by its overdrive, which is least when cold and at the lowest current. The tracking reference passes no current at this crossing, so code 0 leaves 17.5 uA in each tail. Operating points of the same netlist at tt, ss_cold and ff_hot gave 1.70, 1.61 and 2.14 at code 0.
 
-The vbp-gated device is now 8 um wide, as wide as the diode beside it, in delay_cell, copy_cell, replica_bias and the limiter, which raises its overdrive at the same current. Alone, that moved the ring at code 16 at tt from 53.9 to 47.1 MHz (scratch free-run deck of the receiver with injection off and one 20 uA kick, ten periods at 1.2 us), so the node capacitors are now 15 um square instead of 16.3 um, which gave 53.8 MHz. The stage gain at code 0 is then 1.72 at this crossing and 2.02 at tt. The start-up bench at the crossing gave ring_start_ns 1385.6 and bias_settle_ns 1364.8 (``signoff sim sweeps/crossings.toml startup --corner ss_cold_passives_low``, run build/fix/startup_sscl), and the configuration signoff/startup_crossing.toml keeps the case as two rows that CI runs. The replica loop keeps 89.3 and 88.5 degrees at tt and ss_cold (loops bench, runs build/fix/loops_tt and build/fix/loops_ss). The lock bench at ff_hot, run on copies of one netlist before and after the change, gave 14.38 and 13.98 MHz on the smaller side, with trim codes 8 and 6.
+The vbp-gated device is now 8 um wide, as wide as the diode beside it, in delay_cell, copy_cell, replica_bias and the limiter, which raises its overdrive at the same current. Alone, that moved the ring at code 16 at tt from 53.9 to 47.1 MHz (scratch free-run deck of the receiver with injection off and one 20 uA kick into stage 1, ring_clk timed over the last 0.3 us of 1.2 us), so the node capacitors are now 15 um square instead of 16.3 um, which gave 53.8 MHz. The stage gain at code 0 is then 1.72 at this crossing and 2.02 at tt. The start-up bench at the crossing gave ring_start_ns 1385.6 and bias_settle_ns 1364.8 (``signoff sim sweeps/crossings.toml startup --corner ss_cold_passives_low``, run build/fix/startup_sscl), and the configuration signoff/startup_crossing.toml keeps the case as two rows that CI runs. The replica loop keeps 89.3 and 88.5 degrees at tt and ss_cold (loops bench, runs build/fix/loops_tt and build/fix/loops_ss). The lock bench at ff_hot, run on copies of one netlist before and after the change, gave 14.38 and 13.98 MHz on the smaller side, with trim codes 8 and 6. At tt and ss_cold the range fell further, from 20.2 and 23.4 MHz in the CI run of commit 06fb6e7 to 14.4 and 15.9 MHz in that of commit 52aa005, against the 10 MHz limit. That is inside the architecture's lock-range budget of 13 to 20 MHz, which the earlier figures exceeded at the top; the range at 1 mV at tt is 13.2 MHz, near the budget's floor, and at the crossings it runs from 13.6 MHz (ss_hot) to 21.4 MHz (ss_cold_passives_low). The copy amplitude rose with the load's resistance, and the copy-path budget is now met at ss_cold (Copy-path offset, Results).
 
 Detector race made by the time step
 -----------------------------------
 
-After the load change, ``make crossings`` read one bit wrong at ff_cold (ff, 1.98 V, 0 C, low passives): the first scored 1 after a 0, with fp - fn at -146 mV at mid-bit (run build/crossings/corners, rx_2mv_ripple ff_cold). A rerun of that run folder with the detectors' outputs saved showed the rising detector clearing UP just before fb's edge and then holding DN high for 10 ns, until the clear pulse at both-low. In nine of the 1 bits DN was high for 7 to 13% of the bit. The saved points lay 0.25 ns apart across that fb edge, so ngspice had stepped across the detector's reset loop, which lasts about 0.3 ns at ff. The same run folder with the largest step at 0.05 ns gave 0 errors and a decision margin of 163.7 mV, with DN high for 2 to 3% of every 1 bit, and at 0.1 and 0.15 ns it gave 164.2 and 160.6 mV. With 0.25 ns and the print step at 0.01 ns instead of 0.1 ns it gave 13.4 mV, so the largest step is what matters. The receiver bench now steps at 0.15 ns at most, at about 1.6 times the CPU (95 against 61 seconds a simulated us, with eight or nine runs sharing eight cores). The lock and start-up benches keep 0.25 ns: the lock bench holds no detector, and the start-up bench reads only the bias nodes and ring_clk. The crossings, the ripple-phase sweep and the mismatch sweep were run with the 0.25 ns step.
+After the load change, ``make crossings`` read one bit wrong at ff_cold (ff, 1.98 V, 0 C, low passives): the first scored 1 after a 0, with fp - fn at -146 mV at mid-bit (run build/crossings/corners, rx_2mv_ripple ff_cold). A rerun of that run folder with the detectors' outputs saved showed the rising detector clearing UP just before fb's edge and then holding DN high for 10 ns, until the clear pulse at both-low. In nine of the 1 bits DN was high for 7 to 13% of the bit. The saved points lay 0.25 ns apart across that fb edge, so ngspice had stepped across the detector's reset loop, which lasts about 0.3 ns at ff. The same run folder with the largest step at 0.05 ns gave 0 errors and a decision margin of 163.7 mV, with DN high for 2 to 3% of every 1 bit, and at 0.1 and 0.15 ns it gave 164.2 and 160.6 mV. With 0.25 ns and the print step at 0.01 ns instead of 0.1 ns it gave 13.4 mV, so the largest step is what matters. The receiver bench now steps at 0.15 ns at most, at about 1.6 times the CPU (95 against 61 seconds a simulated us, with eight or nine runs sharing eight cores). The lock and start-up benches keep 0.25 ns: the lock bench holds no detector, and the start-up bench reads only the bias nodes and ring_clk. The receiver runs of the crossings were rerun on the 0.15 ns step and gave 0 errors at all eight, with decision margins from 94.0 mV (ss_cold_passives_low) to 160.6 mV (ff_cold) (Crossings of the operating ranges, folder rx_step). The mismatch sweep ran only its 1.8 V runs, on the 0.25 ns step.

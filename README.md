@@ -17,27 +17,28 @@ C marks an AC coupling. The copy path and the ring's tap buffers carry the same 
 
 ## Results
 
-Each figure is from the CI run of `.ci/run` on a clean clone of commit 06fb6e7, on 2026-12-23, which ran `signoff run signoff/fumir.toml` (last line SIGNOFF OPEN, every failure on the pending list) and `signoff run signoff/preamp.toml` (SIGNOFF PASS). The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
+Each figure is from the CI run of `.ci/run` on a clean clone of commit 52aa005, on 2026-12-23, which ran `signoff run signoff/fumir.toml` (last line SIGNOFF OPEN, every failure on the pending list), `signoff run signoff/preamp.toml` (SIGNOFF PASS) and `signoff run signoff/startup_crossing.toml` (SIGNOFF PASS). The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | errors at 1 mV peak, 31-bit PRBS5 | at most 0 | 0 | 0 (stretch) | 0 (stretch) | extracted preamplifier | met |
 | errors at 2 mV peak with 50 mV ripple | at most 0 | 0 | 0 | 0 | extracted preamplifier | met |
 | errors at 2 mV with ripple, worst of 5 mismatch samples at tt | at most 0 | 0 | | | extracted preamplifier | met |
-| preamplifier gain at 60 MHz | at least 30 dB | 32.7 dB | 33.8 dB | 30.4 dB | extracted | met |
+| preamplifier gain at 60 MHz | at least 30 dB | 32.7 dB | 33.7 dB | 30.4 dB | extracted | met |
 | supply rejection at 50 MHz, worst of 10 mismatch samples at tt | at least 35 dB | 40.0 dB | | | extracted | met |
 | phase margin, first common-mode loop | at least 55 deg | 88.3 | 93.3 | 86.5 | schematic | met |
 | phase margin, second common-mode loop | at least 55 deg | 61.8 | 69.4 | 56.3 | schematic | met |
-| phase margin, replica loop, worse of codes 0 and 31 | at least 55 deg | 88.2 | 87.5 | 88.9 | schematic | met |
-| loops settled after the supply ramp | at most 2000 ns | 1377 | 1589 | 1378 | extracted preamplifier | met |
-| ring running after the supply ramp | at most 2000 ns | 1327 | 1711 | 1076 | extracted preamplifier | met |
-| one-sided lock range at 2 mV, smaller side | at least 10 MHz | 20.2 | 23.4 | 14.4 | extracted preamplifier | met |
-| power | at most 3.6 mW | 2.48 mW | 2.10 mW | 3.01 mW | extracted preamplifier | met at tt |
+| phase margin, replica loop, worse of codes 0 and 31 | at least 55 deg | 89.3 | 88.5 | 89.9 | schematic | met |
+| loops settled after the supply ramp | at most 2000 ns | 1377 | 1663 | 1378 | extracted preamplifier | met |
+| ring running after the supply ramp | at most 2000 ns | 1374 | 1677 | 1116 | extracted preamplifier | met |
+| one-sided lock range at 2 mV, smaller side | at least 10 MHz | 14.4 | 15.9 | 14.0 | extracted preamplifier | met |
+| power | at most 3.6 mW | 2.47 mW | 1.95 mW | 2.94 mW | extracted preamplifier | met at tt |
 | common-mode error of the preamplifier (the project's own row) | at most 150 mV | 49.7 | 107.4 | 4.2 | extracted | met |
+| start-up at ss, 1.62 V, 0 C, low passives, trim code 0 (the project's own rows) | at most 2000 ns | | | | extracted preamplifier | met |
 
-Other figures from the same run: decision margins at 2 mV with ripple of 94, 62 and 172 mV at tt, ss_cold and ff_hot, and 110, 114, 89, 133 and 99 mV in mismatch samples 1 to 5; 116 mV at 1 mV and tt. Trim codes 11, 16 and 8 with residuals of 0.25, 0.34 and 0.43 MHz. Adler angles of 22 and minus 39 degrees at 60 and 40 MHz at tt, minus 6.9 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 15.6 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.4 and 54.9% at tt. Supply rejection ranged from 40.0 to 53.8 dB over the ten samples.
+The last row ran in signoff/startup_crossing.toml and gave 1385.6 ns for the ring and 1364.8 ns for the loops. Other figures from the same run: decision margins at 2 mV with ripple of 122, 83 and 186 mV at tt, ss_cold and ff_hot, and 145, 133, 115, 156 and 128 mV in mismatch samples 1 to 5; 141 mV at 1 mV and tt. Trim codes 11, 14 and 6 with residuals of 0.18, 0.33 and 0.03 MHz. Adler angles of 27 and minus 40 degrees at 60 and 40 MHz at tt, minus 9.9 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 13.2 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.1 and 54.7% at tt. Supply rejection ranged from 40.0 to 53.7 dB over the ten samples. The lock range at tt fell from 20.2 MHz in the CI run of commit 06fb6e7 when the ring's loads were narrowed (Design failures, Ring gain at code 0 at a crossing).
 
-The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built. Their rows, and the sweeps still to run on the receiver bench's 0.15 ns step (the crossings' receiver runs, the ripple phase and the mismatch sweep), are listed in `signoff/pending`, which CI prints.
+The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built. Their rows, and the mismatch sweep's 1.8 V runs, which ran on the bench's earlier 0.25 ns step only (0 errors in all 31, least margin 91.8 mV; on the 0.15 ns step 0 errors in all 11 at 1.62 V and all 11 at 1.98 V, least margin 70.5 mV), are listed in `signoff/pending`, which CI prints. On that step the receiver gave 0 errors at all eight crossings (least decision margin 94.0 mV, at ss, 1.62 V, 0 C with low passives) and at all eight ripple leads (least 120.3 mV), as recorded in Crossings of the operating ranges and Ripple phase against the bit clock; the other benches of the crossings met every row but the model's, which is not built.
 
 ## Ports
 
@@ -110,11 +111,11 @@ The ring runs with a stage gain at code 0 of 2.0 at tt and 1.7 at the coldest, s
 
 ## CPU
 
-Measured in the same CI run, with eight benches sharing eight cores. The whole `.ci/run` took 20 min 25 s.
+Measured in the same CI run. The whole `.ci/run` took 43 min 21 s, longer than it needs: for its first 20 minutes the machine also ran six other receiver runs, and four more from its 30th minute, so its first eight receiver runs shared eight cores with fourteen runs in all and took up to 28.5 minutes each, against the bench's limit of 30. The receiver bench now steps at 0.15 ns at most, which costs about 1.6 times the CPU of the earlier 0.25 ns (Design failures, Detector race made by the time step).
 
 | Bench | Circuit | Simulated us a run | Seconds a simulated us | Runs in CI |
 |---|---|---|---|---|
-| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 47 to 52 | 11 |
-| lock | preamplifier to both d2s | about 26 | 14 to 15 | 3 |
-| startup | whole receiver | 3 | | 3 |
+| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 67 to 145 | 11 |
+| lock | preamplifier to both d2s | about 26 | 20 to 21 | 3 |
+| startup | whole receiver | 3 | | 3, and 1 in startup_crossing |
 | loops, preamp_ac, preamp_psrr | AC decks | | | 3, 3, 10 samples |
