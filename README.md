@@ -94,9 +94,9 @@ The preamplifier with both common-mode loops, cm_ref, the coupling capacitors an
 
 | Path | Contents |
 |---|---|
-| ip/ | one block a file, hand-written SPICE on the kit's devices |
+| ip/ | one block a file, hand-written SPICE on the kit's devices; cells.toml, the cell library that the configurations include |
 | layout/ | the preamplifier's Magic script and the KLayout script that draws its picture |
-| benches/ | plain ngspice decks: preamp_ac, preamp_psrr, loops, copy_offset |
+| benches/ | plain ngspice decks: preamp_ac, preamp_psrr, loops, copy_offset; startup.toml, the start-up bench that two configurations include |
 | fumir/ | the command benches (rx, lock, startup) with source generation, trim search, period timing, scoring, the extracted-netlist check and the sweep records |
 | tests/ | pytest tests of the measurement code; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and the pending list |
