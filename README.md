@@ -38,7 +38,7 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit 52aa005, 
 
 The last row ran in signoff/startup_crossing.toml and gave 1385.6 ns for the ring and 1364.8 ns for the loops. Other figures from the same run: decision margins at 2 mV with ripple of 122, 83 and 186 mV at tt, ss_cold and ff_hot, and 145, 133, 115, 156 and 128 mV in mismatch samples 1 to 5; 141 mV at 1 mV and tt. Trim codes 11, 14 and 6 with residuals of 0.18, 0.33 and 0.03 MHz. Adler angles of 27 and minus 40 degrees at 60 and 40 MHz at tt, minus 9.9 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 13.2 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.1 and 54.7% at tt. Supply rejection ranged from 40.0 to 53.7 dB over the ten samples. The lock range at tt fell from 20.2 MHz in the CI run of commit 06fb6e7 when the ring's loads were narrowed (Design failures, Ring gain at code 0 at a crossing).
 
-The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built. Their rows, and the mismatch sweep's 1.8 V runs, which ran on the bench's earlier 0.25 ns step only (0 errors in all 31, least margin 91.8 mV; on the 0.15 ns step 0 errors in all 11 at 1.62 V and all 11 at 1.98 V, least margin 70.5 mV), are listed in `signoff/pending`, which CI prints. On that step the receiver gave 0 errors at all eight crossings (least decision margin 94.0 mV, at ss, 1.62 V, 0 C with low passives) and at all eight ripple leads (least 120.3 mV), as recorded in Crossings of the operating ranges and Ripple phase against the bit clock; the other benches of the crossings met every row but the model's, which is not built.
+The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built, and their rows are listed in `signoff/pending`, which CI prints. `make mismatch` gave 0 errors in all 31 runs at 1.8 V (least decision margin 90.2 mV), all 11 at 1.62 V (70.5 mV) and all 11 at 1.98 V (96.8 mV), sample 7 being the least each time, as recorded in Mismatch samples at 2 mV with ripple. On that step the receiver gave 0 errors at all eight crossings (least decision margin 94.0 mV, at ss, 1.62 V, 0 C with low passives) and at all eight ripple leads (least 120.3 mV), as recorded in Crossings of the operating ranges and Ripple phase against the bit clock; the other benches of the crossings met every row but the model's, which is not built.
 
 ## Ports
 
