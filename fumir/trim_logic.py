@@ -10,11 +10,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import timing
+from .icarus import BENCHES, ROOT, RTL, IcarusError, compile_sources, figures, simulate as simulate_icarus
 from .spice import FAULTS
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "trim_search.sv"
-WRAPPER = ROOT / "benches" / "trim_cosim.sv"
 MODEL = ROOT / "build" / "model"
 OSDI = ("ring.osdi", "injector.osdi")
 
@@ -214,14 +212,18 @@ def judge(name, table, outcome):
     return failures
 
 
-def compile_search(folder):
-    vvp = folder / "trim_cosim.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "trim_cosim", "-o", str(vvp), str(RTL), str(WRAPPER)],
-                            capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not vvp.is_file():
-        raise BenchError("iverilog failed: " + (result.stderr.strip().splitlines() or ["no output"])[0])
-    return vvp
+def behavioural(folder):
+    """The Icarus testbench over synthetic tables; returns its count of failed cases."""
+    vvp = compile_sources([RTL, BENCHES / "trim_search_tb.sv"], folder / "trim_search_tb.vvp", top="trim_search_tb",
+                          log=folder / "iverilog_behavioural.log")
+    text = simulate_icarus(vvp, log=folder / "vvp_behavioural.log")
+    found = figures(text, ("behavioural_cases", "behavioural_failures"))
+    for line in text.splitlines():
+        if line.startswith("case ") and "FAIL" in line:
+            print("behavioural " + line)
+    print(f"behavioural_cases = {found['behavioural_cases']}")
+    print(f"behavioural_failures = {found['behavioural_failures']}", flush=True)
+    return found["behavioural_failures"]
 
 
 def simulate(folder, name, table, vvp):
@@ -248,8 +250,9 @@ def run():
     if missing:
         raise BenchError("ring model not compiled (make model): " + ", ".join(missing))
 
-    vvp = compile_search(folder)
-    failures = 0
+    failures = behavioural(folder)
+    vvp = compile_sources([RTL, BENCHES / "trim_cosim.sv"], folder / "trim_cosim.vvp", top="trim_cosim",
+                          log=folder / "iverilog.log")
     slowest = 0.0
     for name, table in CASES.items():
         outcome = analyse(simulate(folder, name, table, vvp), table)
@@ -272,7 +275,7 @@ def run():
 def main():
     try:
         run()
-    except (BenchError, timing.TimingError) as error:
+    except (BenchError, IcarusError, timing.TimingError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
 
