@@ -10,11 +10,19 @@ CROSSING_FIGURES = --require rx_2mv_ripple:bit_errors --require lock:lock_range_
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
 LAYOUT = build/layout/preamp.gds
+MODELS = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: setup rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset
+.PHONY: setup model rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# verilog-a models for the lock bench and the error-rate record
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 rx: $(LAYOUT)
 	signoff sim $(CONFIG) rx_1mv --corner tt
