@@ -21,13 +21,16 @@ TARGET = 50e6
 RESIDUAL = 0.7e6
 TONE = 60e6
 TONE_PEAK = 0.09
+# one-sided lock range within the architecture's budget of 13 to 20 MHz, from the injector's 10 uA limited square
+LOCK_RANGE = 15e6
+INJECTION = 10e-6
 CODES = 32
 RELEASE = 2e-6
 SEARCH = 50e-6
 LOCK_SETTLE = 1e-6
 LOCK_MEASURE = 3e-6
 STOP = RELEASE + SEARCH + LOCK_SETTLE + LOCK_MEASURE
-STEP = 0.2e-9
+STEP = 0.5e-9
 CODE_SETTLE = 1e-6
 FREE_RUN_TOLERANCE = 0.2e6
 LOCK_TOLERANCE = 0.05e6
@@ -66,6 +69,11 @@ def expected_pinned(table, target=TARGET, limit=RESIDUAL):
     return (code == 0 and table[0] - target > limit) or (code == len(table) - 1 and target - table[-1] > limit)
 
 
+def first_harmonic_sensitivity(lock_range=LOCK_RANGE, current=INJECTION):
+    """isf1 of the ring model in rad/C: Adler's wL is isf1 times half the square wave's fundamental, 4/pi I."""
+    return 2 * 2 * np.pi * lock_range / (4 / np.pi * current)
+
+
 def deck(table, vvp, record):
     points = ", ".join(f"{code}, {frequency / 1e6:.4f}" for code, frequency in enumerate(table))
     osdi = " ".join(str(MODEL / name) for name in OSDI)
@@ -80,8 +88,8 @@ rreset reset_drive reset_n 1k
 
 vtonep tonep 0 sin(0.9 {TONE_PEAK / 2:g} {TONE:g})
 vtonen tonen 0 sin(0.9 {-TONE_PEAK / 2:g} {TONE:g})
-ninjector tonep tonen inj_en injp injn injector
-nring injp injn tune outp outn ring
+ninjector tonep tonen inj_en injp injn injector current={INJECTION:g} vdd={VDD:g}
+nring injp injn tune outp outn ring isf1={first_harmonic_sensitivity():.6e}
 
 * code to free-running frequency in MHz
 btune tune 0 v = pwl((v(t4) * 16 + v(t3) * 8 + v(t2) * 4 + v(t1) * 2 + v(t0)) / {VDD}, {points})
