@@ -12,7 +12,7 @@ PYTHON_EXE ?= $(PYTHON)
 LAYOUT = build/layout/preamp.gds
 MODELS = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: setup model rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset
+.PHONY: setup model logic flow rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,6 +23,14 @@ model: $(MODELS)
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# trim search: the bench around the ring model, the reset test and the routed flow
+logic: model
+	signoff sim $(CONFIG) trim_logic --corner tt --out build/logic/bench
+	signoff sim $(CONFIG) trim_reset --corner tt --out build/logic/reset
+
+flow:
+	signoff sim $(CONFIG) trim_flow --corner tt --out build/logic/flow
 
 rx: $(LAYOUT)
 	signoff sim $(CONFIG) rx_1mv --corner tt
