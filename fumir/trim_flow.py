@@ -65,7 +65,8 @@ def corner_figures(text):
     if not block:
         raise FlowError("no check_setup output")
     problems = [line for line in block.group(1).splitlines() if line.strip()]
-    warnings = [line for line in text.splitlines() if re.match(r"\s*(\[WARNING|Warning)", line)]
+    outside = text[:block.start()] + text[block.end():]
+    warnings = [line for line in outside.splitlines() if re.match(r"\s*(\[WARNING|Warning)", line)]
 
     figures = {"check_setup": len(problems) + len(warnings)}
     for name in ("setup", "hold"):
