@@ -21,7 +21,7 @@ TARGET = 50e6
 RESIDUAL = 0.7e6
 TONE = 60e6
 TONE_PEAK = 0.09
-# one-sided lock range within the architecture's budget of 13 to 20 MHz, from the injector's 10 uA limited square
+# one-sided lock range inside the 13 to 20 MHz budget, from the injector's 10 uA limited square
 LOCK_RANGE = 15e6
 INJECTION = 10e-6
 CODES = 32
