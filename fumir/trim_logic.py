@@ -265,6 +265,9 @@ def run():
     for name, table in CASES.items():
         outcome = analyse(simulate(folder, name, table, vvp), table)
         problems = judge(name, table, outcome)
+        # a passing case keeps its deck, a failing one its waveforms too
+        if not problems:
+            (folder / name / "record.txt").unlink()
         failures += len(problems)
         slowest = max(slowest, outcome.done_at - RELEASE)
         verdict = "pass" if not problems else "FAIL: " + ", ".join(problems)
