@@ -1,14 +1,15 @@
-"""Lock bench: trim, then the edges of the lock range by bisection, on the path from the pins to both d2s.
+"""Lock bench: trim, then the edges of the lock range by bisection, on the path from the pins to both d2s,
+then the same search on the model, whose parameters come from block runs of the same netlist.
 
-Run by signoff as a command bench. One transient; the source frequency and level move at each step while the
-carrier phase stays continuous.
+Run by signoff as a command bench. Each search is one transient whose source frequency and level move at each
+step while the carrier phase stays continuous.
 """
 
 import time as clock
 
 import numpy as np
 
-from . import timing
+from . import model, timing
 from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, fail, pin, report,
                     search_trim, trim_pins)
 from .spice import Session, SpiceError
@@ -103,10 +104,14 @@ def smaller_side(f0, lower_edge, upper_edge):
 
 
 class Bench:
-    def __init__(self, session, tone, vdd):
+    """Lock steps on one circuit; signals(session) returns time, the ring clock, and the ring and copy sides."""
+
+    def __init__(self, session, tone, signals, level, label="step"):
         self.session = session
         self.tone = tone
-        self.vdd = vdd
+        self.signals = signals
+        self.level = level
+        self.label = label
 
     def step(self, frequency, level):
         """Inject for SETTLE plus MEASURE; returns whether the ring locked and, if it did, the phase lag."""
@@ -114,9 +119,8 @@ class Bench:
         self.tone.set(begin, frequency, level)
         self.session.stop_at(begin + SETTLE + MEASURE)
         self.session.command("resume")
-        time = self.session.vector("time")
-        ring = self.session.vector("v(ring_clk)")
-        edges = timing.crossings(time, ring, self.vdd / 2)
+        time, ring, fb, ref = self.signals(self.session)
+        edges = timing.crossings(time, ring, self.level)
         edges = edges[edges > begin + SETTLE]
         if edges.size < 6:
             raise BenchError(f"ring stopped at {frequency / 1e6:.2f} MHz")
@@ -124,16 +128,19 @@ class Bench:
         locked = abs(ring_frequency - frequency) < LOCK_TOLERANCE
         lag = None
         if locked:
-            lag = phase_lag(time, self.session.vector("v(fb)"), self.session.vector("v(ref)"), self.vdd / 2,
-                            frequency, begin + SETTLE)
+            lag = phase_lag(time, fb, ref, self.level, frequency, begin + SETTLE)
         described = f"lag {lag:.1f} deg, locked" if locked else "not locked"
-        print(f"step: {frequency / 1e6:.3f} MHz at {level * 1e3:g} mV, ring {ring_frequency / 1e6:.3f} MHz, "
+        print(f"{self.label}: {frequency / 1e6:.3f} MHz at {level * 1e3:g} mV, ring {ring_frequency / 1e6:.3f} MHz, "
               f"{described}", flush=True)
         return locked, lag
 
     def edge(self, f0, direction, level):
         """Bracket of the lock edge on one side of f0, as offsets (last locked, first unlocked)."""
         return bracket_edge(lambda offset: self.step(f0 + direction * offset, level)[0])
+
+
+def transistor_signals(session):
+    return session.vector("time"), session.vector("v(ring_clk)"), session.vector("v(fb)"), session.vector("v(ref)")
 
 
 def bracket_edge(locks, halvings=HALVINGS):
@@ -151,9 +158,18 @@ def bracket_edge(locks, halvings=HALVINGS):
     return inside, outside
 
 
+def lock_range_errors(model_range, transistor_range):
+    """Absolute and signed error of the model's one-sided lock range against the transistors', in percent."""
+    if not transistor_range > 0:
+        raise BenchError(f"transistor lock range {transistor_range / 1e6:.3f} MHz leaves no error to judge")
+    signed = 100 * (model_range - transistor_range) / transistor_range
+    return abs(signed), signed
+
+
 def run():
     env = Environment()
     session = Session(env.folder / "ngspice.log")
+    model.load_models(session)
     # the bisection reaches f0 minus FAR, and a weak ring can still be locked there
     gain = calibrate(session, env, frequencies=(10e6, 90e6, 81))
     path = env.folder / "lock.sp"
@@ -168,7 +184,7 @@ def run():
     session.stop_at(TRIM_END + 0.2e-6)
     session.command("resume")
     f0 = result.frequency
-    bench = Bench(session, tone, env.vdd)
+    bench = Bench(session, tone, transistor_signals, env.vdd / 2)
 
     locked, offset = bench.step(f0, LEVELS[0])
     if not locked:
@@ -202,6 +218,30 @@ def run():
     report("bisection_step_mhz", max(outside - inside for inside, outside in brackets) / 1e6)
     report("transient_seconds", elapsed)
     report("seconds_per_us", elapsed / (session.now() * 1e6))
+
+    # the model, its parameters from block runs of this netlist at the trimmed code
+    parameters, figures = model.extract(session, env, result.code, f0)
+    for name, value in figures.items():
+        report(name, value)
+    model_ranges, steps = model.lock_search(session, env, gain, parameters, LEVELS)
+    transistor_range = smaller_side(f0, *ranges[LEVELS[0]])
+    lower, upper = model_ranges[LEVELS[0]]
+    model_range = smaller_side(f0, lower, upper)
+    error, signed = lock_range_errors(model_range, transistor_range)
+    report("lock_range_model_mhz", model_range / 1e6)
+    report("lock_range_error_pct", error)
+    report("lock_range_signed_error_pct", signed)
+    report("model_upper_mhz", (upper - f0) / 1e6)
+    report("model_lower_mhz", (f0 - lower) / 1e6)
+    lower, upper = model_ranges[LEVELS[1]]
+    report("model_range_1mv_mhz", smaller_side(f0, lower, upper) / 1e6)
+    report("model_phase_offset_deg", steps["offset"])
+    for name in ("60mhz", "40mhz"):
+        locked, lag = steps[name]
+        report(f"model_locked_{name}", int(locked))
+        if locked:
+            report(f"model_lag_{name}_deg", lag)
+    report("model_seconds", steps["seconds"])
     session.close()
 
 

@@ -3,10 +3,13 @@
 
 // The carrier phase is theta = 2 pi reference t + phi. phi is held as its cosine and sine on a unit
 // circle that the restore term keeps, so no state grows without bound over a long record.
+// The injected push is averaged over about a carrier period before it moves the phase. Applied at
+// once, its ripple at twice the carrier pulled the lock range down by about wL^2 / (4 w0), which the
+// transistor ring does not show (Model, Agreement).
 module ring_model(injp, injn, tune, outp, outn);
     inout injp, injn, tune, outp, outn;
     electrical injp, injn, tune, outp, outn;
-    electrical c, s;
+    electrical c, s, push;
 
     (*type="instance"*) parameter real reference = 50 from (0:inf);
     (*type="instance"*) parameter real isf1 = 1e13 from [0:inf);
@@ -16,6 +19,7 @@ module ring_model(injp, injn, tune, outp, outn);
     (*type="instance"*) parameter real amplitude = 0.1 from (0:inf);
     localparam real amps_per_volt = 1e-3;
     localparam real restore = 1e8;
+    localparam real average = 20e6;
 
     real carrier, theta, radius, sensitivity, rate, running;
 
@@ -27,7 +31,10 @@ module ring_model(injp, injn, tune, outp, outn);
         // impulse sensitivity in rad/C, first and third harmonics
         sensitivity = -isf1 * sin(theta - isf1_phase * `M_PI / 180)
             - isf3 * sin(3 * theta - isf3_phase * `M_PI / 180);
-        rate = `M_TWO_PI * 1e6 * (V(tune) - reference) + sensitivity * amps_per_volt * V(injp, injn);
+        // push in MHz
+        I(push) <+ V(push) - sensitivity * amps_per_volt * V(injp, injn) / (`M_TWO_PI * 1e6)
+            + ddt(V(push)) / (`M_TWO_PI * average);
+        rate = `M_TWO_PI * 1e6 * (V(tune) + V(push) - reference);
 
         // the operating point starts phi at zero
         running = $abstime > 0 ? 1 : 0;

@@ -1,0 +1,539 @@
+"""Verilog-A model of the receiver's front end: block runs that set its parameters, its deck and its lock search."""
+
+import json
+import math
+import time as clock
+
+import numpy as np
+
+from . import lock, timing
+from .bench import (ELECTRODE_CAPACITANCE, ELECTRODE_RESISTANCE, PAD_CAPACITANCE, ROOT, BenchError, PinDriver,
+                    electrode, pin, report, trim_pins)
+
+MODELS = ("preamp", "injector", "ring", "copy")
+MODEL_FOLDER = ROOT / "build" / "model"
+VOLTS_PER_AMP = 1e3
+
+# preamplifier fit
+FIT_BAND = (2e6, 400e6)
+ADMITTANCE_BAND = (20e6, 100e6)
+SUPPLY_FREQUENCY = 50e6
+
+# ring kicks
+RING_START = 0.2e-6
+START_CHARGE = 20e-15
+KICK_CHARGE = 2e-15
+KICK_PHASES = 8
+KICK_RAMP = 0.1e-9
+KICK_FLAT = 0.3e-9
+SETTLE_PERIODS = 3
+FIT_PERIODS = 3
+
+# limiter drive, as multiples of the 2 mV tone at the limiter input
+DRIVE_LEVELS = (0.25, 0.5, 1.0, 2.0, 4.0)
+DRIVE_OFFSETS = (-15e6, 20e6)
+DRIVE_SETTLE = 50e-9
+DRIVE_WINDOW = 60e-9
+LEVEL = 2e-3
+
+# model run
+MODEL_STEP = 0.1e-9
+MODEL_ENABLE = 0.1e-6
+MODEL_START = 0.3e-6
+
+
+class Parameters:
+    """Instance parameters of the four modules, with the free-running frequency that the ring is tuned to."""
+
+    def __init__(self, preamp, injector, ring, copy, tune):
+        self.preamp = preamp
+        self.injector = injector
+        self.ring = ring
+        self.copy = copy
+        self.tune = tune
+
+    def save(self, path):
+        path.write_text(json.dumps({"preamp": self.preamp, "injector": self.injector, "ring": self.ring,
+                                    "copy": self.copy, "tune": self.tune}, indent=1))
+
+    @classmethod
+    def load(cls, path):
+        return cls(**json.loads(path.read_text()))
+
+    def figures(self):
+        preamp, injector, ring, copy = self.preamp, self.injector, self.ring, self.copy
+        return {
+            "model_tune_mhz": self.tune / 1e6,
+            "model_preamp_gain_db": 20 * math.log10(abs(preamp["gain"])),
+            "model_preamp_highpass_mhz": preamp["highpass"] / 1e6,
+            "model_preamp_pole1_mhz": preamp["pole1"] / 1e6,
+            "model_preamp_pole2_mhz": preamp["pole2"] / 1e6,
+            "model_supply_gain": preamp["supply_gain"],
+            "model_input_resistance_kohm": preamp["input_resistance"] / 1e3,
+            "model_input_capacitance_pf": preamp["input_capacitance"] * 1e12,
+            "model_input_bias_v": preamp["input_bias"],
+            "model_output_common_v": preamp["common"],
+            "model_injection_current_ua": injector["current"] * 1e6,
+            "model_injection_transconductance_ms": injector["transconductance"] * 1e3,
+            "model_injection_bandwidth_mhz": injector["bandwidth"] / 1e6,
+            "model_isf1_rad_per_fc": ring["isf1"] * 1e-15,
+            "model_isf1_phase_deg": ring["isf1_phase"],
+            "model_isf3_rad_per_fc": ring["isf3"] * 1e-15,
+            "model_isf3_phase_deg": ring["isf3_phase"],
+            "model_ring_amplitude_mv": ring["amplitude"] * 1e3,
+            "model_copy_resistance_kohm": copy["resistance"] / 1e3,
+            "model_copy_capacitance_ff": copy["capacitance"] * 1e15,
+        }
+
+
+def instance(name, nodes, model, values):
+    settings = " ".join(f"{key}={value:.9g}" for key, value in values.items())
+    return f"n{name} {nodes} {model} {settings}"
+
+
+def load_models(session, folder=MODEL_FOLDER):
+    """Load the compiled modules into the session; a missing one fails the bench."""
+    paths = [folder / f"{name}.osdi" for name in MODELS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise BenchError("compiled model missing (make model builds it): " + ", ".join(missing))
+    for path in paths:
+        session.command(f"osdi {path}")
+
+
+# fits
+
+def least_squares(residual, start, iterations=200):
+    """Levenberg-Marquardt on a real residual vector, with a forward-difference Jacobian."""
+    parameters = np.array(start, dtype=float)
+    error = residual(parameters)
+    cost = error @ error
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((error.size, parameters.size))
+        for column in range(parameters.size):
+            delta = 1e-7 * (1 + abs(parameters[column]))
+            shifted = parameters.copy()
+            shifted[column] += delta
+            jacobian[:, column] = (residual(shifted) - error) / delta
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        improved = False
+        while damping < 1e12:
+            step = -np.linalg.solve(normal + damping * (np.diag(np.diag(normal)) + 1e-12 * np.eye(parameters.size)),
+                                    gradient)
+            trial = parameters + step
+            trial_error = residual(trial)
+            trial_cost = trial_error @ trial_error
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                parameters, error, cost = trial, trial_error, trial_cost
+                damping = max(damping / 3, 1e-9)
+                improved = True
+                break
+            damping *= 4
+        if not improved or np.max(np.abs(step)) < 1e-10:
+            break
+    return parameters
+
+
+def preamp_response(frequency, gain, highpass, pole1, pole2):
+    s = 1j * np.asarray(frequency, dtype=float)
+    return gain * (s / highpass) / (1 + s / highpass) / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def fit_preamp(frequency, response, band=FIT_BAND):
+    """Gain, coupling corner and two poles of a band-pass response, fitted on log magnitude and phase."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 8 or not np.all(np.isfinite(response[inside])) or np.any(response[inside] == 0):
+        raise BenchError("preamplifier response is missing or not finite in the fit band")
+    frequency, response = frequency[inside], response[inside]
+    peak = np.argmax(np.abs(response))
+    sign = 1.0 if response[peak].real >= 0 else -1.0
+    half = np.abs(response) < abs(response[peak]) / math.sqrt(2)
+    below = frequency[:peak][half[:peak]]
+    above = frequency[peak:][half[peak:]]
+    highpass = below[-1] if below.size else frequency[0]
+    pole = above[0] if above.size else frequency[-1]
+
+    def residual(values):
+        model = preamp_response(frequency, sign * math.exp(values[0]), *np.exp(values[1:]))
+        difference = np.log(model / response)
+        return np.concatenate((difference.real, np.angle(np.exp(1j * difference.imag))))
+
+    values = least_squares(residual, [math.log(abs(response[peak])), math.log(highpass), math.log(pole),
+                                      math.log(3 * pole)])
+    gain = sign * math.exp(values[0])
+    highpass, pole1, pole2 = np.exp(values[1:])
+    pole1, pole2 = sorted((float(pole1), float(pole2)))
+    return {"gain": gain, "highpass": float(highpass), "pole1": pole1, "pole2": pole2}
+
+
+def fit_admittance(frequency, admittance, band):
+    """Shunt resistance and capacitance of an admittance over a band."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 3 or not np.all(np.isfinite(admittance[inside])):
+        raise BenchError("admittance is missing or not finite in its band")
+    conductance = float(np.mean(admittance[inside].real))
+    capacitance = float(np.mean(admittance[inside].imag / (2 * np.pi * frequency[inside])))
+    if conductance <= 0 or capacitance < 0:
+        raise BenchError(f"admittance is not a resistor and a capacitor: {conductance:.3g} S, {capacitance:.3g} F")
+    return 1 / conductance, capacitance
+
+
+def supply_gain(frequency, supply_response, preamp, at=SUPPLY_FREQUENCY):
+    """Real coupling from vdd that gives, through the fitted shape, the differential output measured at `at`."""
+    measured = np.interp(at, frequency, supply_response.real) + 1j * np.interp(at, frequency, supply_response.imag)
+    shape = preamp_response(at, 1.0, preamp["highpass"], preamp["pole1"], preamp["pole2"])
+    ratio = measured / shape
+    return float(abs(ratio) * np.sign(ratio.real))
+
+
+def fundamental(time, value, frequency, start, stop, phase=None):
+    """Complex amplitude a with value close to Re(a exp(j 2 pi f t)) over start to stop (whole periods).
+
+    With phase, a vector in cycles, the carrier is exp(j 2 pi phase) instead.
+    """
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError(f"window {start:.4g} to {stop:.4g} s is not inside the record")
+    grid = np.linspace(start, stop, 4001)
+    sample = np.interp(grid, time, value)
+    cycles = frequency * grid if phase is None else np.interp(grid, time, phase)
+    return complex(2 * np.trapezoid(sample * np.exp(-2j * np.pi * cycles), grid) / (stop - start))
+
+
+def tanh_fundamental(drive):
+    """Fundamental amplitude of tanh(drive sin x), for each drive."""
+    angle = (np.arange(512) + 0.5) * 2 * np.pi / 512
+    drive = np.atleast_1d(np.asarray(drive, dtype=float))
+    return np.mean(np.tanh(np.outer(drive, np.sin(angle))) * np.sin(angle), axis=1) * 2
+
+
+def injector_fundamental(frequency, amplitude, current, transconductance, bandwidth):
+    limited = current * tanh_fundamental(transconductance * np.asarray(amplitude) / current)
+    return limited / np.sqrt(1 + (np.asarray(frequency) / bandwidth) ** 2)
+
+
+def fit_injector(frequency, amplitude, current_amplitude):
+    """Limiting level, small-signal transconductance and edge bandwidth from fundamentals at several drives."""
+    frequency = np.asarray(frequency, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    measured = np.abs(np.asarray(current_amplitude, dtype=complex))
+    if measured.size < 4 or not np.all(np.isfinite(measured)) or np.any(measured <= 0):
+        raise BenchError("injection pair current is missing, not finite or zero")
+    strongest = np.argmax(amplitude)
+    weakest = np.argmin(amplitude)
+    start = [math.log(measured[strongest] * math.pi / 4), math.log(measured[weakest] / amplitude[weakest]),
+             math.log(10 * frequency.max())]
+
+    def residual(values):
+        model = injector_fundamental(frequency, amplitude, *np.exp(values))
+        return np.log(model / measured)
+
+    current, transconductance, bandwidth = np.exp(least_squares(residual, start))
+    return {"current": float(current), "transconductance": float(transconductance), "bandwidth": float(bandwidth)}
+
+
+def fit_isf(angle, sensitivity):
+    """First and third harmonics of the impulse sensitivity, as h = -a1 sin(x - p1) - a3 sin(3x - p3)."""
+    angle = np.asarray(angle, dtype=float)
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if angle.size < 6 or not np.all(np.isfinite(sensitivity)):
+        raise BenchError("too few kicks, or a kick without a finite phase shift")
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.cos(3 * angle), np.sin(3 * angle)])
+    coefficients, *_ = np.linalg.lstsq(basis, sensitivity, rcond=None)
+    fitted = basis @ coefficients
+    result = {}
+    for harmonic, (cosine, sine) in zip((1, 3), coefficients.reshape(2, 2)):
+        result[f"isf{harmonic}"] = float(math.hypot(cosine, sine))
+        result[f"isf{harmonic}_phase"] = float(math.degrees(math.atan2(cosine, -sine)))
+    spread = np.sqrt(np.mean((sensitivity - fitted) ** 2)) / np.sqrt(np.mean(sensitivity ** 2))
+    return result, float(spread)
+
+
+# block runs
+
+def preamp_deck(env, code):
+    return f"""* fumir preamplifier for the model
+{env.includes(())}
+
+vdd vdd 0 dc {env.vdd} ac 0
+vref vref 0 dc {env.vdd}
+iref vref ibias 10u
+{trim_pins(env.vdd, code)}
+{pin("inj_en", env.vdd)}
+
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp ep {ELECTRODE_RESISTANCE}
+cep ep inp {ELECTRODE_CAPACITANCE}
+cpp inp 0 {PAD_CAPACITANCE}
+rsn sn en {ELECTRODE_RESISTANCE}
+cen en inn {ELECTRODE_CAPACITANCE}
+cpn inn 0 {PAD_CAPACITANCE}
+
+xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
+xpreamp inp inn pre_p pre_n nb_preamp vdd 0 preamp
+xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
+xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
+xreplica vbn vbi vbp vdd 0 replica_bias
+.end
+"""
+
+
+def measure_preamp(session, env, code):
+    path = env.folder / "model_preamp.sp"
+    path.write_text(preamp_deck(env, code))
+    session.source(path)
+    session.command("op")
+    input_bias = float(session.vector("v(inp)")[0])
+    common = float((session.vector("v(pre_p)")[0] + session.vector("v(pre_n)")[0]) / 2)
+
+    session.command("ac dec 40 1e6 1e9")
+    frequency = np.real(session.vector("frequency"))
+    pins = session.vector("v(inp)") - session.vector("v(inn)")
+    output = session.vector("v(pre_p)") - session.vector("v(pre_n)")
+    pin_current = (session.vector("v(sp)") - session.vector("v(ep)")) / float(ELECTRODE_RESISTANCE)
+    preamp = fit_preamp(frequency, output / pins)
+    resistance, capacitance = fit_admittance(frequency, pin_current / session.vector("v(inp)"), ADMITTANCE_BAND)
+
+    for line in ("alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @vdd[acmag] = 1", "ac dec 40 1e6 1e9"):
+        session.command(line)
+    supply = (session.vector("v(pre_p)") - session.vector("v(pre_n)")) / session.vector("v(vdd)")
+    preamp["supply_gain"] = supply_gain(np.real(session.vector("frequency")), supply, preamp)
+    preamp.update(input_resistance=resistance, input_capacitance=capacitance, input_bias=input_bias, common=common)
+    return preamp
+
+
+def ring_deck(env, code):
+    middle = env.vdd / 2
+    return f"""* fumir ring, copy node and injection pair for the model
+{env.includes(("ring", "copy_path"))}
+
+vdd vdd 0 dc {env.vdd}
+vref vref 0 dc {env.vdd}
+iref vref ibias 10u
+{trim_pins(env.vdd, code)}
+{pin("inj_en", env.vdd)}
+vquiet quiet 0 dc {middle}
+vphase phase 0 pwl(0 0)
+vamplitude amplitude 0 pwl(0 0)
+
+xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
+xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
+xreplica vbn vbi vbp vdd 0 replica_bias
+
+* ring and copy path behind a quiet limiter
+xlimiter quiet quiet inj_p inj_n vbp vbn inj_en vdd 0 limiter
+xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
+xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
+ikick xring.s1n xring.s1p pwl(0 0)
+icopy xcopy.cn xcopy.cp dc 0 ac 1
+
+* driven limiter into two injection pairs, one with its drains held at the copy node's level
+bdrivep drive_p 0 v = {middle} + 0.5 * v(amplitude) * sin(2 * pi * v(phase))
+bdriven drive_n 0 v = {middle} - 0.5 * v(amplitude) * sin(2 * pi * v(phase))
+xdriven drive_p drive_n driven_p driven_n vbp vbn inj_en vdd 0 limiter
+bhold hold 0 v = (v(xcopy.cp) + v(xcopy.cn)) / 2
+vsense_p hold pair_p dc 0
+vsense_n hold pair_n dc 0
+xpair driven_p driven_n pair_p pair_n vbn 0 inj_pair
+xpair_load driven_p driven_n hold hold vbn 0 inj_pair
+
+.save v(xring.s1p) v(xring.s1n) v(xcopy.cp) v(xcopy.cn) v(phase) i(vsense_p) i(vsense_n)
+.tran 0.05n 1m 0 0.1n
+.end
+"""
+
+
+def kick_points(center, current):
+    """A trapezoidal current pulse centred on `center`, KICK_FLAT wide at the top."""
+    edges = (-KICK_FLAT / 2 - KICK_RAMP, -KICK_FLAT / 2, KICK_FLAT / 2, KICK_FLAT / 2 + KICK_RAMP)
+    levels = (0.0, current, current, 0.0)
+    return " ".join(f"{center + edge:.12e} {level:g}" for edge, level in zip(edges, levels))
+
+
+def ring_edges(session, start):
+    time = session.vector("time")
+    value = session.vector("v(xring.s1p)") - session.vector("v(xring.s1n)")
+    edges = timing.crossings(time, value, 0.0)
+    return time, value, edges[edges > start]
+
+
+def measure_copy_node(session):
+    session.command("ac dec 40 1e6 1e9")
+    frequency = np.real(session.vector("frequency"))
+    impedance = session.vector("v(xcopy.cp)") - session.vector("v(xcopy.cn)")
+    resistance, capacitance = fit_admittance(frequency, 1 / impedance, ADMITTANCE_BAND)
+    return {"resistance": resistance, "capacitance": capacitance}
+
+
+def measure_isf(session, log=print):
+    """Phase left by small charge kicks into stage 1 at KICK_PHASES phases of the free-running ring, both signs."""
+    kick_current = KICK_CHARGE / (KICK_FLAT + KICK_RAMP)
+    session.command(f"alter @ikick[pwl] = [ {kick_points(1e-9, START_CHARGE / (KICK_FLAT + KICK_RAMP))} ]")
+    session.stop_at(RING_START)
+    session.command("run")
+    time, value, edges = ring_edges(session, RING_START / 2)
+    if edges.size < 5:
+        raise BenchError("ring did not start in the kick run")
+    period = float(np.polyfit(np.arange(edges.size), edges, 1)[0])
+    omega = 2 * np.pi / period
+    carrier = fundamental(time, value, 1 / period, edges[-5], edges[-1])
+    amplitude = abs(carrier)
+    # theta(t) = omega t + phase, zero at the first stage's positive peak; crossings at reference + n period
+    phase = math.atan2(carrier.imag, carrier.real)
+    reference = float(edges[-1])
+
+    angles, shifts, charges = [], [], []
+    for index in range(2 * KICK_PHASES):
+        target = 2 * np.pi * (index // 2) / KICK_PHASES
+        sign = 1 if index % 2 == 0 else -1
+        earliest = session.now() + period
+        center = earliest + ((target - omega * earliest - phase) % (2 * np.pi)) / omega
+        session.command(f"alter @ikick[pwl] = [ 0 0 {kick_points(center, sign * kick_current)} ]")
+        session.stop_at(center + (SETTLE_PERIODS + FIT_PERIODS + 0.5) * period)
+        session.command("resume")
+        _, _, after = ring_edges(session, center + SETTLE_PERIODS * period)
+        if after.size < FIT_PERIODS:
+            raise BenchError("ring stopped in the kick run")
+        counts = np.round((after - reference) / period)
+        delay = float(np.mean(after - reference - counts * period))
+        shift = -omega * delay
+        angles.append(target)
+        shifts.append(shift)
+        charges.append(sign * KICK_CHARGE)
+        reference += delay
+        phase += shift
+        log(f"kick: {math.degrees(target):5.1f} deg, {sign * KICK_CHARGE * 1e15:+.1f} fC, "
+            f"shift {math.degrees(shift):+.4f} deg")
+
+    angles, shifts, charges = np.array(angles), np.array(shifts), np.array(charges)
+    positive, negative = slice(0, None, 2), slice(1, None, 2)
+    sensitivity = (shifts[positive] - shifts[negative]) / (charges[positive] - charges[negative])
+    ring, spread = fit_isf(angles[positive], sensitivity)
+    ring["amplitude"] = amplitude
+    return ring, spread, 1 / period
+
+
+def measure_injector(session, drives, log=print):
+    """Fundamental of the pair's differential current, (sink at outn - sink at outp) / 2, at each drive."""
+    tone = lock.Tone(session, lambda frequency: 1.0)
+    fundamentals = []
+    for frequency, amplitude in drives:
+        begin = session.now()
+        tone.set(begin, frequency, amplitude)
+        window = math.ceil(DRIVE_WINDOW * frequency) / frequency
+        session.stop_at(begin + DRIVE_SETTLE + window)
+        session.command("resume")
+        time = session.vector("time")
+        current = (session.vector("i(vsense_n)") - session.vector("i(vsense_p)")) / 2
+        cycles = session.vector("v(phase)")
+        stop = session.now()
+        value = fundamental(time, current, frequency, stop - window, stop, phase=cycles)
+        # the drive is amplitude sin(2 pi phase), so the transfer is j value / amplitude
+        fundamentals.append(value)
+        log(f"drive: {frequency / 1e6:.3f} MHz at {amplitude * 1e3:.2f} mV, current {abs(value) * 1e6:.3f} uA, "
+            f"{math.degrees(np.angle(1j * value)):.1f} deg")
+    frequency, amplitude = np.array(drives).T
+    return fit_injector(frequency, amplitude, fundamentals)
+
+
+def extract(session, env, code, tune, log=print):
+    """Every model parameter from block runs of this corner's netlist at trim code `code`."""
+    started = clock.time()
+    preamp = measure_preamp(session, env, code)
+
+    path = env.folder / "model_ring.sp"
+    path.write_text(ring_deck(env, code))
+    session.source(path)
+    copy = measure_copy_node(session)
+    ring, spread, ring_frequency = measure_isf(session, log)
+
+    def at_limiter(frequency, level=LEVEL):
+        return level * abs(preamp_response(frequency, preamp["gain"], preamp["highpass"], preamp["pole1"],
+                                           preamp["pole2"]))
+
+    drives = [(tune, scale * at_limiter(tune)) for scale in DRIVE_LEVELS]
+    drives += [(tune + offset, at_limiter(tune + offset)) for offset in DRIVE_OFFSETS]
+    injector = measure_injector(session, drives, log)
+    injector["vdd"] = env.vdd
+
+    ring["reference"] = tune / 1e6
+    parameters = Parameters(preamp, injector, ring, copy, tune)
+    parameters.save(env.folder / "model_parameters.json")
+    figures = parameters.figures()
+    figures["model_isf_spread_pct"] = 100 * spread
+    figures["model_ring_kick_mhz"] = ring_frequency / 1e6
+    figures["model_block_seconds"] = clock.time() - started
+    return parameters, figures
+
+
+# model deck and lock search
+
+def model_deck(env, parameters):
+    preamp = {key: parameters.preamp[key] for key in ("gain", "highpass", "pole1", "pole2", "supply_gain",
+                                                      "input_resistance", "input_capacitance", "input_bias",
+                                                      "common")}
+    return f"""* fumir model lock bench
+vdd vdd 0 dc {env.vdd}
+vtune tune 0 dc {parameters.tune / 1e6:.9g}
+{pin("inj_en", 0)}
+
+vphase phase 0 pwl(0 0 {lock.HORIZON:g} {60e6 * lock.HORIZON:.9e})
+vamplitude amplitude 0 pwl(0 0)
+{electrode()}
+
+{instance("preamp", "inp inn pre_p pre_n vdd", "preamp", preamp)}
+{instance("injector", "pre_p pre_n inj_en injp injn", "injector", parameters.injector)}
+{instance("ring", "injp injn tune ringp ringn", "ring", parameters.ring)}
+{instance("copy", "injp injn copyp copyn", "copy", parameters.copy)}
+.model preamp preamp_model
+.model injector injector_model
+.model ring ring_model
+.model copy copy_model
+
+.save v(ringp) v(ringn) v(copyp) v(copyn)
+.tran {MODEL_STEP:g} {lock.HORIZON:g} 0 {MODEL_STEP:g}
+.end
+"""
+
+
+def model_signals(session):
+    time = session.vector("time")
+    ring = session.vector("v(ringp)") - session.vector("v(ringn)")
+    copy = session.vector("v(copyp)") - session.vector("v(copyn)")
+    return time, ring, ring, copy
+
+
+def lock_search(session, env, gain, parameters, levels):
+    """The transistors' search on the model: the step at f0, the two tones, and both edges at each level."""
+    started = clock.time()
+    path = env.folder / "model_lock.sp"
+    path.write_text(model_deck(env, parameters))
+    session.source(path)
+    tone = lock.Tone(session, gain)
+    tone.set(0.0, 60e6, levels[0])
+    session.stop_at(MODEL_ENABLE)
+    session.command("run")
+    PinDriver(session, "inj_en", 0.0).set(MODEL_ENABLE, env.vdd)
+    session.stop_at(MODEL_START)
+    session.command("resume")
+
+    f0 = parameters.tune
+    bench = lock.Bench(session, tone, model_signals, 0.0, label="model step")
+    locked, offset = bench.step(f0, levels[0])
+    if not locked:
+        raise BenchError("model does not lock at its free-running frequency")
+    steps = {"offset": offset, "60mhz": bench.step(60e6, levels[0]), "40mhz": bench.step(40e6, levels[0])}
+    ranges = {}
+    for level in levels:
+        upper = bench.edge(f0, +1, level)
+        lower = bench.edge(f0, -1, level)
+        ranges[level] = (f0 - lower[0], f0 + upper[0])
+    steps["seconds"] = clock.time() - started
+    return ranges, steps
