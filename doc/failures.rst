@@ -209,3 +209,29 @@ Detector race made by the time step
 -----------------------------------
 
 After the load change, ``make crossings`` read one bit wrong at ff_cold (ff, 1.98 V, 0 C, low passives): the first scored 1 after a 0, with fp - fn at -146 mV at mid-bit (run build/crossings/corners, rx_2mv_ripple ff_cold). A rerun of that run folder with the detectors' outputs saved showed the rising detector clearing UP just before fb's edge and then holding DN high for 10 ns, until the clear pulse at both-low. In nine of the 1 bits DN was high for 7 to 13% of the bit. The saved points lay 0.25 ns apart across that fb edge, so ngspice had stepped across the detector's reset loop, which lasts about 0.3 ns at ff. The same run folder with the largest step at 0.05 ns gave 0 errors and a decision margin of 163.7 mV, with DN high for 2 to 3% of every 1 bit, and at 0.1 and 0.15 ns it gave 164.2 and 160.6 mV. With 0.25 ns and the print step at 0.01 ns instead of 0.1 ns it gave 13.4 mV, so the largest step is what matters. The receiver bench now steps at 0.15 ns at most, at about 1.6 times the CPU (95 against 61 seconds a simulated us, with eight or nine runs sharing eight cores). The lock and start-up benches keep 0.25 ns: the lock bench holds no detector, and the start-up bench reads only the bias nodes and ring_clk. The receiver runs of the crossings were rerun on the 0.15 ns step and gave 0 errors at all eight, with decision margins from 94.0 mV (ss_cold_passives_low) to 160.6 mV (ff_cold) (Crossings of the operating ranges, folder rx_step). The mismatch sweep ran only its 1.8 V runs, on the 0.25 ns step.
+
+Ring model held at the origin
+-----------------------------
+
+The first ring_model set its phasor to (1, 0) in the operating point through analysis("static"), and a second version through the initial condition of idt. Both compiled, and in a scratch deck of the compiled ring alone both left the phasor at the origin from the first time step (radius 6.5e-36), so the ring's output was a growing rounding error. In ngspice's transient operating point analysis("tran") is true and analysis("static") is not, and the idt initial condition did not carry into the first step. The module now holds the phasor at (1, 0) while $abstime is zero and integrates it after, which gave exactly 50.000000 MHz at V(tune) = 50 in the same deck.
+
+Model lock range pulled down by the carrier ripple
+--------------------------------------------------
+
+The first ring_model applied the push h(theta) i(t) to the phase at once. The lock bench gave a smaller side of 14.77 MHz against 15.94 MHz for the transistors at ss_cold (run build/model/a1_ss_cold, -7.4 %) and 12.03 against 13.98 MHz at ff_hot (run build/model/a1_ff_hot, -14.0 %), and the model's search on the block parameters of run build/model/base_tt gave 13.59 against 14.38 MHz at tt (-5.4 %). At every corner the model's smaller side was its upper one (13.59 and 17.11 MHz at tt), while the transistors' was their lower one (14.38 and 20.23 MHz).
+
+The cause is the push's ripple. At this injection the one-sided range wL is about 0.3 of w0, and the push carries a term at twice the carrier as large as its average. Its phase ripple, fed back through h(theta), adds a mean of about -wL^2 / (4 w0) to the frequency, -1.2 MHz at tt, so the model's range was centred at 48.5 MHz against an f0 of 50.16 MHz. A scratch deck of the compiled ring alone with 10 uA at 1e13 rad/C, whose Adler range is 7.96 MHz, locked at 41.9 MHz but not at 57.9 MHz.
+
+The push now passes one pole before it moves the phase, which keeps its average. The pole was chosen by the model's search on the block parameters of the three runs above:
+
+==================  ==============  ==============  ===============  ==========================
+Pole of the push    tt              ss_cold         ff_hot           smaller side against the
+                    lower, upper    lower, upper    lower, upper     transistors
+==================  ==============  ==============  ===============  ==========================
+none                17.11, 13.59    19.45, 14.77    15.16, 12.03     -5.4, -7.4, -14.0 %
+10 MHz              14.38, 14.38    17.11, 15.94    12.42, 11.64     0, 0, -16.8 %
+20 MHz              15.16, 14.38    17.11, 15.94    13.98, 12.81     0, 0, -8.4 %
+30 MHz              15.55, 14.38    17.50, 15.55    13.98, 12.81     0, -2.5, -8.4 %
+==================  ==============  ==============  ===============  ==========================
+
+The average push does not depend on the pole, yet at 10 MHz both edges at ff_hot moved in by 1.2 to 1.6 MHz, so the pole's own lag already shows within the bench's 0.3 us of settling, and with a pole at 3 MHz the model did not lock to 40 MHz at ss_cold. The pole is at 20 MHz, which cuts the ripple by 3.6 to 7 times for tones from 35 to 70 MHz. The lock bench then gave the figures in Model, Agreement (runs build/model/final_tt, final_ss_cold and final_ff_hot). The transistors' wider upper side is still not modelled (Model, Agreement).

@@ -435,8 +435,8 @@ def measure_injector(session, drives, log=print):
         cycles = session.vector("v(phase)")
         stop = session.now()
         value = fundamental(time, current, frequency, stop - window, stop, phase=cycles)
-        # the drive is amplitude sin(2 pi phase), so the transfer is j value / amplitude
         fundamentals.append(value)
+        # the drive is amplitude sin(2 pi phase), so j value is the current's phase against the drive
         log(f"drive: {frequency / 1e6:.3f} MHz at {amplitude * 1e3:.2f} mV, current {abs(value) * 1e6:.3f} uA, "
             f"{math.degrees(np.angle(1j * value)):.1f} deg")
     frequency, amplitude = np.array(drives).T

@@ -1,0 +1,129 @@
+Model
+=====
+
+The Verilog-A model holds the receiver's front end in four modules under model/, compiled by OpenVAF (``make model`` writes build/model/NAME.osdi). The electrode network drives preamp_model, whose output drives injector_model. The injected signal drives ring_model and copy_model, and the sign of the phase between their outputs is the bit, as between the ring and copy paths of the transistors. The lock bench extracts every parameter from block runs of the corner's own netlist at the trimmed code, in the same command, and then runs the transistors' lock search on the model.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Ports
+     - Equation
+   * - preamp_model
+     - inp, inn, outp, outn, vdd
+     - Each pin is input_resistance to input_bias in parallel with input_capacitance. V(outp, outn) = H(s) V(inp, inn) + supply_gain H(s) / gain V(vdd), with H(s) = gain (s / wz) / (1 + s / wz) / ((1 + s / w1)(1 + s / w2)), wz, w1 and w2 being 2 pi times highpass, pole1 and pole2. Both outputs sit about common.
+   * - injector_model
+     - inp, inn, inj_en, injp, injn
+     - i = current tanh(transconductance V(inp, inn) / current), through one pole at bandwidth and gated by inj_en against vdd / 2. V(injp, injn) is i at 1 V per mA.
+   * - ring_model
+     - injp, injn, tune, outp, outn
+     - theta = 2 pi reference t + phi, d phi / dt = 2 pi (V(tune) + push - reference), and push is h(theta) i / (2 pi), in MHz, through one pole at 20 MHz. h(theta) = -isf1 sin(theta - isf1_phase) - isf3 sin(3 theta - isf3_phase) in rad/C. V(outp, outn) = amplitude cos(theta).
+   * - copy_model
+     - injp, injn, outp, outn
+     - V(outp, outn) = i resistance / (1 + s resistance capacitance), the injected current alone on a ring-stage load.
+
+The injected current i is the current that a source from the ring's first negative node to its first positive node would carry to the same effect, (sink at outn minus sink at outp) / 2 of the injection pair. V(tune) is the free-running frequency in MHz. phi is held as its cosine and sine on a unit circle with a restoring term, against a carrier at reference, so no state grows without bound in a 2 ms record. The operating point starts phi at zero, because OpenVAF's analysis("static") and the initial condition of idt did not hold in ngspice's transient operating point.
+
+Over one carrier period, with i = I1 cos(w t) and theta = w t + phi, the push averages to -(isf1 I1 / 2) sin(phi - isf1_phase), so the ring obeys Adler's equation with a one-sided lock range wL = isf1 I1 / 2 and locks at arcsin((w - w0) / wL) against the injected current, shifted by isf1_phase. The third harmonic adds a smaller term with a square-wave injection. The push passes one pole at 20 MHz before it moves the phase, which leaves the average unchanged and cuts its ripple at twice the carrier by 3.6 to 7 times for tones from 35 to 70 MHz (Design failures, Model lock range pulled down by the carrier ripple).
+
+Parameters
+----------
+
+Every parameter is an instance parameter, set on the instance line by fumir/model.py. The lock bench prints each one and writes them to model_parameters.json in its run folder. Values are from the lock bench at tt (run build/model/final_tt, trim code 11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - tt
+   * - preamp gain, highpass, pole1, pole2
+     - AC of the extracted preamplifier from the pins, behind the electrode network and loaded by the limiter, fitted on log magnitude and phase from 2 to 400 MHz
+     - 41.6 dB, 1.28, 30.1 and 93.0 MHz, within 0.31 dB and 1.4 deg of the AC run from 20 to 100 MHz
+   * - supply_gain
+     - AC from vdd to the differential output in the same deck, at 50 MHz through the fitted shape
+     - -0.0065
+   * - input_resistance, input_capacitance, input_bias
+     - pin current over pin voltage in the first AC run, averaged from 20 to 100 MHz, and the operating point
+     - 14.8 kohm, 1.40 pF, 0.96 V
+   * - injector current, transconductance, bandwidth
+     - transient of a limiter driving two injection pairs, one with its drains held at the copy node's level through current probes. The fundamental of the differential current is taken at 0.25 to 4 times the 2 mV tone at the limiter input at f0, and at the 2 mV tone at f0 - 15 and f0 + 20 MHz
+     - 8.67 uA (11.0 uA fundamental when switched), 0.333 mS, 325 MHz
+   * - isf1, isf1_phase, isf3, isf3_phase, amplitude
+     - transient of the ring, trimmed, behind a quiet limiter. Charge kicks of plus and minus 2 fC into stage 1 at eight phases of the free-running carrier, each timed from the stage-1 crossings three to six periods after the kick
+     - 0.0178 rad/fC at -41.3 deg, 0.0025 rad/fC at 134.8 deg, 119 mV
+   * - copy resistance, capacitance
+     - AC of a 1 A source across the copy node of the copy path, fitted from 20 to 100 MHz
+     - 9.98 kohm, 310 fF
+   * - reference, V(tune)
+     - the trimmed free-running frequency that the lock bench measures
+     - 50.157 MHz
+
+The block runs take about 48 s of CPU at each corner, against about 350 s for the transistor search, and the model's search about 6 s.
+
+Agreement
+---------
+
+The lock bench runs the model through the transistors' search: the same calibration of the source, the step at f0, the tones at 60 and 40 MHz, and the same bisection of each lock edge at 2 and 1 mV with a 0.39 MHz step. It prints lock_range_model_mhz, lock_range_error_pct (absolute, judged at most 15 % by the model_lock_range row) and lock_range_signed_error_pct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, lower and upper side
+     - Model, lower and upper side
+     - Smaller side, error
+     - Run
+   * - tt
+     - 14.38, 20.23 MHz
+     - 15.16, 14.38 MHz
+     - 0 %
+     - build/model/final_tt
+   * - ss_cold
+     - 15.94, 20.23 MHz
+     - 17.11, 15.94 MHz
+     - 0 %
+     - build/model/final_ss_cold
+   * - ff_hot
+     - 13.98, 17.50 MHz
+     - 13.98, 12.81 MHz
+     - -8.4 %
+     - build/model/final_ff_hot
+
+The smaller sides agree, but the model does not reproduce the shape of the transistors' range. The transistors' upper side is 25 to 41 % wider than their lower side, and at tt the two edges (35.8 and 70.4 MHz) lie nearly symmetric about f0 on a log scale, as a ring of four first-order stages gives when the injection must make up the loop phase 4 (arctan(f / f0) - pi / 4). Adler's equation has no such term, so the model's two sides differ only by the preamplifier's roll-off and the remaining ripple, and its upper side is the smaller one. The Adler angles differ for the same reason: 41 and -29 deg at 60 and 40 MHz at tt against 27 and -40 deg for the transistors, and the phase at f0 is 2.7 deg against -9.9 deg.
+
+The ring's loop phase was tried in a scratch variant of ring_model, which maps the averaged push onto the frequency through that arctangent. It gave 11.6 and 16.7 MHz at tt (push pole at 10 MHz), further from the transistors' smaller side, because the kicks give an injection strength about 10 % below the one that the transistors' edges imply for that law. The variant was not kept.
+
+At 1 mV, which no row judges, the model's smaller side is 12.03, 12.81 and 10.47 MHz against 13.20, 15.16 and 12.42 MHz for the transistors at tt, ss_cold and ff_hot (-9, -16 and -16 %).
+
+Fault
+-----
+
+tests/faults/inj_tail_half.patch draws the injection pair's tail at half its width, and the lock_range row catches it. The model takes its injection strength from the same cell, so its range moves with the transistors'. In a scratch copy of the project with the patch applied, the lock bench at tt (run build/model/fault_final_tt of that copy) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without the patch
+     - With the patch
+   * - transistors, smaller side
+     - 14.38 MHz
+     - 7.34 MHz (-49 %)
+   * - model, smaller side
+     - 14.38 MHz
+     - 7.73 MHz (-46 %)
+   * - injector current
+     - 8.67 uA
+     - 3.80 uA
+   * - isf1, ring amplitude
+     - 0.0178 rad/fC, 119 mV
+     - 0.0216 rad/fC, 98 mV
+   * - lock_range_error_pct
+     - 0 %
+     - 5.3 %
+
+The dummy pairs on stages 2 to 4 carry half the current too, so the ring's swing falls and its sensitivity to charge rises, which the kicks measure.
