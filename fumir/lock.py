@@ -22,6 +22,10 @@ FAR = 30e6
 LOCK_TOLERANCE = 0.1e6
 LEVELS = (2e-3, 1e-3)
 HORIZON = 1e-3
+# datasheet curves: extra transistor tones at 2 mV, model levels and the model's phase sweep
+ANGLE_OFFSETS = (4e6, -4e6, 8e6, -8e6)
+CURVE_LEVELS = (0.5e-3, 0.7e-3, 1.5e-3, 3e-3, 4e-3)
+SWEEP_OFFSETS = tuple(offset * 1e6 for offset in range(-15, 16))
 
 
 def lock_deck(env):
@@ -158,6 +162,37 @@ def bracket_edge(locks, halvings=HALVINGS):
     return inside, outside
 
 
+def offset_name(offset):
+    return f"{'above' if offset > 0 else 'below'}_{abs(offset) / 1e6:g}mhz"
+
+
+def curve_rows(f0, transistor_ranges, model_ranges):
+    """Rows of lock_curves.csv: each level's sides and smaller side, model and transistors, in MHz."""
+    rows = [("level_mv", "model_lower_mhz", "model_upper_mhz", "model_range_mhz", "transistor_lower_mhz",
+             "transistor_upper_mhz", "transistor_range_mhz")]
+    for level in sorted(set(model_ranges) | set(transistor_ranges)):
+        row = [f"{level * 1e3:g}"]
+        for ranges in (model_ranges, transistor_ranges):
+            if level in ranges:
+                lower, upper = ranges[level]
+                row += [f"{(f0 - lower) / 1e6:.4f}", f"{(upper - f0) / 1e6:.4f}",
+                        f"{smaller_side(f0, lower, upper) / 1e6:.4f}"]
+            else:
+                row += ["", "", ""]
+        rows.append(tuple(row))
+    return rows
+
+
+def angle_rows(f0, circuit, steps):
+    """Rows of adler.csv for one circuit; steps are (tone, locked, lag)."""
+    return [(circuit, f"{tone / 1e6:.4f}", f"{(tone - f0) / 1e6:.4f}", str(int(locked)),
+             "" if lag is None else f"{lag:.3f}") for tone, locked, lag in steps]
+
+
+def write_csv(path, rows):
+    path.write_text("".join(",".join(row) + "\n" for row in rows))
+
+
 def lock_range_errors(model_range, transistor_range):
     """Absolute and signed error of the model's one-sided lock range against the transistors', in percent."""
     if not transistor_range > 0:
@@ -199,6 +234,12 @@ def run():
         ranges[level] = (f0 - lower[0], f0 + upper[0])
         brackets += [upper, lower]
     elapsed = clock.time() - started
+    per_us = elapsed / (session.now() * 1e6)
+
+    # after the search, so that its figures keep their history
+    angles = [(f0, True, offset), (60e6, *adler_60), (40e6, *adler_40)]
+    for offset_from_f0 in ANGLE_OFFSETS:
+        angles.append((f0 + offset_from_f0, *bench.step(f0 + offset_from_f0, LEVELS[0])))
 
     lower, upper = ranges[LEVELS[0]]
     report("lock_range_mhz", smaller_side(f0, lower, upper) / 1e6)
@@ -211,19 +252,25 @@ def run():
         report(f"locked_{name}", int(locked))
         if locked:
             report(f"lag_{name}_deg", lag)
+    for tone, locked, lag in angles[3:]:
+        name = offset_name(tone - f0)
+        report(f"locked_{name}", int(locked))
+        if locked:
+            report(f"lag_{name}_deg", lag)
     report("trim_code", result.code)
     report("f0_mhz", f0 / 1e6)
     report("trim_residual_mhz", result.residual / 1e6)
     report("trim_windows", windows)
     report("bisection_step_mhz", max(outside - inside for inside, outside in brackets) / 1e6)
     report("transient_seconds", elapsed)
-    report("seconds_per_us", elapsed / (session.now() * 1e6))
+    report("seconds_per_us", per_us)
 
     # the model, its parameters from block runs of this netlist at the trimmed code
     parameters, figures = model.extract(session, env, result.code, f0)
     for name, value in figures.items():
         report(name, value)
-    model_ranges, steps = model.lock_search(session, env, gain, parameters, LEVELS)
+    model_ranges, steps = model.lock_search(session, env, gain, parameters, LEVELS + CURVE_LEVELS,
+                                            [f0 + offset_from_f0 for offset_from_f0 in SWEEP_OFFSETS])
     transistor_range = smaller_side(f0, *ranges[LEVELS[0]])
     lower, upper = model_ranges[LEVELS[0]]
     model_range = smaller_side(f0, lower, upper)
@@ -242,6 +289,9 @@ def run():
         if locked:
             report(f"model_lag_{name}_deg", lag)
     report("model_seconds", steps["seconds"])
+    write_csv(env.folder / "lock_curves.csv", curve_rows(f0, ranges, model_ranges))
+    write_csv(env.folder / "adler.csv", [("circuit", "tone_mhz", "offset_mhz", "locked", "lag_deg")]
+              + angle_rows(f0, "transistors", angles) + angle_rows(f0, "model", steps["sweep"]))
     session.close()
 
 

@@ -510,8 +510,9 @@ def model_signals(session):
     return time, ring, ring, copy
 
 
-def lock_search(session, env, gain, parameters, levels):
-    """The transistors' search on the model: the step at f0, the two tones, and both edges at each level."""
+def lock_search(session, env, gain, parameters, levels, sweep=()):
+    """The transistors' search on the model: the step at f0, the two tones, both edges at each level in turn,
+    then a step at each tone of sweep at the first level."""
     started = clock.time()
     path = env.folder / "model_lock.sp"
     path.write_text(model_deck(env, parameters))
@@ -535,5 +536,6 @@ def lock_search(session, env, gain, parameters, levels):
         upper = bench.edge(f0, +1, level)
         lower = bench.edge(f0, -1, level)
         ranges[level] = (f0 - lower[0], f0 + upper[0])
+    steps["sweep"] = [(tone, *bench.step(tone, levels[0])) for tone in sweep]
     steps["seconds"] = clock.time() - started
     return ranges, steps

@@ -43,3 +43,20 @@ def test_bracket_below_near():
     inside, outside = lock.bracket_edge(lambda offset: offset <= 2.3e6)
     assert inside <= 2.3e6 < outside
     assert outside - inside < 0.1e6
+
+
+def test_offset_names_say_the_side():
+    assert lock.offset_name(4e6) == "above_4mhz"
+    assert lock.offset_name(-8e6) == "below_8mhz"
+
+
+def test_curve_rows_put_each_circuit_in_its_columns():
+    rows = lock.curve_rows(50e6, {2e-3: (35.6e6, 70.2e6)}, {2e-3: (35e6, 64e6), 0.5e-3: (44e6, 55e6)})
+    assert rows[0][0] == "level_mv"
+    assert rows[1] == ("0.5", "6.0000", "5.0000", "5.0000", "", "", "")
+    assert rows[2] == ("2", "15.0000", "14.0000", "14.0000", "14.4000", "20.2000", "14.4000")
+
+
+def test_angle_rows_leave_an_unlocked_lag_empty():
+    rows = lock.angle_rows(50e6, "model", [(60e6, True, 41.25), (70e6, False, None)])
+    assert rows == [("model", "60.0000", "10.0000", "1", "41.250"), ("model", "70.0000", "20.0000", "0", "")]
