@@ -69,6 +69,8 @@ Agreement
 
 The lock bench runs the model through the transistors' search: the same calibration of the source, the step at f0, the tones at 60 and 40 MHz, and the same bisection of each lock edge at 2 and 1 mV with a 0.39 MHz step. It prints lock_range_model_mhz, lock_range_error_pct (absolute, judged at most 15 % by the model_lock_range row) and lock_range_signed_error_pct.
 
+After these, and so without changing them, the bench steps the transistors to f0 plus and minus 4 and 8 MHz at 2 mV (lag_above_4mhz_deg and the like), runs the model's search at 0.5, 0.7, 1.5, 3 and 4 mV, and steps the model from f0 - 15 to f0 + 15 MHz in 1 MHz steps. It writes lock_curves.csv (each level's sides and smaller side, model and transistors) and adler.csv (the phase between ring and copy against the tone, for both) into its run folder.
+
 .. list-table::
    :header-rows: 1
 

@@ -8,11 +8,10 @@ import numpy as np
 
 from . import lock, timing
 from .bench import (ELECTRODE_CAPACITANCE, ELECTRODE_RESISTANCE, PAD_CAPACITANCE, ROOT, BenchError, PinDriver,
-                    electrode, pin, report, trim_pins)
+                    electrode, pin, trim_pins)
 
 MODELS = ("preamp", "injector", "ring", "copy")
 MODEL_FOLDER = ROOT / "build" / "model"
-VOLTS_PER_AMP = 1e3
 
 # preamplifier fit
 FIT_BAND = (2e6, 400e6)
@@ -357,6 +356,20 @@ def kick_points(center, current):
     return " ".join(f"{center + edge:.12e} {level:g}" for edge, level in zip(edges, levels))
 
 
+def kick_time(earliest, omega, phase, target):
+    """First instant from earliest at which the carrier omega t + phase reaches target, modulo 2 pi."""
+    return earliest + ((target - omega * earliest - phase) % (2 * np.pi)) / omega
+
+
+def crossing_delay(edges, reference, period, least=FIT_PERIODS):
+    """Mean delay of crossings against the grid reference + n period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < least or not np.all(np.isfinite(edges)):
+        raise BenchError(f"{edges.size} ring crossings after a kick, {least} needed")
+    counts = np.round((edges - reference) / period)
+    return float(np.mean(edges - reference - counts * period))
+
+
 def ring_edges(session, start):
     time = session.vector("time")
     value = session.vector("v(xring.s1p)") - session.vector("v(xring.s1n)")
@@ -393,16 +406,12 @@ def measure_isf(session, log=print):
     for index in range(2 * KICK_PHASES):
         target = 2 * np.pi * (index // 2) / KICK_PHASES
         sign = 1 if index % 2 == 0 else -1
-        earliest = session.now() + period
-        center = earliest + ((target - omega * earliest - phase) % (2 * np.pi)) / omega
+        center = kick_time(session.now() + period, omega, phase, target)
         session.command(f"alter @ikick[pwl] = [ 0 0 {kick_points(center, sign * kick_current)} ]")
         session.stop_at(center + (SETTLE_PERIODS + FIT_PERIODS + 0.5) * period)
         session.command("resume")
         _, _, after = ring_edges(session, center + SETTLE_PERIODS * period)
-        if after.size < FIT_PERIODS:
-            raise BenchError("ring stopped in the kick run")
-        counts = np.round((after - reference) / period)
-        delay = float(np.mean(after - reference - counts * period))
+        delay = crossing_delay(after, reference, period)
         shift = -omega * delay
         angles.append(target)
         shifts.append(shift)

@@ -97,6 +97,22 @@ def test_kick_carries_its_charge():
     assert np.mean(points[[0, -1], 0]) == pytest.approx(100e-9)
 
 
+def test_kick_lands_on_its_phase():
+    omega = 2 * math.pi * 50e6
+    for target in (0.0, 1.0, 5.5):
+        when = model.kick_time(123.4e-9, omega, 0.3, target)
+        assert 123.4e-9 <= when < 143.4e-9
+        assert math.remainder(omega * when + 0.3 - target, 2 * math.pi) == pytest.approx(0, abs=1e-9)
+
+
+def test_crossing_delay_keeps_its_sign():
+    grid = 100e-9 + np.arange(200, 204) * 20e-9
+    assert model.crossing_delay(grid + 0.1e-9, 100e-9, 20e-9) == pytest.approx(0.1e-9)
+    assert model.crossing_delay(grid - 0.25e-9, 100e-9, 20e-9) == pytest.approx(-0.25e-9)
+    with pytest.raises(BenchError):
+        model.crossing_delay(grid[:2], 100e-9, 20e-9)
+
+
 def test_range_errors_in_both_orders():
     from fumir import lock
     assert lock.lock_range_errors(13.0e6, 14.0e6) == pytest.approx((100 / 14, -100 / 14))
