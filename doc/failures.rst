@@ -234,4 +234,4 @@ none                17.11, 13.59    19.45, 14.77    15.16, 12.03     -5.4, -7.4,
 30 MHz              15.55, 14.38    17.50, 15.55    13.98, 12.81     0, -2.5, -8.4 %
 ==================  ==============  ==============  ===============  ==========================
 
-The average push does not depend on the pole, yet at 10 MHz both edges at ff_hot moved in by 1.2 to 1.6 MHz, so the pole's own lag already shows within the bench's 0.3 us of settling, and with a pole at 3 MHz the model did not lock to 40 MHz at ss_cold. The pole is at 20 MHz, which cuts the ripple by 3.6 to 7 times for tones from 35 to 70 MHz. The lock bench then gave the figures in Model, Agreement (runs build/model/final_tt, final_ss_cold and final_ff_hot). The transistors' wider upper side is still not modelled (Model, Agreement).
+The average push does not depend on the pole, yet at 10 MHz both edges at ff_hot moved in by 1.2 to 1.6 MHz, so the pole's own lag already shows within the bench's 0.3 us of settling, and with a pole at 3 MHz the model did not lock to 40 MHz at ss_cold. The pole is at 20 MHz, which cuts the ripple by 3.6 to 7 times for tones from 35 to 70 MHz. The lock bench then gave 0, 0 and -8.4 % at tt, ss_cold and ff_hot (runs build/model/final_tt, final_ss_cold and final_ff_hot, and the same figures again in the curves runs of Model, Agreement). The transistors' wider upper side is still not modelled (Model, Agreement).

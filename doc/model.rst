@@ -27,12 +27,12 @@ Modules
 
 The injected current i is the current that a source from the ring's first negative node to its first positive node would carry to the same effect, (sink at outn minus sink at outp) / 2 of the injection pair. V(tune) is the free-running frequency in MHz. phi is held as its cosine and sine on a unit circle with a restoring term, against a carrier at reference, so no state grows without bound in a 2 ms record. The operating point starts phi at zero, because OpenVAF's analysis("static") and the initial condition of idt did not hold in ngspice's transient operating point.
 
-Over one carrier period, with i = I1 cos(w t) and theta = w t + phi, the push averages to -(isf1 I1 / 2) sin(phi - isf1_phase), so the ring obeys Adler's equation with a one-sided lock range wL = isf1 I1 / 2 and locks at arcsin((w - w0) / wL) against the injected current, shifted by isf1_phase. The third harmonic adds a smaller term with a square-wave injection. The push passes one pole at 20 MHz before it moves the phase, which leaves the average unchanged and cuts its ripple at twice the carrier by 3.6 to 7 times for tones from 35 to 70 MHz (Design failures, Model lock range pulled down by the carrier ripple).
+Over one carrier period, with i = I1 cos(w t) and theta = w t + psi, the push averages to -(isf1 I1 / 2) sin(psi - isf1_phase), so d psi / dt = w0 - w - wL sin(psi - isf1_phase). This is Adler's equation with a one-sided lock range wL = isf1 I1 / 2, and the ring locks arcsin((w - w0) / wL) - isf1_phase behind the injected current. The third harmonic adds a smaller term with a square-wave injection. The push passes one pole at 20 MHz before it moves the phase, which leaves the average unchanged and cuts its ripple at twice the carrier by 3.6 to 7 times for tones from 35 to 70 MHz (Design failures, Model lock range pulled down by the carrier ripple).
 
 Parameters
 ----------
 
-Every parameter is an instance parameter, set on the instance line by fumir/model.py. The lock bench prints each one and writes them to model_parameters.json in its run folder. Values are from the lock bench at tt (run build/model/final_tt, trim code 11).
+Every parameter is an instance parameter, set on the instance line by fumir/model.py. The lock bench prints each one and writes them to model_parameters.json in its run folder. Values are from the lock bench at tt (run build/model/curves_tt, trim code 11).
 
 .. list-table::
    :header-rows: 1
@@ -83,17 +83,17 @@ After these, and so without changing them, the bench steps the transistors to f0
      - 14.38, 20.23 MHz
      - 15.16, 14.38 MHz
      - 0 %
-     - build/model/final_tt
+     - build/model/curves_tt
    * - ss_cold
      - 15.94, 20.23 MHz
      - 17.11, 15.94 MHz
      - 0 %
-     - build/model/final_ss_cold
+     - build/model/curves_ss_cold
    * - ff_hot
      - 13.98, 17.50 MHz
      - 13.98, 12.81 MHz
      - -8.4 %
-     - build/model/final_ff_hot
+     - build/model/curves_ff_hot
 
 The smaller sides agree, but the model does not reproduce the shape of the transistors' range. The transistors' upper side is 25 to 41 % wider than their lower side, and at tt the two edges (35.8 and 70.4 MHz) lie nearly symmetric about f0 on a log scale, as a ring of four first-order stages gives when the injection must make up the loop phase 4 (arctan(f / f0) - pi / 4). Adler's equation has no such term, so the model's two sides differ only by the preamplifier's roll-off and the remaining ripple, and its upper side is the smaller one. The Adler angles differ for the same reason: 41 and -29 deg at 60 and 40 MHz at tt against 27 and -40 deg for the transistors, and the phase at f0 is 2.7 deg against -9.9 deg.
 
