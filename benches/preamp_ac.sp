@@ -85,5 +85,8 @@ meas ac gain_first_db find gain_first at=60e6
 meas ac input_loss_60_db find pin at=60e6
 meas ac input_loss_40_db find pin at=40e6
 
+* gain curve for the datasheet, in the run folder
+wrdata preamp_gain.txt gain
+
 .endc
 .end

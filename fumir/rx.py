@@ -71,7 +71,7 @@ xrx vdd 0 inp inn ibias trim4 trim3 trim2 trim1 trim0 inj_en clk data ring_clk f
 xload_data data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
 xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 
-.save v(data) v(ring_clk) v(inp) v(inn) v(xrx.fp) v(xrx.fn) v(xrx.ref) v(xrx.fb) i(vsupply)
+.save v(data) v(clk) v(ring_clk) v(inp) v(inn) v(xrx.fp) v(xrx.fn) v(xrx.ref) v(xrx.fb) i(vsupply)
 .tran 0.1n {stop:.6e} 0 {MAX_STEP:g}
 .end
 """
@@ -137,7 +137,16 @@ def run(level, ripple, lead_in=True):
         report("ripple_lead_ns", env.ripple_lead * 1e9)
     report("transient_seconds", elapsed)
     report("seconds_per_us", elapsed / (time[-1] * 1e6))
+    write_frame(env.folder / "frame.csv", time, session, FRAME_START, stop)
     session.close()
+
+
+def write_frame(path, time, session, start, stop, step=1e-9):
+    """Filter outputs and data over the frame on a 1 ns grid, for the datasheet's curve."""
+    grid = np.arange(start, stop, step)
+    columns = [np.interp(grid, time, session.vector(name)) for name in ("v(xrx.fp)", "v(xrx.fn)", "v(data)", "v(clk)")]
+    np.savetxt(path, np.column_stack([grid, *columns]), fmt="%.6e", delimiter=",",
+               header="time_s,fp_v,fn_v,data_v,clk_v", comments="")
 
 
 def main(argv=None):
