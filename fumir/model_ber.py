@@ -1,17 +1,14 @@
-"""Error-rate record on the model: 10,000 bits of PRBS9 at 0.7 mV peak with the preamplifier's noise from .noise.
-
-Run by signoff as a command bench. The model's parameters, the input noise and the detector filter all come
-from block runs at the bench's corner inside this command.
-"""
+"""Error-rate record on the model: 10,000 bits of PRBS9 at 0.7 mV peak with the preamplifier's noise from .noise."""
 
 import argparse
 import time as clock
 
 import numpy as np
 
-from . import decide, model, noise, source
-from .bench import ROOT, BenchError, Environment, fail, report
+from . import decide, lock, model, noise, source
+from .bench import BenchError, Environment, fail, report, search_trim
 from .spice import Session, SpiceError
+from .timing import TimingError
 
 LEVEL = 0.7e-3
 BITS = 10_000
@@ -64,12 +61,23 @@ def step_response(session, env):
     return step_time, np.concatenate(([0.0], fp[after]))
 
 
-def record_deck(env, instances, phase, noise_file, stop):
-    return f"""* fumir model error-rate record
-{instances}
+def trim(session, env):
+    """The transistor ring's trim search, as in the lock bench, with injection off."""
+    path = env.folder / "trim.sp"
+    path.write_text(lock.lock_deck(env))
+    session.source(path)
+    result, _ = search_trim(session, env.vdd, "v(ring_clk)")
+    return result
 
+
+def record_deck(env, parameters, phase, noise_file, stop, max_step=MAX_STEP):
+    preamp = {key: parameters.preamp[key] for key in ("gain", "highpass", "pole1", "pole2", "supply_gain",
+                                                      "input_resistance", "input_capacitance", "input_bias",
+                                                      "common")}
+    return f"""* fumir model error-rate record
 vdd vdd 0 dc {env.vdd}
 vinj_en inj_en 0 dc {env.vdd}
+vtune tune 0 dc {parameters.tune / 1e6:.9g}
 
 * pins
 vphase phase 0 {source.pwl(phase)}
@@ -81,26 +89,37 @@ anoise %vd([noise 0]) noise_record
 bsp inp 0 v = 0.5 * ({LEVEL:g} * sin(2 * pi * v(phase)) + v(noise))
 bsn inn 0 v = -0.5 * ({LEVEL:g} * sin(2 * pi * v(phase)) + v(noise))
 
-.save v(ring_p) v(ring_n) v(copy_p) v(copy_n)
-.tran 0.1n {stop:.9e} 0 {MAX_STEP:g}
+{model.instance("preamp", "inp inn pre_p pre_n vdd", "preamp", preamp)}
+{model.instance("injector", "pre_p pre_n inj_en injp injn", "injector", parameters.injector)}
+{model.instance("ring", "injp injn tune ringp ringn", "ring", parameters.ring)}
+{model.instance("copy", "injp injn copyp copyn", "copy", parameters.copy)}
+.model preamp preamp_model
+.model injector injector_model
+.model ring ring_model
+.model copy copy_model
+
+.save v(ringp) v(ringn) v(copyp) v(copyn)
+.tran 0.1n {stop:.9e} 0 {max_step:g}
 .end
 """
 
 
-def run(bit_count=BITS):
+def run(bit_count=BITS, max_step=MAX_STEP, noisy=True):
     env = Environment()
     session = Session(env.folder / "ngspice.log")
+    model.load_models(session)
     started = clock.process_time()
 
     # input noise of the preamplifier
     frequency, density, resistor_share, resistors = noise.measure(session, env)
     in_band = noise.band_density(frequency, density)
-    print(f"note: the noise is an estimate from .noise on the preamplifier at {env.vdd:g} V, "
-          f"{in_band * 1e9:.3f} nV/sqrt(Hz) at the pins from {noise.DENSITY_BAND[0] / 1e6:g} to "
-          f"{noise.DENSITY_BAND[1] / 1e6:g} MHz", flush=True)
+    print(f"note: the input noise is an estimate from .noise on the preamplifier, {in_band * 1e9:.3f} nV/sqrt(Hz) "
+          f"at the pins from {noise.DENSITY_BAND[0] / 1e6:g} to {noise.DENSITY_BAND[1] / 1e6:g} MHz", flush=True)
 
+    # detector filter, trim and model parameters from block runs
     step_time, step = step_response(session, env)
-    parameters = model.extract(session, env)
+    trimmed = trim(session, env)
+    parameters, figures = model.extract(session, env, trimmed.code, trimmed.frequency)
 
     bits = prbs9(bit_count)
     first_bit_start = LEAD_IN + len(PREAMBLE) * source.BIT_TIME
@@ -108,11 +127,14 @@ def run(bit_count=BITS):
     phase = source.phase_points(list(PREAMBLE) + bits, LEAD_IN, lead_in=source.TONES[1])
     noise_time, noise_values = noise.record((frequency, density), stop, NOISE_SEED)
     noise_file = env.folder / "noise_record.txt"
+    if not noisy:
+        noise_values = np.zeros_like(noise_values)
     noise.write_source(noise_file, noise_time, noise_values)
 
+    # the block runs' vectors are dropped, because the record's take about 150 MB
+    session.command("destroy all")
     path = env.folder / "record.sp"
-    path.write_text(record_deck(env, model.instances(parameters, env.vdd), phase, noise_file, stop))
-    model.load(session)
+    path.write_text(record_deck(env, parameters, phase, noise_file, stop, max_step))
     session.source(path)
     record_started = clock.process_time()
     session.command("run")
@@ -121,9 +143,8 @@ def run(bit_count=BITS):
     time = session.vector("time")
     if time[-1] < stop * (1 - 1e-9):
         raise BenchError(f"transient ended at {time[-1]:.4g} s, before {stop:.4g} s")
-    steps = np.diff(time)
-    ring = session.vector("v(ring_p)") - session.vector("v(ring_n)")
-    copy = session.vector("v(copy_p)") - session.vector("v(copy_n)")
+    ring = session.vector("v(ringp)") - session.vector("v(ringn)")
+    copy = session.vector("v(copyp)") - session.vector("v(copyn)")
     decided, difference = decide.decide(time, ring, copy, first_bit_start, bit_count, step_time, step, env.vdd)
     errors, margin = decide.errors_and_margin(decided, difference, bits)
 
@@ -131,17 +152,23 @@ def run(bit_count=BITS):
     report("bit_errors", errors)
     report("bits", bit_count)
     report("decision_margin_mv", margin * 1e3)
+    signed = difference * (2 * np.asarray(bits) - 1)
+    report("decision_mean_mv", float(np.mean(signed)) * 1e3)
+    report("decision_sigma_mv", float(np.std(signed)) * 1e3)
     report("level_mv", LEVEL * 1e3)
     report("noise_density_nv", in_band * 1e9)
     report("noise_record_nv", noise.band_density(*noise.one_sided_density(noise_values, noise_time[1])) * 1e9)
     report("noise_band_low_mhz", noise.SOURCE_BAND[0] / 1e6)
     report("noise_band_high_mhz", noise.SOURCE_BAND[1] / 1e6)
     report("noise_seed", NOISE_SEED)
+    report("noise_on", int(noisy))
     report("poly_resistor_noise_pct", resistor_share * 100)
     report("poly_resistors", resistors)
-    for name, value in model.figures(parameters).items():
+    report("trim_code", trimmed.code)
+    report("f0_mhz", trimmed.frequency / 1e6)
+    for name, value in figures.items():
         report(name, value)
-    report("largest_step_ns", float(steps.max()) * 1e9)
+    report("largest_step_ns", float(np.diff(time).max()) * 1e9)
     report("time_points", time.size)
     report("record_cpu_seconds", record_cpu)
     report("cpu_seconds", clock.process_time() - started)
@@ -151,10 +178,14 @@ def run(bit_count=BITS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bits", type=int, default=BITS, help="bits in the record")
+    parser.add_argument("--max-step-ns", type=float, default=MAX_STEP * 1e9, help="largest time step of the record")
+    parser.add_argument("--no-noise", action="store_true", help="the record without its noise source")
     args = parser.parse_args(argv)
+    if not 0 < args.max_step_ns <= MAX_STEP * 1e9:
+        parser.error(f"the step is at most {MAX_STEP * 1e9:g} ns")
     try:
-        run(args.bits)
-    except (BenchError, SpiceError, noise.NoiseError, decide.DecideError, model.ModelError) as error:
+        run(args.bits, args.max_step_ns * 1e-9, noisy=not args.no_noise)
+    except (BenchError, SpiceError, TimingError, noise.NoiseError, decide.DecideError) as error:
         fail(str(error))
 
 
