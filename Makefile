@@ -5,6 +5,7 @@ PYTHON ?= python3
 JOBS ?= 8
 CROSSINGS = ss_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 RIPPLE_LEADS = 0.5,5,10,15,20,25,30,35
+BER_LEVELS = 0.3,0.4,0.5,0.7,1.0
 CROSSING_FIGURES = --require rx_2mv_ripple:bit_errors --require lock:lock_range_mhz --require startup:ring_start_ns --require preamp_ac:gain_db --require loops:pm_cmfb2_deg
 
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -12,7 +13,7 @@ PYTHON_EXE ?= $(PYTHON)
 LAYOUT = build/layout/preamp.gds
 MODELS = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: setup model rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset
+.PHONY: setup model rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset ber-curve
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -77,3 +78,8 @@ mismatch-1.62 mismatch-1.98: mismatch-%:
 ripple-phase: $(LAYOUT)
 	-signoff sim $(CONFIG) rx_2mv_ripple --corner tt --samples 0 --at ripple_lead_ns=$(RIPPLE_LEADS) -j $(JOBS) --out build/ripple_phase
 	$(PYTHON) -m fumir.record --require rx_2mv_ripple:bit_errors doc/ripple_phase.rst "Ripple phase against the bit clock" "make ripple-phase" build/ripple_phase
+
+# error rate of the model against the level at the pins, each level a 10,000-bit record of about 5 minutes
+# and 2 GB
+ber-curve: model $(LAYOUT)
+	-signoff sim $(CONFIG) model_ber --corner tt --at level_mv=$(BER_LEVELS) -j $(JOBS) --out build/ber_curve

@@ -1,6 +1,7 @@
 """Error-rate record on the model: 10,000 bits of PRBS9 at 0.7 mV peak with the preamplifier's noise from .noise."""
 
 import argparse
+import os
 import time as clock
 
 import numpy as np
@@ -70,7 +71,7 @@ def trim(session, env):
     return result
 
 
-def record_deck(env, parameters, phase, noise_file, stop, max_step=MAX_STEP):
+def record_deck(env, parameters, phase, noise_file, stop, level=LEVEL, max_step=MAX_STEP):
     preamp = {key: parameters.preamp[key] for key in ("gain", "highpass", "pole1", "pole2", "supply_gain",
                                                       "input_resistance", "input_capacitance", "input_bias",
                                                       "common")}
@@ -86,8 +87,8 @@ vphase phase 0 {source.pwl(phase)}
 anoise %vd([noise 0]) noise_record
 .model noise_record filesource (file="{noise_file}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
 + timerelative=false amplstep=false)
-bsp inp 0 v = 0.5 * ({LEVEL:g} * sin(2 * pi * v(phase)) + v(noise))
-bsn inn 0 v = -0.5 * ({LEVEL:g} * sin(2 * pi * v(phase)) + v(noise))
+bsp inp 0 v = 0.5 * ({level:.9g} * sin(2 * pi * v(phase)) + v(noise))
+bsn inn 0 v = -0.5 * ({level:.9g} * sin(2 * pi * v(phase)) + v(noise))
 
 {model.instance("preamp", "inp inn pre_p pre_n vdd", "preamp", preamp)}
 {model.instance("injector", "pre_p pre_n inj_en injp injn", "injector", parameters.injector)}
@@ -104,7 +105,7 @@ bsn inn 0 v = -0.5 * ({LEVEL:g} * sin(2 * pi * v(phase)) + v(noise))
 """
 
 
-def run(bit_count=BITS, max_step=MAX_STEP, noisy=True):
+def run(level=LEVEL, bit_count=BITS, max_step=MAX_STEP, noisy=True):
     env = Environment()
     session = Session(env.folder / "ngspice.log")
     model.load_models(session)
@@ -134,7 +135,7 @@ def run(bit_count=BITS, max_step=MAX_STEP, noisy=True):
     # the block runs' vectors are dropped, because the record's take about 150 MB
     session.command("destroy all")
     path = env.folder / "record.sp"
-    path.write_text(record_deck(env, parameters, phase, noise_file, stop, max_step))
+    path.write_text(record_deck(env, parameters, phase, noise_file, stop, level, max_step))
     session.source(path)
     record_started = clock.process_time()
     session.command("run")
@@ -155,7 +156,7 @@ def run(bit_count=BITS, max_step=MAX_STEP, noisy=True):
     signed = difference * (2 * np.asarray(bits) - 1)
     report("decision_mean_mv", float(np.mean(signed)) * 1e3)
     report("decision_sigma_mv", float(np.std(signed)) * 1e3)
-    report("level_mv", LEVEL * 1e3)
+    report("level_mv", level * 1e3)
     report("noise_density_nv", in_band * 1e9)
     report("noise_record_nv", noise.band_density(*noise.one_sided_density(noise_values, noise_time[1])) * 1e9)
     report("noise_band_low_mhz", noise.SOURCE_BAND[0] / 1e6)
@@ -177,14 +178,19 @@ def run(bit_count=BITS, max_step=MAX_STEP, noisy=True):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--level-mv", type=float, default=LEVEL * 1e3, help="peak differential amplitude at the pins")
     parser.add_argument("--bits", type=int, default=BITS, help="bits in the record")
     parser.add_argument("--max-step-ns", type=float, default=MAX_STEP * 1e9, help="largest time step of the record")
     parser.add_argument("--no-noise", action="store_true", help="the record without its noise source")
     args = parser.parse_args(argv)
+    # the level curve sets this through `signoff sim --at level_mv=...`
+    level_mv = float(os.environ.get("SIGNOFF_LEVEL_MV") or args.level_mv)
+    if not level_mv > 0:
+        parser.error("the level must be positive")
     if not 0 < args.max_step_ns <= MAX_STEP * 1e9:
         parser.error(f"the step is at most {MAX_STEP * 1e9:g} ns")
     try:
-        run(args.bits, args.max_step_ns * 1e-9, noisy=not args.no_noise)
+        run(level_mv * 1e-3, args.bits, args.max_step_ns * 1e-9, noisy=not args.no_noise)
     except (BenchError, SpiceError, TimingError, noise.NoiseError, decide.DecideError) as error:
         fail(str(error))
 
