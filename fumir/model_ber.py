@@ -17,6 +17,7 @@ PREAMBLE = (1, 0, 1, 0)
 LEAD_IN = 1e-6
 MAX_STEP = 0.5e-9
 NOISE_SEED = 1
+NOISE_POINTS = (10e6, 40e6, 60e6, 100e6, 200e6)
 FILTER_STOP = 1e-6
 FILTER_STEP = 10e-9
 
@@ -114,6 +115,8 @@ def run(level=LEVEL, bit_count=BITS, max_step=MAX_STEP, noisy=True):
     # input noise of the preamplifier
     frequency, density, resistor_share, resistors = noise.measure(session, env)
     in_band = noise.band_density(frequency, density)
+    np.savetxt(env.folder / "noise_density.csv", np.column_stack([frequency / 1e6, density * 1e9]), fmt="%.6g",
+               delimiter=",", header="frequency_mhz,density_nv", comments="")
     print(f"note: the input noise is an estimate from .noise on the preamplifier, {in_band * 1e9:.3f} nV/sqrt(Hz) "
           f"at the pins from {noise.DENSITY_BAND[0] / 1e6:g} to {noise.DENSITY_BAND[1] / 1e6:g} MHz", flush=True)
 
@@ -158,6 +161,8 @@ def run(level=LEVEL, bit_count=BITS, max_step=MAX_STEP, noisy=True):
     report("decision_sigma_mv", float(np.std(signed)) * 1e3)
     report("level_mv", level * 1e3)
     report("noise_density_nv", in_band * 1e9)
+    for at in NOISE_POINTS:
+        report(f"noise_density_{at / 1e6:g}mhz_nv", float(np.interp(at, frequency, density)) * 1e9)
     report("noise_record_nv", noise.band_density(*noise.one_sided_density(noise_values, noise_time[1])) * 1e9)
     report("noise_band_low_mhz", noise.SOURCE_BAND[0] / 1e6)
     report("noise_band_high_mhz", noise.SOURCE_BAND[1] / 1e6)
