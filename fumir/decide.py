@@ -5,7 +5,7 @@ import numpy as np
 from . import timing
 from .scoring import BIT_TIME
 
-# transitions older than this have settled in the filter; the step response must reach 1 within it
+# edges older than this count at their full height, so the step response must have settled by then
 WINDOW = 600e-9
 SETTLED = 1e-3
 
