@@ -137,4 +137,46 @@ The row names tt only, and ``signoff sim`` with no ``--corner`` runs the bench a
 Level curve
 -----------
 
-``make ber-curve`` runs the bench at 0.3, 0.4, 0.5, 0.7 and 1.0 mV at tt (``signoff sim ... --at level_mv=...``) into build/ber_curve, outside CI. The level reaches the bench as SIGNOFF_LEVEL_MV, or as ``--level-mv`` when the command is run by hand.
+``make ber-curve`` runs the bench at 0.3, 0.4, 0.5, 0.7 and 1.0 mV at tt (``signoff sim ... --at level_mv=...``) into build/ber_curve, outside CI. The level reaches the bench as SIGNOFF_LEVEL_MV, or as ``--level-mv`` when the command is run by hand. It was run as ``make ber-curve JOBS=1`` on commit 1b85d8a, which took about 21 minutes with one run at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (mV peak)
+     - ber
+     - Errors
+     - decision_margin_mv
+     - decision_mean_mv
+     - record_cpu_seconds
+   * - 0.3
+     - 0.0761
+     - 761
+     - -916.1
+     - 353.3
+     - 150.5
+   * - 0.4
+     - 0.043
+     - 430
+     - -464.8
+     - 370.1
+     - 145.7
+   * - 0.5
+     - 0.0018
+     - 18
+     - -210.3
+     - 358.4
+     - 139.3
+   * - 0.7
+     - 0
+     - 0
+     - 183.9
+     - 260.5
+     - 135.1
+   * - 1.0
+     - 0
+     - 0
+     - 157.4
+     - 206.4
+     - 143.8
+
+The signal rises as the level falls, because the weaker injection moves the Adler angle towards the edge of the lock range. At 0.5 mV the record without noise (``python3 -m fumir.model_ber --level-mv 0.5 --no-noise``, rerun on the files of build/ber_curve/spec/model_ber/tt_level_mv_0.5 into build/ber/checks/no_noise_0p5) gave 0 errors with a least margin of 13.5 mV, so the ring there is close to losing lock at the weaker tone and the noise makes the 18 errors. The limiting transfer of the injector is fitted from drives down to the limiter's input at 0.5 mV at the pins, so at 0.3 and 0.4 mV it is extrapolated.
