@@ -179,4 +179,4 @@ Level curve
      - 206.4
      - 143.8
 
-The signal rises as the level falls, because the weaker injection moves the Adler angle towards the edge of the lock range. At 0.5 mV the record without noise (``python3 -m fumir.model_ber --level-mv 0.5 --no-noise``, rerun on the files of build/ber_curve/spec/model_ber/tt_level_mv_0.5 into build/ber/checks/no_noise_0p5) gave 0 errors with a least margin of 13.5 mV, so the ring there is close to losing lock at the weaker tone and the noise makes the 18 errors. The limiting transfer of the injector is fitted from drives down to the limiter's input at 0.5 mV at the pins, so at 0.3 and 0.4 mV it is extrapolated.
+The mean signal grows from 206 mV at 1.0 mV to between 350 and 370 mV at 0.5 mV and below, because the weaker injection moves the Adler angle towards the edge of the lock range. At 0.5 mV the record without noise (``python3 -m fumir.model_ber --level-mv 0.5 --no-noise``, rerun on the files of build/ber_curve/spec/model_ber/tt_level_mv_0.5 into build/ber/checks/no_noise_0p5) gave 0 errors with a least margin of 13.5 mV, so the ring there is close to losing lock at the weaker tone and the noise makes the 18 errors. The limiting transfer of the injector is fitted from drives down to the limiter's input at 0.5 mV at the pins, so at 0.3 and 0.4 mV it is extrapolated.
