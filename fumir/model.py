@@ -8,11 +8,10 @@ import numpy as np
 
 from . import lock, timing
 from .bench import (ELECTRODE_CAPACITANCE, ELECTRODE_RESISTANCE, PAD_CAPACITANCE, ROOT, BenchError, PinDriver,
-                    electrode, pin, report, trim_pins)
+                    electrode, pin, trim_pins)
 
 MODELS = ("preamp", "injector", "ring", "copy")
 MODEL_FOLDER = ROOT / "build" / "model"
-VOLTS_PER_AMP = 1e3
 
 # preamplifier fit
 FIT_BAND = (2e6, 400e6)
@@ -357,6 +356,20 @@ def kick_points(center, current):
     return " ".join(f"{center + edge:.12e} {level:g}" for edge, level in zip(edges, levels))
 
 
+def kick_time(earliest, omega, phase, target):
+    """First instant from earliest at which the carrier omega t + phase reaches target, modulo 2 pi."""
+    return earliest + ((target - omega * earliest - phase) % (2 * np.pi)) / omega
+
+
+def crossing_delay(edges, reference, period, least=FIT_PERIODS):
+    """Mean delay of crossings against the grid reference + n period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < least or not np.all(np.isfinite(edges)):
+        raise BenchError(f"{edges.size} ring crossings after a kick, {least} needed")
+    counts = np.round((edges - reference) / period)
+    return float(np.mean(edges - reference - counts * period))
+
+
 def ring_edges(session, start):
     time = session.vector("time")
     value = session.vector("v(xring.s1p)") - session.vector("v(xring.s1n)")
@@ -393,16 +406,12 @@ def measure_isf(session, log=print):
     for index in range(2 * KICK_PHASES):
         target = 2 * np.pi * (index // 2) / KICK_PHASES
         sign = 1 if index % 2 == 0 else -1
-        earliest = session.now() + period
-        center = earliest + ((target - omega * earliest - phase) % (2 * np.pi)) / omega
+        center = kick_time(session.now() + period, omega, phase, target)
         session.command(f"alter @ikick[pwl] = [ 0 0 {kick_points(center, sign * kick_current)} ]")
         session.stop_at(center + (SETTLE_PERIODS + FIT_PERIODS + 0.5) * period)
         session.command("resume")
         _, _, after = ring_edges(session, center + SETTLE_PERIODS * period)
-        if after.size < FIT_PERIODS:
-            raise BenchError("ring stopped in the kick run")
-        counts = np.round((after - reference) / period)
-        delay = float(np.mean(after - reference - counts * period))
+        delay = crossing_delay(after, reference, period)
         shift = -omega * delay
         angles.append(target)
         shifts.append(shift)
@@ -435,8 +444,8 @@ def measure_injector(session, drives, log=print):
         cycles = session.vector("v(phase)")
         stop = session.now()
         value = fundamental(time, current, frequency, stop - window, stop, phase=cycles)
-        # the drive is amplitude sin(2 pi phase), so the transfer is j value / amplitude
         fundamentals.append(value)
+        # the drive is amplitude sin(2 pi phase), so j value is the current's phase against the drive
         log(f"drive: {frequency / 1e6:.3f} MHz at {amplitude * 1e3:.2f} mV, current {abs(value) * 1e6:.3f} uA, "
             f"{math.degrees(np.angle(1j * value)):.1f} deg")
     frequency, amplitude = np.array(drives).T
@@ -510,8 +519,9 @@ def model_signals(session):
     return time, ring, ring, copy
 
 
-def lock_search(session, env, gain, parameters, levels):
-    """The transistors' search on the model: the step at f0, the two tones, and both edges at each level."""
+def lock_search(session, env, gain, parameters, levels, sweep=()):
+    """The transistors' search on the model: the step at f0, the two tones, both edges at each level in turn,
+    then a step at each tone of sweep at the first level."""
     started = clock.time()
     path = env.folder / "model_lock.sp"
     path.write_text(model_deck(env, parameters))
@@ -535,5 +545,6 @@ def lock_search(session, env, gain, parameters, levels):
         upper = bench.edge(f0, +1, level)
         lower = bench.edge(f0, -1, level)
         ranges[level] = (f0 - lower[0], f0 + upper[0])
+    steps["sweep"] = [(tone, *bench.step(tone, levels[0])) for tone in sweep]
     steps["seconds"] = clock.time() - started
     return ranges, steps
