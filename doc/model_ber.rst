@@ -24,7 +24,7 @@ One command (``python3 -m fumir.model_ber``) runs every step in one ngspice sess
      - the lock bench's deck from the pins to both d2s, successive approximation with injection off
      - trim code and free-running frequency f0
    * - model parameters
-     - the lock bench's block runs for the model at that code
+     - the lock bench's block runs for the model at that code (Model, Parameters)
      - instance parameters of preamp_model, injector_model, ring_model and copy_model
    * - record
      - the four modules, with V(tune) at f0 and inj_en high
@@ -56,7 +56,7 @@ decision_margin_mv is the least of fp - fn signed by the bit sent, so it is nega
 Results
 -------
 
-The record ran as ``signoff sim signoff/fumir.toml model_ber --corner tt --out build/ber/record`` on commit 1b85d8a, with the preamplifier extracted from its drawn layout (C only) and every other block as schematic.
+The record ran as ``signoff sim signoff/fumir.toml model_ber --corner tt --out build/ber/final`` on commit 6a5cec5, with the preamplifier extracted from its drawn layout (C only) and every other block as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -82,14 +82,14 @@ The record ran as ``signoff sim signoff/fumir.toml model_ber --corner tt --out b
    * - time_points, largest_step_ns
      - 4,125,566, 0.5
    * - record_cpu_seconds, cpu_seconds
-     - 142.7, 245.3
+     - 138.7, 232.0
 
-The whole command took 4 min 7 s of wall time on one core. An earlier run of commit f3d500a into the same folder gave the same bits and margins, and CPU figures within 7 s.
+The whole command took 3 min 53 s of wall time on one core. Earlier runs of commits f3d500a and 1b85d8a into build/ber/record gave the same bits, margins and noise figures, and CPU figures within 14 s.
 
 Checks
 ------
 
-Each check reran the bench's command with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD pointing at the files of build/ber/record/spec/model_ber/tt and SIGNOFF_DIR at its own folder under build/ber/checks, on commit f3d500a, whose record is the same as that of 1b85d8a.
+Each check reran the bench's command with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD pointing at the files of build/ber/record/spec/model_ber/tt and SIGNOFF_DIR at its own folder under build/ber/checks, on commit f3d500a, whose record is the same as that of 6a5cec5.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +128,8 @@ Each check reran the bench's command with SIGNOFF_HEADER, SIGNOFF_NETLIST and SI
      - 97.6
 
 The noise lowers the least margin from 212.6 to 183.9 mV. Most of the spread of the decision signal is not noise: without it the standard deviation is already 39.6 mV, from the previous bit and the relock at each bit edge. A step ten times finer moves the figures by about 1 mV.
+
+The record's margins are the model's. Its lock range agrees with the transistors' on the smaller side, but its Adler angles at 60 and 40 MHz differ from theirs (Model, Agreement).
 
 Corners
 -------
