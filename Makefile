@@ -13,7 +13,7 @@ PYTHON_EXE ?= $(PYTHON)
 LAYOUT = build/layout/preamp.gds
 MODELS = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: setup model logic flow rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset ber-curve
+.PHONY: setup model logic flow rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset ber-curve curves
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -91,3 +91,8 @@ ripple-phase: $(LAYOUT)
 # and 2 GB
 ber-curve: model $(LAYOUT)
 	-signoff sim $(CONFIG) model_ber --corner tt --at level_mv=$(BER_LEVELS) -j $(JOBS) --out build/ber_curve
+
+# the datasheet's curves from one sign-off run and the error-rate sweep
+RUN ?= build/signoff/fumir/spec
+curves:
+	$(PYTHON) -m fumir.curves $(RUN) build/ber_curve

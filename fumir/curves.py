@@ -1,9 +1,9 @@
 """Generates the datasheet's curves (doc/curve_*.png) from the run folders of one sign-off run.
 
-    python3 -m fumir.curves RUN_FOLDER [--ber BER_FOLDER]
+    python3 -m fumir.curves RUN_FOLDER BER_FOLDER
 
 RUN_FOLDER is the spec folder that `signoff run signoff/fumir.toml` leaves (build/signoff/fumir/spec), and
-BER_FOLDER the one that `make ber-curve` leaves. A missing run file stops the script.
+BER_FOLDER the --out folder of `make ber-curve` (build/ber_curve). A missing run file stops the script.
 """
 
 import argparse
@@ -16,6 +16,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+from . import record  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLE = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
@@ -119,17 +121,40 @@ def adler(run):
     save(fig, "curve_adler.png")
 
 
+def error_rate(folder):
+    results, stopped = record.runs(folder, {"model_ber": ["ber", "bits", "level_mv"]})
+    if stopped:
+        raise CurveError("runs without the error-rate figures: " + ", ".join(run for _, run, _ in stopped))
+    points = sorted((figures["level_mv"], figures["ber"], figures["bits"]) for figures in results.values())
+    if len(points) < 2:
+        raise CurveError(f"{folder} holds fewer than two levels")
+    level, ber, bits = np.array(points).T
+    fig, axes = figure()
+    measured = ber > 0
+    axes.semilogy(level[measured], ber[measured], "o-", label="model, tt")
+    # a record without errors is drawn at one error in its bits, as a bound
+    axes.semilogy(level[~measured], 1 / bits[~measured], "v", fillstyle="none", color=axes.lines[-1].get_color(),
+                  label="no error (below 1 / bits)")
+    axes.axhline(1e-3, color="0.5", lw=0.8)
+    axes.set_xlabel("tone at the pins (mV peak)")
+    axes.set_ylabel("bit error rate")
+    axes.set_title("Error rate on the model, noise from .noise")
+    axes.legend(fontsize=8)
+    save(fig, "curve_error_rate.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves")
     parser.add_argument("run", type=pathlib.Path)
-    parser.add_argument("--ber", type=pathlib.Path)
+    parser.add_argument("ber", type=pathlib.Path)
     args = parser.parse_args(argv)
     try:
         preamp_gain(args.run)
         frame(args.run)
         lock_range(args.run)
         adler(args.run)
-    except (CurveError, OSError, ValueError, KeyError) as error:
+        error_rate(args.ber)
+    except (CurveError, record.RecordError, OSError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -71,16 +71,21 @@ make test
 
 The first command draws the preamplifier and runs the receiver at 1 mV and tt (trim, source calibration and the 35-bit frame in one transient). The second runs the measurement code's tests. `make bench BENCH=lock CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every row at every corner.
 
-The project needs ngspice with its shared library, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, this machine's sign-off command. `signoff run signoff/fumir.toml` simulates every bench at every corner and judges each figure against the specification's limits, `signoff run signoff/preamp.toml` checks the drawn preamplifier (DRC, LVS, C-only extraction and its gain), and `signoff run signoff/startup_crossing.toml` runs the start-up bench at the crossing where the ring once failed to start (ss, 1.62 V, 0 C, low passives). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice with its shared library and its d_cosim bridge to Icarus (ivlng), Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, this machine's sign-off command. `signoff run signoff/fumir.toml` simulates every bench at every corner and judges each figure against the specification's limits, `signoff run signoff/preamp.toml` checks the drawn preamplifier (DRC, LVS, C-only extraction and its gain), and `signoff run signoff/startup_crossing.toml` runs the start-up bench at the crossing where the ring once failed to start (ss, 1.62 V, 0 C, low passives). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 | Target | What it runs |
 |---|---|
 | `make layout` | draws the preamplifier from layout/preamp.tcl into build/layout/preamp.gds |
 | `make layout-png` | redraws doc/preamp_layout.png with KLayout |
+| `make curves RUN=build/signoff/fumir/spec` | redraws the datasheet's curves from the run folders of one sign-off run and of `make ber-curve` |
 | `make crossings` | preamp_ac, loops, startup, lock and rx_2mv_ripple at the eight crossings of sweeps/crossings.toml |
 | `make mismatch` | rx_2mv_ripple over 30 fixed-seed samples at tt and 1.8 V, and the first 10 at 1.62 and 1.98 V |
 | `make ripple-phase` | rx_2mv_ripple at tt with the ripple edge 0.5 to 35 ns ahead of each clk edge |
 | `make copy-offset` | the copy path's offset against its 60 MHz amplitude over 100 samples at tt and ss_cold |
+| `make model` | compiles model/*.va with OpenVAF into build/model |
+| `make logic` | the trim search's bench around the ring model (trim_logic) and its reset test (trim_reset) |
+| `make flow` | the trim search through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners (trim_flow) |
+| `make ber-curve` | model_ber at 0.3, 0.4, 0.5, 0.7 and 1.0 mV at tt, for the datasheet's error-rate curve |
 
 The sweeps run outside CI. Their records are written by fumir/record.py into the pages Crossings of the operating ranges, Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock, and the copy-path sweep is described in Copy-path offset.
 
@@ -95,13 +100,16 @@ The preamplifier with both common-mode loops, cm_ref, the coupling capacitors an
 | Path | Contents |
 |---|---|
 | ip/ | one block a file, hand-written SPICE on the kit's devices; cells.toml, the cell library that the configurations include |
+| model/ | the Verilog-A model for OpenVAF: preamplifier, limiter with injection pair, ring and copy node |
+| rtl/ | the trim search in SystemVerilog and its SDC |
+| flow/ | the trim search's configuration of the stock OpenROAD flow on sky130hd |
 | layout/ | the preamplifier's Magic script and the KLayout script that draws its picture |
-| benches/ | plain ngspice decks: preamp_ac, preamp_psrr, loops, copy_offset; startup.toml, the start-up bench that two configurations include |
-| fumir/ | the command benches (rx, lock, startup) with source generation, trim search, period timing, scoring, the extracted-netlist check and the sweep records |
+| benches/ | plain ngspice decks: preamp_ac, preamp_psrr, loops, copy_offset; the trim search's Icarus testbenches and d_cosim wrapper; startup.toml, the start-up bench that two configurations include |
+| fumir/ | the command benches (rx, lock, startup, model_ber, trim_logic, trim_reset, trim_flow) with source generation, trim search, period timing, scoring, the model's parameter extraction, the extracted-netlist check, the sweep records and the datasheet's curves |
 | tests/ | pytest tests of the measurement code; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the sweeps that CI does not run |
-| doc/ | design review, design failures, the sweep records and the layout picture |
+| doc/ | the datasheet, the model, the trim search, the error-rate record, design review, design failures, the sweep records and the pictures |
 
 ## Trim
 
