@@ -13,7 +13,7 @@ PYTHON_EXE ?= $(PYTHON)
 LAYOUT = build/layout/preamp.gds
 MODELS = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: setup model logic flow rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset ber-curve curves
+.PHONY: setup model logic flow rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset ber-curve curves power
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -96,3 +96,7 @@ ber-curve: model $(LAYOUT)
 RUN ?= build/signoff/fumir/spec
 curves:
 	$(PYTHON) -m fumir.curves $(RUN) build/ber_curve
+
+# supply current of each block at three corners, for the datasheet
+power: $(LAYOUT)
+	signoff sim $(CONFIG) power --corner tt,ss_cold,ff_hot -j 3 --out build/power

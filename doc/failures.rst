@@ -235,3 +235,8 @@ none                17.11, 13.59    19.45, 14.77    15.16, 12.03     -5.4, -7.4,
 ==================  ==============  ==============  ===============  ==========================
 
 The average push does not depend on the pole, yet at 10 MHz both edges at ff_hot moved in by 1.2 to 1.6 MHz, so the pole's own lag already shows within the bench's 0.3 us of settling, and with a pole at 3 MHz the model did not lock to 40 MHz at ss_cold. The pole is at 20 MHz, which cuts the ripple by 3.6 to 7 times for tones from 35 to 70 MHz. The lock bench then gave 0, 0 and -8.4 % at tt, ss_cold and ff_hot (runs build/model/final_tt, final_ss_cold and final_ff_hot, and the same figures again in the curves runs of Model, Agreement). The transistors' wider upper side is still not modelled (Model, Agreement).
+
+Trim search bench in a folder with capitals
+-------------------------------------------
+
+The first CI run of trim_logic ran in a clone whose temporary folder held capitals, and every d_cosim case ended with done never rising. Its ngspice log showed vvp looking for the compiled search under the same path in lower case, because ngspice lowers the case of a model line, the sim_args string of d_cosim included. The earlier runs had worked only because their folders were all in lower case. The bench now names the vvp file relative to the case folder, where ngspice runs, and fails plainly if that relative path holds a capital. A rerun of the bench in the same clone gave 0 failures.

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import sys
+import time as wallclock
 
 import numpy as np
 
@@ -170,6 +171,23 @@ def search_trim(session, vdd, clock_node, log=print):
         driver.set(now, vdd * ((result.code >> bit) & 1))
     return result, len(windows)
 
+
+def trim_then_run(session, path, vdd, stop):
+    """Source the deck at path, trim with injection off, then raise inj_en and run to stop.
+
+    Returns the trim result, its window count and the transient's wall seconds.
+    """
+    session.source(path)
+    started = wallclock.time()
+    result, windows = search_trim(session, vdd, "v(ring_clk)")
+    PinDriver(session, "inj_en", 0.0).set(TRIM_END, vdd)
+    session.command("delete all")
+    session.command("resume")
+    elapsed = wallclock.time() - started
+    end = session.vector("time")[-1]
+    if end < stop * (1 - 1e-9):
+        raise BenchError(f"transient ended at {end:.4g} s, before {stop:.4g} s")
+    return result, windows, elapsed
 
 def supply(vdd, ripple, first_bit_start, amplitude=50e-3, lead=source.RIPPLE_LEAD):
     """vdd source: dc, or a square ripple whose edges lead every clk edge by `lead`."""

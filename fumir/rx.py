@@ -4,13 +4,12 @@ Run by signoff as a command bench. One ngspice transient holds start-up, the tri
 """
 
 import argparse
-import time as clock
 
 import numpy as np
 
 from . import prbs, scoring, source, timing
-from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, clock as clock_source, electrode, fail,
-                    pin, report, search_trim, supply, trim_pins)
+from .bench import (TRIM_END, BenchError, Environment, calibrate, clock as clock_source, electrode, fail,
+                    pin, report, supply, trim_pins, trim_then_run)
 from .spice import Session, SpiceError
 
 FRAME_START = TRIM_END + 0.2e-6
@@ -93,17 +92,9 @@ def run(level, ripple, lead_in=True):
 
     path = env.folder / "receiver.sp"
     path.write_text(receiver_deck(env, phase, amplitude, stop, ripple))
-    session.source(path)
-    started = clock.time()
-    result, windows = search_trim(session, env.vdd, "v(ring_clk)")
-    PinDriver(session, "inj_en", 0.0).set(TRIM_END, env.vdd)
-    session.command("delete all")
-    session.command("resume")
-    elapsed = clock.time() - started
+    result, windows, elapsed = trim_then_run(session, path, env.vdd, stop)
 
     time = session.vector("time")
-    if time[-1] < stop * (1 - 1e-9):
-        raise BenchError(f"transient ended at {time[-1]:.4g} s, before {stop:.4g} s")
     decided = scoring.decide(scoring.sample(time, session.vector("v(data)"), instants), env.vdd)
     errors = scoring.bit_errors(decided, scored)
     middles = instants - scoring.BIT_TIME / 2

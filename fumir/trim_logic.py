@@ -240,7 +240,11 @@ def simulate(folder, name, table, vvp):
     record = case / "record.txt"
     record.unlink(missing_ok=True)
     path = case / "case.sp"
-    path.write_text(deck(table, vvp, record))
+    # ngspice lowers the case of the model line, sim_args too, so the vvp file is named from the case folder
+    relative = os.path.relpath(vvp, case)
+    if relative != relative.lower():
+        raise BenchError(f"{relative} holds capitals, which ngspice's d_cosim would not find")
+    path.write_text(deck(table, relative, record))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=case, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (case / "ngspice.log").write_text(log)

@@ -85,6 +85,7 @@ The project needs ngspice with its shared library and its d_cosim bridge to Icar
 | `make model` | compiles model/*.va with OpenVAF into build/model |
 | `make logic` | the trim search's bench around the ring model (trim_logic) and its reset test (trim_reset) |
 | `make flow` | the trim search through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners (trim_flow) |
+| `make power` | the supply current of each block after trim, at tt, ss_cold and ff_hot (bench power, which no row reads) |
 | `make ber-curve` | model_ber at 0.3, 0.4, 0.5, 0.7 and 1.0 mV at tt, for the datasheet's error-rate curve |
 
 The sweeps run outside CI. Their records are written by fumir/record.py into the pages Crossings of the operating ranges, Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock, and the copy-path sweep is described in Copy-path offset.
