@@ -1,0 +1,426 @@
+Fumir body-coupled BFSK receiver
+================================
+
+Description
+-----------
+
+Fumir is a receiver IP for the radio of a wearable chip, in SKY130 on the 1.8 V devices. It demodulates 5 Mb/s binary FSK, 0 at 40 MHz and 1 at 60 MHz, from a capacitive body channel, and gives zero bit errors at 2 mV peak differential at its pins while a digital neighbour puts 50 mV of ripple on its supply, from 1.62 to 1.98 V and 0 to 85 C.
+
+The tone injection-locks a four-stage differential ring that is trimmed to run free at 50 MHz. A copy cell reproduces the phase that the injected current alone would give the ring's first node, and by Adler's relation the ring settles at arcsin((w0 - winj) / wL) from the copy, lagging at 60 MHz and leading at 40 MHz. A pair of phase-frequency detectors, on the rising and on the falling edges, turns the sign of that phase into the duty of their pulses, an RC filter averages them, and a latched comparator clocked at mid-bit decides the bit. The path is fully differential up to the detector, so supply ripple reaches the decision only through mismatch, and no regulator is needed beside the baseband logic.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+            preamp (drawn)             limiter        ring, replica_bias, trim_dac
+   inp ──► stage 1 ─C─ stage 2 ──────► 2 cells ──┬──► inj_pair → stage 1 … 4 ─C─► 2 buffers ─C─► d2s ──┬──► ring_clk
+   inn ──► cmfb_amp 1  cmfb_amp 2      (inj_en)  │                                                      │ fb
+           cm_ref                                └──► copy_cell ─C─► 2 buffers ─C────────────────► d2s ──┤ ref
+                                                                                                          ▼
+                                  clk ──► comparator ◄── fp, fn ── det_filter ◄── UP, DN rise and fall ── edge_pair
+                                              │
+                                             data
+
+C marks an AC coupling. The on-chip trim search (module trim_search) sits beside the receiver, reads ring_clk and clk, and drives trim4 to trim0 and inj_en.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - one supply for every block, 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - electrodes, AC coupled, biased on chip
+   * - ibias
+     - input
+     - 10 uA reference current into a diode-connected NMOS
+   * - trim4 to trim0
+     - input
+     - ring tail-current trim, CMOS levels, trim4 is the MSB, each code 2% of the tail current at code 16
+   * - inj_en
+     - input
+     - high to inject; low during the trim search, so that a tone already present does not pull the ring
+   * - clk
+     - input
+     - 5 MHz bit clock, CMOS, rising at mid-bit
+   * - data
+     - output
+     - 1 for the 60 MHz tone, valid from clk rising plus the comparator's delay to the next rising edge
+   * - ring_clk
+     - output
+     - buffered CMOS copy of the ring, for the trim search
+
+The subcircuit line is ``.subckt fumir_rx vdd vss inp inn ibias trim4 trim3 trim2 trim1 trim0 inj_en clk data ring_clk``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - ambient temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - supply ripple from a digital neighbour, square, 12.5 MHz, 1 ns edges
+     -
+     -
+     - 50
+     - mV peak to peak
+   * - tone at the pins, peak differential
+     - 2
+     -
+     -
+     - mV
+   * - bit rate
+     -
+     - 5
+     -
+     - Mb/s
+   * - tones, 0 and 1
+     -
+     - 40, 60
+     -
+     - MHz
+   * - ibias
+     -
+     - 10
+     -
+     - uA
+   * - clk, 0.5 ns edges through 50 ohm
+     -
+     - 5
+     -
+     - MHz
+
+Electrical characteristics
+--------------------------
+
+Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, and typ is tt. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high poly and MIM values, and ff_hot is ff at 1.98 V and 85 C with low ones. Every figure is from the CI run of ``.ci/run`` on a clean clone of commit 740023f (``signoff run signoff/fumir.toml``). The netlist column says what each figure was simulated on: the preamplifier's C-only extraction of its drawn layout with every other block as schematic with estimated wire loads, the schematic alone, or the Verilog-A model with parameters from block runs at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 10 14
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Netlist
+   * - Bit errors, 31-bit PRBS5
+     - 2 mV peak, 50 mV ripple on vdd
+     -
+     - 0
+     - 0
+     - errors
+     - extracted preamplifier
+   * - Bit errors, 31-bit PRBS5
+     - 1 mV peak
+     -
+     - 0
+     - 0
+     - errors
+     - extracted preamplifier
+   * - Bit errors, worst of 5 mismatch samples
+     - 2 mV peak with ripple, tt
+     -
+     - 0
+     - 0
+     - errors
+     - extracted preamplifier
+   * - Decision margin, least of the frame
+     - 2 mV peak with ripple
+     - 83.3
+     - 121.9
+     - 186.3
+     - mV
+     - extracted preamplifier
+   * - Decision margin, least of the frame
+     - 1 mV peak
+     - 95.2
+     - 140.9
+     - 228.9
+     - mV
+     - extracted preamplifier
+   * - Bit error rate, 10,000 bits of PRBS9
+     - 0.7 mV peak, tt, noise from .noise
+     -
+     - 0
+     -
+     -
+     - model
+   * - Preamplifier gain, pins to output
+     - 60 MHz
+     - 30.4
+     - 32.7
+     - 33.7
+     - dB
+     - extracted
+   * - Preamplifier gain, pins to output
+     - 40 MHz
+     - 33.5
+     - 36.0
+     - 37.3
+     - dB
+     - extracted
+   * - Input noise density at the pins
+     - 50 MHz, estimate from .noise
+     - 6.6
+     - 7.2
+     - 8.5
+     - nV/sqrt(Hz)
+     - extracted
+   * - Supply-to-differential rejection, worst of 10 mismatch samples
+     - 50 MHz, tt
+     - 40.0
+     -
+     -
+     - dB
+     - extracted
+   * - Output common mode of either preamplifier stage against vcm
+     -
+     -
+     - 49.7
+     - 107.4
+     - mV
+     - extracted
+   * - Phase margin, first common-mode loop
+     -
+     - 86.5
+     - 88.3
+     - 93.3
+     - deg
+     - schematic
+   * - Phase margin, second common-mode loop
+     -
+     - 56.3
+     - 61.8
+     - 69.4
+     - deg
+     - schematic
+   * - Phase margin, replica-bias loop, worse of codes 0 and 31
+     -
+     - 88.5
+     - 89.3
+     - 89.9
+     - deg
+     - schematic
+   * - Free-running frequency after trim
+     - trim codes 14, 11 and 6
+     - 49.97
+     - 50.16
+     - 50.40
+     - MHz
+     - extracted preamplifier
+   * - Trim residual
+     -
+     - 0.03
+     - 0.16
+     - 0.40
+     - MHz
+     - extracted preamplifier
+   * - One-sided lock range, smaller side
+     - 2 mV peak
+     - 13.98
+     - 14.38
+     - 15.94
+     - MHz
+     - extracted preamplifier
+   * - One-sided lock range, smaller side
+     - 2 mV peak
+     - 12.81
+     - 14.38
+     - 15.94
+     - MHz
+     - model
+   * - Model against transistors, smaller side
+     - 2 mV peak
+     -
+     - 0
+     - 8.4
+     - %
+     - model
+   * - One-sided lock range, smaller side
+     - 1 mV peak
+     - 12.42
+     - 13.20
+     - 15.16
+     - MHz
+     - extracted preamplifier
+   * - Phase of the ring behind the copy
+     - 60 MHz tone, 2 mV
+     - 26.2
+     - 27.2
+     - 36.6
+     - deg
+     - extracted preamplifier
+   * - Phase of the ring behind the copy
+     - 40 MHz tone, 2 mV
+     - -42.2
+     - -39.7
+     - -39.7
+     - deg
+     - extracted preamplifier
+   * - Bias loops settled after the supply ramp
+     - from all nodes at zero
+     - 1377
+     - 1377
+     - 1663
+     - ns
+     - extracted preamplifier
+   * - Ring running after the supply ramp
+     - trim code 0
+     - 1116
+     - 1374
+     - 1677
+     - ns
+     - extracted preamplifier
+   * - Power from vdd and ibias
+     - 2 mV with ripple
+     - 1.95
+     - 2.47
+     - 2.94
+     - mW
+     - extracted preamplifier
+
+The model's lock range matches the transistors' smaller side, but not the shape of their range: the transistors' upper side is 25 to 41% wider than their lower side, and the model's is the smaller one (Model, Agreement).
+
+Power by block
+--------------
+
+Supply current of each block in uA, after trim, over ten bits at 2 mV, from ``make power`` (bench power, run folder build/power). Its tt run was repeated on commit 740023f with the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - ss_cold
+     - tt
+     - ff_hot
+   * - bias
+     - 50.1
+     - 50.9
+     - 51.7
+   * - preamplifier with both common-mode loops
+     - 435.9
+     - 439.5
+     - 440.4
+   * - limiter
+     - 71.6
+     - 96.5
+     - 108.2
+   * - trim DAC
+     - 62.5
+     - 64.1
+     - 68.0
+   * - replica bias
+     - 67.6
+     - 71.0
+     - 77.7
+   * - ring with tap buffers and dummies
+     - 225.6
+     - 290.0
+     - 324.5
+   * - copy path
+     - 139.3
+     - 191.8
+     - 215.3
+   * - both d2s
+     - 78.4
+     - 82.4
+     - 93.9
+   * - edge pair and filter
+     - 61.2
+     - 71.5
+     - 91.1
+   * - comparator
+     - 1.0
+     - 1.3
+     - 2.0
+   * - ibias reference
+     - 10
+     - 10
+     - 10
+   * - total
+     - 1203.2
+     - 1369.1
+     - 1482.9
+   * - power
+     - 1.95 mW
+     - 2.46 mW
+     - 2.94 mW
+
+Trim
+----
+
+The ring's tail current, and with it the free-running frequency, rises with the trim code. Each code adds 2% of the tail current at code 16, which is about 1 MHz at tt, and the range covers 50 MHz plus and minus 30% at every corner. The search runs once after reset with inj_en low, so a tone at the input does not pull the ring while it is timed. It steps the code by successive approximation from code 16, MSB first, keeping a trial bit while the ring is at or below 50 MHz, and then applies the nearer of codes c and c + 1.
+
+The on-chip search (rtl/trim_search.sv) counts ring_clk edges over 32 clk cycles a code, 0.156 MHz a count with 320 counts at 50 MHz, after two cycles of settling at each code change. The count is made in the ring_clk domain with the window synchronised in and is handed back under an acknowledge. A code that ends at 0 with the ring above 50 MHz, or at 31 with the ring below it, by more than four counts (0.625 MHz) sets the pinned output with done. The search is described in Trim search, with its ports, registers and timing.
+
+Start-up sequence
+-----------------
+
+#. Ramp vdd and apply ibias. The common-mode loops of the preamplifier and the replica bias settle, and the ring starts at any code (start-up bench at code 0).
+#. Release the search's reset. The search holds inj_en low and applies code 16.
+#. After five or six windows of 39 clk cycles (39.3 or 47.1 us after reset in the trim_logic run), the search applies its code and raises inj_en and done.
+#. From the next bit on, data is valid at each rising edge of clk.
+
+In the start-up bench of the same CI run the bias loops settled 1377, 1663 and 1378 ns after the start of the supply ramp at tt, ss_cold and ff_hot, and the ring ran at full swing after 1374, 1677 and 1116 ns. At ss, 1.62 V, 0 C with low passives, the slowest crossing for the ring's start, the figures were 1365 and 1386 ns (signoff/startup_crossing.toml). The search therefore may start 2 us after the supply is up.
+
+Application circuit
+-------------------
+
+The electrodes couple to the body through about 10 pF each, and are modelled in every bench as a differential source behind 100 ohm and 10 pF on each side, with 1 pF of pad capacitance at each pin. The pins are AC coupled and biased on chip, so the electrodes connect to inp and inn directly.
+
+The bit clock comes from the baseband logic at 5 MHz with its rising edge at mid-bit. data is sampled at the end of the bit, on the next rising edge of clk. The supply is shared with the baseband logic, and no regulator is needed. 50 mV of square ripple at 12.5 MHz gave no bit error with its edge from 0.5 to 35 ns ahead of each clk edge (Ripple phase against the bit clock). ibias is a 10 uA reference, for example from the chip's bandgap current.
+
+Curves
+------
+
+The curves are generated by fumir/curves.py (``make curves``) from the runs named under each.
+
+.. figure:: curve_preamp_gain.png
+
+   Preamplifier gain from the pins to its output, extracted, at the three corners (preamp_ac of the CI run of commit 740023f). The band from 40 to 60 MHz is shaded.
+
+.. figure:: curve_lock_range.png
+
+   One-sided lock range, smaller side, against the tone at the pins: the model at seven levels, the transistors at 1 and 2 mV (lock bench of the same run).
+
+.. figure:: curve_adler.png
+
+   Phase of the ring behind the copy against the tone at 2 mV, tt: the model from f0 - 15 to f0 + 15 MHz, the transistors at seven tones (lock bench of the same run).
+
+.. figure:: curve_frame.png
+
+   Decision signal fp - fn and data over the frame at 2 mV with ripple, tt (rx_2mv_ripple of the same run). The spikes on fp - fn are the comparator's kickback at each clk edge.
+
+.. figure:: curve_error_rate.png
+
+   Bit error rate of the model over 10,000 bits against the tone at the pins, tt, with the preamplifier's input noise from .noise (``make ber-curve`` on commit 1b85d8a, run folder build/ber_curve). Its record at 0.7 mV gave the same figures as the model_ber run of the CI run. Below 0.7 mV the model's lock range is under the 10 MHz between f0 and each tone, so its margin collapses (13.5 mV at 0.5 mV in a rerun of that level without noise, build/ber/checks/no_noise_0p5) and the noise makes the errors. Below 0.5 mV the injector's limiting transfer is extrapolated from drives of 0.5 mV and more. Records without an error are drawn at one error in 10,000 bits, as a bound.
+
+.. figure:: preamp_layout.png
+
+   The drawn preamplifier (``make layout-png``).

@@ -17,7 +17,7 @@ C marks an AC coupling. The copy path and the ring's tap buffers carry the same 
 
 ## Results
 
-Each figure is from the CI run of `.ci/run` on a clean clone of commit 52aa005, on 2026-12-23, which ran `signoff run signoff/fumir.toml` (last line SIGNOFF OPEN, every failure on the pending list), `signoff run signoff/preamp.toml` (SIGNOFF PASS) and `signoff run signoff/startup_crossing.toml` (SIGNOFF PASS). The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
+Each figure is from the CI run of `.ci/run` on a clean clone of commit 740023f, on 2026-12-23, which ran `signoff run signoff/fumir.toml` (SIGNOFF PASS, with all four planted faults caught), `signoff run signoff/preamp.toml` (SIGNOFF PASS) and `signoff run signoff/startup_crossing.toml` (SIGNOFF PASS). The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -35,10 +35,17 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit 52aa005, 
 | power | at most 3.6 mW | 2.47 mW | 1.95 mW | 2.94 mW | extracted preamplifier | met at tt |
 | common-mode error of the preamplifier (the project's own row) | at most 150 mV | 49.7 | 107.4 | 4.2 | extracted | met |
 | start-up at ss, 1.62 V, 0 C, low passives, trim code 0 (the project's own rows) | at most 2000 ns | | | | extracted preamplifier | met |
+| model's one-sided lock range at 2 mV against the transistors' | at most 15% | 0% | 0% | 8.4% | model | met |
+| bit error rate over 10,000 bits at 0.7 mV, noise from .noise (stretch) | at most 1e-3 | 0 | | | model | met |
+| trim search's bench around the ring model | 0 failures | 0 | | | logic and model | met |
+| outputs unknown after reset in Icarus | 0 | 0 | | | logic | met |
+| routing and rule violations of the routed trim search | 0 | 0 | | | sky130hd | met |
+| setup and hold slack, slow corner, 5% derate | at least 0 ns | 3.42, 0.39 ns | | | sky130hd | met |
+| setup and hold slack, fast corner, 5% derate | at least 0 ns | 4.54, 0.14 ns | | | sky130hd | met |
 
-The last row ran in signoff/startup_crossing.toml and gave 1385.6 ns for the ring and 1364.8 ns for the loops. Other figures from the same run: decision margins at 2 mV with ripple of 122, 83 and 186 mV at tt, ss_cold and ff_hot, and 145, 133, 115, 156 and 128 mV in mismatch samples 1 to 5; 141 mV at 1 mV and tt. Trim codes 11, 14 and 6 with residuals of 0.18, 0.33 and 0.03 MHz. Adler angles of 27 and minus 40 degrees at 60 and 40 MHz at tt, minus 9.9 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 13.2 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.1 and 54.7% at tt. Supply rejection ranged from 40.0 to 53.7 dB over the ten samples. The lock range at tt fell from 20.2 MHz in the CI run of commit 06fb6e7 when the ring's loads were narrowed (Design failures, Ring gain at code 0 at a crossing).
+The last row ran in signoff/startup_crossing.toml and gave 1385.6 ns for the ring and 1364.8 ns for the loops. Other figures from the same run: decision margins at 2 mV with ripple of 122, 83 and 186 mV at tt, ss_cold and ff_hot, and 145, 133, 115, 156 and 128 mV in mismatch samples 1 to 5; 141 mV at 1 mV and tt. Trim codes 11, 14 and 6 with residuals of 0.18, 0.33 and 0.03 MHz. Adler angles of 27 and minus 40 degrees at 60 and 40 MHz at tt, minus 9.9 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 13.2 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.1 and 54.7% at tt. Supply rejection ranged from 40.0 to 53.7 dB over the ten samples. The lock range at tt fell from 20.2 MHz in the CI run of commit 06fb6e7 when the ring's loads were narrowed (Design failures, Ring gain at code 0 at a crossing). The model's lock range at 2 mV was 14.38, 15.94 and 12.81 MHz at tt, ss_cold and ff_hot against the transistors' 14.38, 15.94 and 13.98 MHz, with its parameters from block runs of the same lock bench (Model). The error-rate record gave 0 errors in 10,000 bits with a least decision signal of 183.9 mV and an input noise estimate of 7.2 nV/sqrt(Hz) from 30 to 70 MHz. The trim search found the nearest code in all 10 d_cosim cases and all 44 Icarus cases, and reached done 47.1 us after reset at the latest.
 
-The model, its error-rate record, the trim logic with its flow, two of the four planted faults and the datasheet are not built, and their rows are listed in `signoff/pending`, which CI prints. `make mismatch` gave 0 errors in all 31 runs at 1.8 V (least decision margin 90.2 mV), all 11 at 1.62 V (70.5 mV) and all 11 at 1.98 V (96.8 mV), sample 7 being the least each time, as recorded in Mismatch samples at 2 mV with ripple. On that step the receiver gave 0 errors at all eight crossings (least decision margin 94.0 mV, at ss, 1.62 V, 0 C with low passives) and at all eight ripple leads (least 120.3 mV), as recorded in Crossings of the operating ranges and Ripple phase against the bit clock; the other benches of the crossings met every row but the model's, which is not built.
+The datasheet is doc/datasheet.rst. `signoff/pending`, which CI prints, lists what is still open. `make mismatch` gave 0 errors in all 31 runs at 1.8 V (least decision margin 90.2 mV), all 11 at 1.62 V (70.5 mV) and all 11 at 1.98 V (96.8 mV), sample 7 being the least each time, as recorded in Mismatch samples at 2 mV with ripple. On that step the receiver gave 0 errors at all eight crossings (least decision margin 94.0 mV, at ss, 1.62 V, 0 C with low passives) and at all eight ripple leads (least 120.3 mV), as recorded in Crossings of the operating ranges and Ripple phase against the bit clock; the other benches of the crossings met every row but the model's, which was not yet built when they ran.
 
 ## Ports
 
@@ -118,13 +125,56 @@ The benches trim as the on-chip search will: successive approximation from code 
 
 The ring runs with a stage gain at code 0 of 2.0 at tt and 1.7 at the coldest, slowest crossing (operating points of the start-up deck), close to its small-signal limit, so its frequency follows the conductance of its loads, which falls when hot. The vbp-gated half of each load is as wide as its diode, because at twice that width the gain at code 0 fell to 1.46 at ss, 1.62 V, 0 C with low passives and the ring did not start there. The tail current therefore comes from a reference that rises with temperature, with the poly and MIM corner and at the fast corner, and each code is 2% of the tail current at code 16 at every corner.
 
+## Trim search
+
+rtl/trim_search.sv (module `trim_search`) is the on-chip search. It counts ring_clk edges over 32 clk cycles a code (320 counts at 50 MHz, 0.156 MHz a count) after 2 cycles of settling, steps the code by successive approximation from 16 with inj_en low, applies the nearer of c and c + 1, and then raises inj_en and done. The count is made in the ring_clk domain with the window synchronised in, and is handed back under an acknowledge that passes two clk flip-flops. It is described in full in Trim search.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 5 MHz bit clock |
+| reset_n | input | active low, asynchronous; a new search needs a new reset |
+| ring_clk | input | the receiver's ring_clk, 35 to 65 MHz |
+| trim[4:0] | output | to trim4 to trim0, 16 during reset |
+| inj_en | output | low during reset and the search, high from done on |
+| done | output | high once the final code is applied |
+| pinned | output | with done: the code ended at 0 with the ring above 50 MHz, or at 31 below it, by more than 4 counts |
+
+| Step | clk cycles |
+|---|---|
+| reset synchroniser, once | 2 |
+| settling after a code change | 2 |
+| window | 32 |
+| handshake (8 at most) | 3 |
+| record and plan | 2 |
+| one window in all | 39 (7.8 us) |
+| reset to done, five or six windows | 39.3 or 47.1 us in the trim_logic run |
+
+| Register | Bits | Clock | Contents |
+|---|---|---|---|
+| clk_reset_chain, ring_reset_chain | 2, 2 | clk, ring_clk | reset synchronisers |
+| gate | 1 | clk | window open |
+| gate_meta, gate_sync, gate_last | 3 | ring_clk | window synchroniser and acknowledge source |
+| count | 10 | ring_clk | ring edges in the window, saturating |
+| acknowledge_meta, acknowledge | 2 | clk | acknowledge synchroniser |
+| state, phase, timer, bit_index, seen | 3, 2, 6, 3, 1 | clk | sequencer |
+| measured | 10 | clk | count of the last window, 0 when the ring did not answer |
+| kept, kept_count, kept_valid | 5, 10, 1 | clk | code c kept so far and its count |
+| above, above_count, above_valid | 5, 10, 1 | clk | lowest measured code above c and its count |
+| trim, inj_en, done, pinned | 5, 1, 1, 1 | clk | outputs |
+
+The SDC holds every path between the two clocks, and from reset_n, to 5 ns with `set_max_delay -ignore_clock_latency` and no hold check. The stock OpenROAD flow on sky130hd (flow/config.mk, 454 cells) is timed one corner at a time at ss 1.60 V 100 C and ff 1.95 V -40 C with a 5% derate.
+
 ## CPU
 
-Measured in the same CI run. The whole `.ci/run` took 43 min 21 s, longer than it needs: for its first 20 minutes the machine also ran six other receiver runs, and four more from its 30th minute, so its first eight receiver runs shared eight cores with fourteen runs in all and took up to 28.5 minutes each, against the bench's limit of 30. The receiver bench now steps at 0.15 ns at most, which costs about 1.6 times the CPU of the earlier 0.25 ns (Design failures, Detector race made by the time step).
+Measured in the same CI run, which took 41 min 22 s on eight cores, over the 30 minutes aimed at. For its first six minutes the machine also ran one power bench. The three planted faults rerun their rows at every corner and took 17 of those minutes, the inj_tail_half fault alone three lock runs.
 
-| Bench | Circuit | Simulated us a run | Seconds a simulated us | Runs in CI |
+| Bench | Circuit | Simulated us a run | CPU seconds a run | Runs in CI |
 |---|---|---|---|---|
-| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 67 to 145 | 11 |
-| lock | preamplifier to both d2s | about 26 | 20 to 21 | 3 |
+| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 590 to 680 (transient alone) | 11 |
+| lock | preamplifier to both d2s, then the model's block runs and search | about 26 | 360 to 380 transistor search, 47 block runs, 28 model | 3, and 3 for a fault |
 | startup | whole receiver | 3 | | 3, and 1 in startup_crossing |
+| model_ber | .noise, trim and block runs, then the model over 2001 us | 2001 on the model | 240 (143 for the record) | 1 |
+| trim_logic | Icarus over 44 tables, then 10 d_cosim runs | | 53 | 1, and 1 for a fault |
+| trim_flow | stock OpenROAD flow on 2 cores, then two timing sessions | | 236 | 1 |
+| trim_reset | Icarus | | about 1 | 1 |
 | loops, preamp_ac, preamp_psrr | AC decks | | | 3, 3, 10 samples |
