@@ -104,6 +104,18 @@ class PinDriver:
         self.session.command(f"alter @v{self.name}[pwl] = [ {values} ]")
 
 
+def ac_electrode():
+    """The electrode network of electrode() driven by a 1 V differential AC source, for AC and .noise runs."""
+    return f"""vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp ep {ELECTRODE_RESISTANCE}
+cep ep inp {ELECTRODE_CAPACITANCE}
+cpp inp 0 {PAD_CAPACITANCE}
+rsn sn en {ELECTRODE_RESISTANCE}
+cen en inn {ELECTRODE_CAPACITANCE}
+cpn inn 0 {PAD_CAPACITANCE}"""
+
+
 def calibration_deck(env, frequencies):
     """The loaded input network in AC: electrode model, pads and the preamplifier."""
     start, stop, count = frequencies
@@ -112,14 +124,7 @@ def calibration_deck(env, frequencies):
 vdd vdd 0 {env.vdd}
 iref vdd nb 10u
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac 0.5 180
-rsp sp ep {ELECTRODE_RESISTANCE}
-cep ep inp {ELECTRODE_CAPACITANCE}
-cpp inp 0 {PAD_CAPACITANCE}
-rsn sn en {ELECTRODE_RESISTANCE}
-cen en inn {ELECTRODE_CAPACITANCE}
-cpn inn 0 {PAD_CAPACITANCE}
+{ac_electrode()}
 xpre inp inn outp outn nb vdd 0 preamp
 cop outp 0 100f
 con outn 0 100f

@@ -7,7 +7,7 @@ import time as clock
 import numpy as np
 
 from . import lock, timing
-from .bench import (ELECTRODE_CAPACITANCE, ELECTRODE_RESISTANCE, PAD_CAPACITANCE, ROOT, BenchError, PinDriver,
+from .bench import (ELECTRODE_RESISTANCE, ROOT, BenchError, PinDriver, ac_electrode,
                     electrode, pin, trim_pins)
 
 MODELS = ("preamp", "injector", "ring", "copy")
@@ -266,14 +266,7 @@ iref vref ibias 10u
 {trim_pins(env.vdd, code)}
 {pin("inj_en", env.vdd)}
 
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac 0.5 180
-rsp sp ep {ELECTRODE_RESISTANCE}
-cep ep inp {ELECTRODE_CAPACITANCE}
-cpp inp 0 {PAD_CAPACITANCE}
-rsn sn en {ELECTRODE_RESISTANCE}
-cen en inn {ELECTRODE_CAPACITANCE}
-cpn inn 0 {PAD_CAPACITANCE}
+{ac_electrode()}
 
 xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
 xpreamp inp inn pre_p pre_n nb_preamp vdd 0 preamp

@@ -5,7 +5,7 @@ import re
 import numpy as np
 from scipy import signal
 
-from .bench import ELECTRODE_CAPACITANCE, ELECTRODE_RESISTANCE, PAD_CAPACITANCE
+from .bench import ac_electrode
 
 # the band in which the density is averaged, around both tones and their lock ranges
 DENSITY_BAND = (30e6, 70e6)
@@ -36,14 +36,7 @@ rtrim0 0 trim0 1k
 rinj_en vref inj_en 1k
 xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
 
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac -0.5
-rsp sp ep {ELECTRODE_RESISTANCE}
-cep ep inp {ELECTRODE_CAPACITANCE}
-cpp inp 0 {PAD_CAPACITANCE}
-rsn sn en {ELECTRODE_RESISTANCE}
-cen en inn {ELECTRODE_CAPACITANCE}
-cpn inn 0 {PAD_CAPACITANCE}
+{ac_electrode()}
 
 xpreamp inp inn outp outn nb_preamp vdd 0 preamp
 xlimiter outp outn inj_p inj_n vbp vbn inj_en vdd 0 limiter
