@@ -12,7 +12,7 @@ from . import netlist, source, timing, trim
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # preamp is a leaf cell: signoff puts its extracted layout in SIGNOFF_NETLIST, and an include of the
 # schematic here would silently replace it
-PARENTS = ("ring", "copy_path", "fumir_rx")
+PARENTS = ("edge_pair", "ring", "copy_path", "fumir_rx")
 PIN_EDGE = 0.5e-9
 PIN_RESISTANCE = 1e3
 ELECTRODE_RESISTANCE = "100"

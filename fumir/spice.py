@@ -14,7 +14,8 @@ class SpiceError(RuntimeError):
 
 FAULTS = re.compile(
     r"^(stderr )?(error|fatal)|simulation\(s\) aborted|timestep too small|"
-    r"could not find|unknown (subckt|model|device)|no such vector|cannot (open|find)|too few nodes",
+    r"could not find|unknown (subckt|model|device)|no such vector|cannot (open|find)|too few nodes|"
+    r"redefinition of \.subckt",
     re.IGNORECASE,
 )
 

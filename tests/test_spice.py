@@ -42,6 +42,18 @@ def test_unknown_subcircuit_fails():
     assert "failed:" in done.stdout
 
 
+def test_subcircuit_defined_twice_fails():
+    done = in_new_process(f"""
+        session = Session()
+        try:
+            session.source("{CASES / 'subckt_twice.sp'}")
+            session.command("run")
+        except SpiceError as error:
+            print("failed:", error)
+    """)
+    assert "failed:" in done.stdout and "redefinition" in done.stdout
+
+
 def test_truncated_deck_fails():
     done = in_new_process(f"""
         session = Session()
