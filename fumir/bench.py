@@ -146,8 +146,12 @@ def calibrate(session, env, frequencies=(20e6, 80e6, 61)):
     return lambda f: float(np.interp(f, frequency, gain, left=np.nan, right=np.nan))
 
 
-def search_trim(session, vdd, clock_node, log=print):
-    """Run from START_UP, one window a code, the ring free-running; returns the trim result at TRIM_END at the latest."""
+def search_trim(session, vdd, clock_node, log=print, saves=()):
+    """Run from START_UP, one window a code, the ring free-running; returns the trim result at TRIM_END at the latest.
+
+    saves are issued as save commands just before the run, after the stop list is cleared, because delete all
+    also drops every save.
+    """
     trims = [PinDriver(session, f"trim{bit}", vdd * ((FIRST_CODE >> bit) & 1)) for bit in range(5)]
     windows = []
 
@@ -166,6 +170,9 @@ def search_trim(session, vdd, clock_node, log=print):
         return frequency
 
     session.stop_at(START_UP)
+    # one a line, since ngspice cuts a long command line
+    for name in saves:
+        session.command("save " + name)
     session.command("run")
     try:
         result = trim.search(measure)

@@ -9,10 +9,14 @@ xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * balanced dummy of the ring pair
-* gates tied at vbp, so each load carries half of iss and sees the pair's drain capacitance
-xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm6 outn vbp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm7 outp vbp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* gates at vdd, each device over its own half tail: each load carries half of iss with the tail far above
+* saturation and sees about the drain capacitance of a ring pair device, less than a diode would; on one
+* shared tail the two devices would join outp and outn
+* tails 8.1 rather than 8 for the nfet's short effective width, as in the dummy injection pair
+xm5 tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=1 ad=2.35 as=2.35 pd=16.78 ps=16.78
+xm6 outn vdd tailn vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm7 outp vdd tailp vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm11 tailp vbn vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=1 ad=2.35 as=2.35 pd=16.78 ps=16.78
 
 * injection pair
 * the ring's injection pair, wired the same way onto the same load
@@ -23,6 +27,7 @@ xm10 outp inn injection vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * estimated wire load
 c1 outp vss 4f
 c2 outn vss 4f
-c3 tail vss 2f
+c3 tailn vss 1f
+c5 tailp vss 1f
 c4 injection vss 2f
 .ends copy_cell

@@ -7,7 +7,7 @@ xcopy inp inn cp cn vbp vbn vbn vdd vss copy_cell
 * dummy stage-2 input
 * a whole ring stage with its dummy injection pair, so its input loads the copy node as stage 2 loads s1
 xdummy cp cn dp dn vbp vbn vdd vss delay_cell
-xinjd vbp vbp dp dn vbn vss inj_pair
+xinjd dp dn vbn vdd vss inj_dummy
 
 * coupling into buffer 1
 * each stage gains more at dc than at 60 mhz, so every stage is ac coupled and its gates take the common
@@ -23,7 +23,7 @@ xr4 cm1 g1n vss sky130_fd_pr__res_high_po w=0.35 l=110
 
 * buffer 1, twin of the ring's tap buffer
 xbuffer1 g1p g1n b1p b1n vbp vbn vdd vss delay_cell
-xinjb1 vbp vbp b1p b1n vbn vss inj_pair
+xinjb1 b1p b1n vbn vdd vss inj_dummy
 
 * coupling into buffer 2, same as into buffer 1
 xc3 b1p g2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -35,7 +35,7 @@ xr8 cm2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=110
 
 * buffer 2
 xbuffer2 g2p g2n b2p b2n vbp vbn vdd vss delay_cell
-xinjb2 vbp vbp b2p b2n vbn vss inj_pair
+xinjb2 b2p b2n vbn vdd vss inj_dummy
 
 * coupling into the d2s, same as into buffer 1
 xc5 b2p outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -19,9 +19,11 @@ xm5 middlep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd
 xm6 middlen middlen vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7 middlen vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * dummy injection pair, so the loads carry iss + iinj as in the ring
-xm8 dummy1 vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm9 middlen vbp dummy1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm10 middlep vbp dummy1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* as the ring's dummies: a half tail a side under a device gated at vdd, which keeps both tails saturated
+xm8 dummy1n vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xm9 middlen vdd dummy1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm10 middlep vdd dummy1p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm23 dummy1p vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
 
 * second cell
 * a ring stage without its node capacitors, so the edges into the injection pair stay fast
@@ -32,9 +34,10 @@ xm14 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=
 xm15 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm16 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm17 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm18 dummy2 vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm19 outn vbp dummy2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm20 outp vbp dummy2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm18 dummy2n vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xm19 outn vdd dummy2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm20 outp vdd dummy2p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm24 dummy2p vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
 
 * injection enable
 * inj_en low shorts both cells' outputs, so the injection pair sees no tone while iinj keeps flowing;
@@ -49,6 +52,8 @@ c3 tail1 vss 3f
 c4 middlep vss 5f
 c5 middlen vss 5f
 c6 tail2 vss 2f
-c7 dummy1 vss 1f
-c8 dummy2 vss 1f
+c7 dummy1n vss 1f
+c8 dummy2n vss 1f
+c9 dummy1p vss 1f
+c10 dummy2p vss 1f
 .ends limiter

@@ -7,11 +7,11 @@ xstage3 s2p s2n s3p s3n vbp vbn vdd vss delay_cell
 xstage4 s3p s3n s4p s4n vbp vbn vdd vss delay_cell
 
 * injection on stage 1, dummies on the others
-* the dummies keep iss + iinj in every load; their inputs sit at vbp, which holds them in saturation
+* the dummies keep iss + iinj in every load
 xinj1 inj_p inj_n s1p s1n vbn vss inj_pair
-xinj2 vbp vbp s2p s2n vbn vss inj_pair
-xinj3 vbp vbp s3p s3n vbn vss inj_pair
-xinj4 vbp vbp s4p s4n vbn vss inj_pair
+xinj2 s2p s2n vbn vdd vss inj_dummy
+xinj3 s3p s3n vbn vdd vss inj_dummy
+xinj4 s4p s4n vbn vdd vss inj_dummy
 
 * tap buffers
 * coupled exactly as the copy path, so both paths keep the same delay and s1 the same load as the copy node
@@ -23,7 +23,7 @@ xr2 s1n cm1 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr3 cm1 g1p vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr4 cm1 g1n vss sky130_fd_pr__res_high_po w=0.35 l=110
 xbuffer1 g1p g1n b1p b1n vbp vbn vdd vss delay_cell
-xinjb1 vbp vbp b1p b1n vbn vss inj_pair
+xinjb1 b1p b1n vbn vdd vss inj_dummy
 xc3 b1p g2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc4 b1n g2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xr5 b1p cm2 vss sky130_fd_pr__res_high_po w=0.35 l=110
@@ -31,7 +31,7 @@ xr6 b1n cm2 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr7 cm2 g2p vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr8 cm2 g2n vss sky130_fd_pr__res_high_po w=0.35 l=110
 xbuffer2 g2p g2n b2p b2n vbp vbn vdd vss delay_cell
-xinjb2 vbp vbp b2p b2n vbn vss inj_pair
+xinjb2 b2p b2n vbn vdd vss inj_dummy
 xc5 b2p tapp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc6 b2n tapn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xr9 b2p cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110

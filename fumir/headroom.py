@@ -1,0 +1,281 @@
+"""Headroom bench: the least Vds - Vdsat of every tail of the ring, the copy path and the limiter and of the
+replica bias devices, from one transient of the core after the trim, at the trimmed code with injection on and
+at codes 0 and 31.
+
+A tail and a replica device must stay saturated at every instant, so each is judged at the least Vds - Vdsat
+over the window. The loads of the delay-cell pattern (the diode and the vbp-gated device on each output) are
+printed at the bottom of their node's swing, where they carry the full current as the replica sets it: the
+samples within BOTTOM of the largest |Vds| in the window, the least |Vds| - |Vdsat| among them. The vbp-gated
+device works in triode there by design, so the loads are not part of the headroom figure.
+
+Run by signoff as a command bench.
+"""
+
+import re
+
+import numpy as np
+
+from .bench import (BenchError, Environment, PinDriver, fail, pin, report, search_trim, trim_pins)
+from .spice import Session, SpiceError
+from . import timing
+
+ROOT_CELLS = ("ring", "copy_path")
+TONE = 50e6
+TONE_PEAK = 0.1
+SETTLE = 0.8e-6
+WINDOW = 0.3e-6
+BOTTOM = 5e-3
+CODES = (0, 31)
+
+# device roles: a tail, and a replica device held at constant bias, is judged at every instant; a diode load
+# and a vbp-gated load are printed at the bottom of their swing and not judged. The dummies' devices gated
+# at vdd are switches over their own half tails and are not listed
+DELAY_CELL = {"xm1": "tail", "xm4": "diode", "xm5": "vbp_load", "xm6": "diode", "xm7": "vbp_load"}
+INJECTION = {"xm1": "tail"}
+DUMMY_INJECTION = {"xm1": "tail", "xm2": "tail"}
+COPY_CELL = {"xm1": "diode", "xm2": "vbp_load", "xm3": "diode", "xm4": "vbp_load",
+             "xm5": "tail", "xm8": "tail", "xm11": "tail"}
+LIMITER = {"xm1": "tail", "xm4": "diode", "xm5": "vbp_load", "xm6": "diode", "xm7": "vbp_load",
+           "xm8": "tail", "xm23": "tail",
+           "xm11": "tail", "xm14": "diode", "xm15": "vbp_load", "xm16": "diode", "xm17": "vbp_load",
+           "xm18": "tail", "xm24": "tail"}
+REPLICA = {"xm1": "tail", "xm2": "tail", "xm3": "device", "xm4": "diode", "xm5": "vbp_load",
+           "xm6": "tail", "xm7": "device", "xm8": "device", "xm9": "device", "xm10": "device", "xm11": "tail"}
+JUDGED = ("tail", "device")
+LOADS = ("diode", "vbp_load")
+
+INSTANCES = (
+    [(f"xring.xstage{n}", "delay_cell", DELAY_CELL) for n in range(1, 5)]
+    + [(f"xring.xbuffer{n}", "delay_cell", DELAY_CELL) for n in (1, 2)]
+    + [("xring.xinj1", "inj_pair", INJECTION)]
+    + [(f"xring.xinj{n}", "inj_dummy", DUMMY_INJECTION) for n in range(2, 5)]
+    + [(f"xring.xinjb{n}", "inj_dummy", DUMMY_INJECTION) for n in (1, 2)]
+    + [("xcopy.xcopy", "copy_cell", COPY_CELL), ("xcopy.xdummy", "delay_cell", DELAY_CELL),
+       ("xcopy.xinjd", "inj_dummy", DUMMY_INJECTION)]
+    + [(f"xcopy.xbuffer{n}", "delay_cell", DELAY_CELL) for n in (1, 2)]
+    + [(f"xcopy.xinjb{n}", "inj_dummy", DUMMY_INJECTION) for n in (1, 2)]
+    + [("xlimiter", "limiter", LIMITER), ("xreplica", "replica_bias", REPLICA)]
+)
+
+# the load devices of each delay-cell pattern, whose sum is iss + iinj
+LOAD_GROUPS = (
+    [(f"xring.xstage{n}", ("xm4", "xm5", "xm6", "xm7")) for n in range(1, 5)]
+    + [(f"xring.xbuffer{n}", ("xm4", "xm5", "xm6", "xm7")) for n in (1, 2)]
+    + [("xcopy.xcopy", ("xm1", "xm2", "xm3", "xm4")), ("xcopy.xdummy", ("xm4", "xm5", "xm6", "xm7"))]
+    + [(f"xcopy.xbuffer{n}", ("xm4", "xm5", "xm6", "xm7")) for n in (1, 2)]
+    + [("xlimiter.first", ("xm4", "xm5", "xm6", "xm7")), ("xlimiter.second", ("xm14", "xm15", "xm16", "xm17"))]
+)
+REPLICA_LOADS = ("xm4", "xm5")
+
+
+def device_models(text):
+    """Kit model of each MOS instance in a block's netlist, by lower-case instance name."""
+    models = {}
+    for line in text.lower().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+            if model and ("fet" in model):
+                models[words[0]] = model
+    return models
+
+
+def devices(read_block):
+    """(label, role, ngspice device) of every judged MOS; read_block(cell) returns the cell's netlist text."""
+    found = []
+    models = {}
+    for path, cell, roles in INSTANCES:
+        if cell not in models:
+            models[cell] = device_models(read_block(cell))
+        for instance, role in roles.items():
+            if instance not in models[cell]:
+                raise BenchError(f"{instance} of {cell} is not a MOS in its netlist")
+            model = models[cell][instance]
+            found.append((f"{path}.{instance}", role, f"@m.{path}.{instance}.m{model}"))
+    return found
+
+
+def margin(role, vds, vdsat, bottom=BOTTOM):
+    """Least |Vds| - |Vdsat| in V over a window; a load only at the bottom of its swing."""
+    vds = np.abs(np.asarray(vds, dtype=float))
+    vdsat = np.abs(np.asarray(vdsat, dtype=float))
+    if vds.shape != vdsat.shape or vds.size < 2 or not (np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
+        raise BenchError("vds and vdsat must be equal, finite vectors of two samples or more")
+    excess = vds - vdsat
+    if role in LOADS:
+        return float(np.min(excess[vds >= vds.max() - bottom]))
+    if role in JUDGED:
+        return float(np.min(excess))
+    raise ValueError(f"unknown role {role!r}")
+
+
+def worst(margins, roles=None, kinds=JUDGED):
+    """Name and value of the least margin in a dict, among the labels whose role is one of kinds when roles is
+    given; nothing to judge is an error."""
+    if roles is not None:
+        margins = {label: value for label, value in margins.items() if roles[label] in kinds}
+    if not margins:
+        raise BenchError("no margins to judge")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def current_error(groups, replica):
+    """Largest deviation of a load group's mean current from the replica's, in percent, and its name."""
+    if not groups or not replica > 0:
+        raise BenchError("no load currents to compare")
+    errors = {name: 100 * (value / replica - 1) for name, value in groups.items()}
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, errors[name]
+
+
+def headroom_deck(env):
+    return f"""* fumir headroom bench
+{env.includes(ROOT_CELLS)}
+
+vdd vdd 0 dc {env.vdd}
+vref vref 0 dc {env.vdd}
+iref vref ibias 10u
+{trim_pins(env.vdd)}
+{pin("inj_en", 0)}
+
+* limiter driven as by the preamplifier at a few mV
+vtonep tonep 0 sin(0 {TONE_PEAK / 2:g} {TONE:g})
+vtonen tonen 0 sin(0 {-TONE_PEAK / 2:g} {TONE:g})
+rtonep tonep pre_p 1k
+rtonen tonen pre_n 1k
+
+xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
+xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
+xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
+xreplica vbn vbi vbp vdd 0 replica_bias
+xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
+xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
+xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
+xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
+xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
+
+.tran 0.1n 20u 0 0.25n
+.end
+"""
+
+
+def saves(found):
+    names = ["v(ring_clk)", "v(vbp)", "v(xring.s1p)", "v(xring.s1n)", "v(xcopy.cp)", "v(xcopy.cn)"]
+    for _, role, device in found:
+        names += [f"{device}[vds]", f"{device}[vdsat]"]
+        if role in LOADS:
+            names.append(f"{device}[id]")
+    return names
+
+
+class Window:
+    def __init__(self, session, begin):
+        time = session.vector("time")
+        self.keep = time >= begin
+        if np.count_nonzero(self.keep) < 100:
+            raise BenchError(f"{np.count_nonzero(self.keep)} samples in the window from {begin * 1e6:.2f} us")
+        self.session = session
+
+    def __call__(self, name):
+        # the library reads an @ name as the device's present value, so the saved vector is copied first
+        if name.startswith("@"):
+            self.session.command(f"let headroom_copy = {name}")
+            name = "headroom_copy"
+        values = np.real(self.session.vector(name))
+        if values.shape != self.keep.shape:
+            raise BenchError(f"{name} holds {values.size} samples against {self.keep.size} of time")
+        return values[self.keep]
+
+
+def judge(window, found):
+    margins = {label: margin(role, window(f"{device}[vds]"), window(f"{device}[vdsat]"))
+               for label, role, device in found}
+    current = {label: float(np.mean(np.abs(window(f"{device}[id]")))) for label, role, device in found
+               if role in LOADS}
+    replica = sum(current[f"xreplica.{name}"] for name in REPLICA_LOADS)
+    groups = {}
+    for path, loads in LOAD_GROUPS:
+        prefix = path.replace(".first", "").replace(".second", "")
+        groups[path] = sum(current[f"{prefix}.{name}"] for name in loads)
+    ring_cm = np.mean((window("v(xring.s1p)") + window("v(xring.s1n)")) / 2)
+    copy_cm = np.mean((window("v(xcopy.cp)") + window("v(xcopy.cn)")) / 2)
+    return margins, groups, replica, float(copy_cm - ring_cm)
+
+
+def run():
+    env = Environment()
+    session = Session(env.folder / "ngspice.log")
+    found = devices(lambda cell: subcircuit_text(env.netlist, cell))
+    roles = {label: role for label, role, _ in found}
+    path = env.folder / "headroom.sp"
+    path.write_text(headroom_deck(env))
+    session.source(path)
+    # device parameters are saved for a transient by the save command only, not by .save
+    result, windows = search_trim(session, env.vdd, "v(ring_clk)", saves=saves(found))
+    # injection on at once, so the trimmed window is judged with it
+    PinDriver(session, "inj_en", 0.0).set(session.now(), env.vdd)
+    trims = [PinDriver(session, f"trim{bit}", env.vdd * ((result.code >> bit) & 1)) for bit in range(5)]
+    report("trim_code", result.code)
+    report("f0_mhz", result.frequency / 1e6)
+
+    figures = {kind: {} for kind in ("headroom", "diode", "vbp_load")}
+    least = {}
+    for name, code in (("trimmed", result.code),) + tuple((f"code_{code}", code) for code in CODES):
+        begin = session.now()
+        for bit, driver in enumerate(trims):
+            driver.set(begin, env.vdd * ((code >> bit) & 1))
+        session.stop_at(begin + SETTLE + WINDOW)
+        session.command("resume")
+        window = Window(session, begin + SETTLE)
+        margins, groups, replica, cm_error = judge(window, found)
+        device, value = worst(margins, roles)
+        figures["headroom"][name] = (device, value)
+        for kind in ("diode", "vbp_load"):
+            figures[kind][name] = worst(margins, roles, (kind,))
+        group, error = current_error(groups, replica)
+        ring = timing.frequency(window("time"), window("v(ring_clk)"), env.vdd / 2, periods=5)
+        print(f"{name}: code {code}, ring {ring / 1e6:.3f} MHz, vbp {np.mean(window('v(vbp)')):.3f} V, "
+              f"least headroom {value * 1e3:.1f} mV at {device}, replica load {replica * 1e6:.2f} uA, "
+              f"worst load group {group} {error:+.2f}%, copy node cm {cm_error * 1e3:+.1f} mV from s1", flush=True)
+        with open(env.folder / f"margins_{name}.txt", "w") as dump:
+            for label in sorted(margins, key=margins.get):
+                dump.write(f"{label} {roles[label]} {margins[label] * 1e3:.1f}\n")
+        for label in sorted((label for label in margins if roles[label] in JUDGED), key=margins.get)[:5]:
+            print(f"  {label} ({roles[label]}): {margins[label] * 1e3:.1f} mV", flush=True)
+        for kind in ("diode", "vbp_load"):
+            label, margin_v = figures[kind][name]
+            print(f"  least {kind} at the bottom of its swing: {margin_v * 1e3:.1f} mV at {label}", flush=True)
+        for label, value_ua in groups.items():
+            print(f"  load current {label}: {value_ua * 1e6:.2f} uA", flush=True)
+        least[name] = (group, error, cm_error)
+
+    for kind, table in figures.items():
+        device, value = worst({f"{name} {label}": margin_v for name, (label, margin_v) in table.items()})
+        report(f"{kind}_mv", value * 1e3)
+        print(f"least {kind}: {device}", flush=True)
+    for name, (_, margin_v) in figures["headroom"].items():
+        report(f"headroom_{name}_mv", margin_v * 1e3)
+    report("load_current_error_pct", max(abs(error) for _, error, _ in least.values()))
+    report("copy_cm_error_mv", max(abs(cm) for _, _, cm in least.values()) * 1e3)
+    session.close()
+
+
+def subcircuit_text(netlist, cell):
+    """A cell's body from the bench netlist, or from ip/ for a parent that the deck includes."""
+    text = netlist.read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{netlist} holds no subcircuit {cell}")
+    return match.group(0)
+
+
+def main():
+    try:
+        run()
+    except (BenchError, SpiceError, timing.TimingError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()
