@@ -17,11 +17,12 @@ xr1 vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=38
 
 * error amplifier
 * drives vbp until the replica node at full current sits at the reference
-* lvt pair, for tail headroom with the inputs 0.45 v below vdd
+* standard-vt pair, so its common source sits low enough for xm8, whose drain is vbp, to stay saturated at
+* code 31 (an lvt pair left it 39 mv at ss_cold); the tail keeps over 0.2 v with the inputs 0.45 v below vdd
 * 10 ua, which with the 9 pf below keeps the loop's crossing under the replica node's pole at ss_cold
 xm6 amp_tail vbi vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm7 mirror replica amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8 vbp reference amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm7 mirror replica amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8 vbp reference amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * l=1 for gain
 xm9 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm10 vbp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
