@@ -240,3 +240,23 @@ Trim search bench in a folder with capitals
 -------------------------------------------
 
 The first CI run of trim_logic ran in a clone whose temporary folder held capitals, and every d_cosim case ended with done never rising. Its ngspice log showed vvp looking for the compiled search under the same path in lower case, because ngspice lowers the case of a model line, the sim_args string of d_cosim included. The earlier runs had worked only because their folders were all in lower case. The bench now names the vvp file relative to the case folder, where ngspice runs, and fails plainly if that relative path holds a capital. A rerun of the bench in the same clone gave 0 failures.
+
+Dummy injection tails out of saturation
+---------------------------------------
+
+The dummy injection pairs of ring stages 2 to 4, the tap buffers, the copy path and the limiter had their gates at vbp, and the copy cell's dummy ring pair as well. In a first version of the headroom bench at ss_cold (run build/tails/base_ss_cold), their tails sat 84 mV below saturation at the trimmed code 13, 38 mV at code 0 and 117 mV at code 31, and the copy cell's dummy tail 65, 10 and 108 mV below. At the trimmed code the loads of stages 2 to 4 carried 35.2 uA against 46.1 uA on stage 1, and the copy cell's 32.2 uA. Gates at vdd on one shared tail would put both devices in triode across the two outputs. Each dummy device now has its own half tail and its gate at vdd (cell inj_dummy, and the same in the limiter and the copy cell), so the two drains stay apart. In a scratch AC deck at tt (build/tails/dbg/cap.sp), one side of the copy cell's dummy loaded its node with 17 fF at 50 MHz as a ring pair device does, against 37 fF for a diode-connected device over the same half tail, which was tried first.
+
+Half tails short of half the current
+------------------------------------
+
+The first half tails were 4.5 um and 8 um wide. At ss_cold the loads of stages 2 to 4 then carried 50.75 uA against 52.22 uA on stage 1 (run build/tails/fix2_ss_cold), because the nfet's current falls short of its width by about 0.6 um: in a scratch operating point deck two 4.5 um devices passed 0.93 to 0.96 of one 9 um device at the three corners. The half tails are 4.8 and 8.1 um wide, which gave 53.14 uA against 53.32 uA (run build/tails/fix4_ss_cold) and at most 1.7 % between any load and the replica's at the three corners.
+
+Replica amplifier input out of saturation at code 31
+----------------------------------------------------
+
+With the dummies repaired, the replica amplifier's input device on the vbp side (xm8) kept only 39 mV above saturation at ss_cold, code 31, where vbp falls to 0.62 V (run build/tails/fix1_ss_cold). Its lvt pair put the common source too high. The pair is standard threshold now, which gave 143 mV (run build/tails/fix4_ss_cold). Its least at any crossing is 77 mV at ss_cold_passives_low, code 31 (run build/tails/cross_ss_cold_passives_low), where the low reference resistor raises the common source. The loops bench's pm_replica stayed at 88.5 to 89.7 deg at the three corners (runs build/tails/loops_after_*).
+
+Headroom bench read one sample
+------------------------------
+
+The first headroom bench issued its save commands before the trim search, whose stop_at clears the list with delete all, and save entries are on the same list, so every device vector held one sample. search_trim now takes the saves and issues them after the last delete all before the run, one to a command line because ngspice cut the long line. The same first version raised inj_en at the end of the trim's time budget and not at the end of the search, so the trimmed window began with injection off.
