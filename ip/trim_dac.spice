@@ -28,20 +28,102 @@ xm7 pcomp nb fixed1 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 xm8 fixed1 nb fixed2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm9 fixed2 nb fixed3 vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm10 fixed3 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* iss is mirrored from this diode, so a trim step keeps its share of iss at every corner
-xm11 pcomp pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.91 l=2 ad=0.844 as=0.844 pd=6.4 ps=6.4
+
+* mirror array
+* every device of the array is one unit, w=2 l=2, inside one width bin of the models, so bit n is exactly 2^n units
+* of the same device and the diode ratio holds at every corner. five rows of 13 between end dummies, point-symmetric
+* about the centre unit, which bit 0 takes (r diode, f fixed part, 0 to 4 bits, d dummy)
+* d f 4 f 3 f 4 f 4 f 3 f 4 f d
+* d f 4 f 3 f r r 4 f 2 f 4 f d
+* d f 3 f 4 2 1 0 1 2 4 f 3 f d
+* d f 4 f 2 f 4 r r f 3 f 4 f d
+* d f 4 f 3 f 4 f 4 f 3 f 4 f d
+
+* reference diode
+* iss is mirrored from these four units, so a trim step keeps its share of iss at every corner
+xdiode1 pcomp pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode2 pcomp pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode3 pcomp pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode4 pcomp pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fixed part of iss
-* 68 percent of iss at code 16
-xm12 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.8 l=2 ad=7.48 as=7.48 pd=52.18 ps=52.18
+* 30 units, 65 percent of iss at code 16
+xfixed1 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed2 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed3 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed4 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed5 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed6 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed7 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed8 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed9 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed10 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed11 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed12 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed13 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed14 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed15 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed16 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed17 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed18 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed19 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed20 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed21 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed22 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed23 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed24 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed25 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed26 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed27 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed28 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed29 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed30 vbn pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * binary-weighted bits
-* 2 percent of iss at code 16 a code, so codes 0 to 31 move the ring about plus and minus 25 percent
-xm13 s0 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.76 l=2 ad=0.22 as=0.22 pd=2.1 ps=2.1
-xm14 s1 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.51 l=2 ad=0.438 as=0.438 pd=3.6 ps=3.6
-xm15 s2 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.02 l=2 ad=0.876 as=0.876 pd=6.62 ps=6.62
-xm16 s3 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.05 l=2 ad=1.75 as=1.75 pd=12.68 ps=12.68
-xm17 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.1 l=2 ad=3.51 as=3.51 pd=24.78 ps=24.78
+* one unit a code, 2.2 percent of iss at code 16, so codes 0 to 31 span 65 to 133 percent of it
+xbit0 s0 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit1_1 s1 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit1_2 s1 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit2_1 s2 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit2_2 s2 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit2_3 s2 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit2_4 s2 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit3_1 s3 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit3_2 s3 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit3_3 s3 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit3_4 s3 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit3_5 s3 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit3_6 s3 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit3_7 s3 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit3_8 s3 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_1 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_2 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_3 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_4 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_5 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_6 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_7 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_8 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_9 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_10 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_11 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_12 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_13 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_14 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_15 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbit4_16 s4 pcomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* row-end dummies
+xdummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy6 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy7 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy8 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy9 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy10 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit switches
 * wide nmos, because with its source on vbn a switch keeps only 0.15 v of overdrive at ss_cold
@@ -62,14 +144,14 @@ xc2 vbi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * estimated wire load
 c1 pref vss 10f
-c2 s0 vss 2f
-c3 s1 vss 2f
-c4 s2 vss 2f
-c5 s3 vss 2f
-c6 s4 vss 2f
+c2 s0 vss 3f
+c3 s1 vss 5f
+c4 s2 vss 10f
+c5 s3 vss 15f
+c6 s4 vss 25f
 c7 gate vss 5f
 c8 source vss 3f
-c9 pcomp vss 10f
+c9 pcomp vss 30f
 c10 fixed1 vss 1f
 c11 fixed2 vss 1f
 c12 fixed3 vss 1f
