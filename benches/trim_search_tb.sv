@@ -14,6 +14,7 @@ module trim_search_tb;
   real table_mhz [32];
   int failures = 0;
   int cases = 0;
+  int listed_misses = 0;
 
   trim_search dut (.*);
 
@@ -30,11 +31,13 @@ module trim_search_tb;
     return (table_mhz[code] > TARGET_MHZ) ? table_mhz[code] - TARGET_MHZ : TARGET_MHZ - table_mhz[code];
   endfunction
 
-  task automatic check(input string name);
+  // a listed case may miss the nearest code within the residual without failing; every other check still counts
+  task automatic check(input string name, input bit listed = 1'b0);
     int nearest = 0;
     int cycles = 0;
     bit expected_pinned;
     bit injected_early = 1'b0;
+    bit missed;
     string problems = "";
 
     for (int code = 1; code < 32; code++)
@@ -51,15 +54,18 @@ module trim_search_tb;
     end
 
     if (done !== 1'b1) problems = {problems, " no done"};
-    if (trim !== 5'(nearest)) problems = {problems, $sformatf(" code %0d against nearest %0d", trim, nearest)};
+    missed = trim !== 5'(nearest);
+    if (missed && (!listed || error_mhz(trim) > RESIDUAL_MHZ)) problems = {problems, $sformatf(" code %0d against nearest %0d", trim, nearest)};
     if (pinned !== expected_pinned) problems = {problems, $sformatf(" pinned %b", pinned)};
     if (inj_en !== 1'b1 || injected_early) problems = {problems, " inj_en wrong"};
     cases++;
-    if (problems == "") problems = " pass";
-    else begin
+    if (problems != "") begin
       failures++;
       problems = {" FAIL:", problems};
-    end
+    end else if (missed) begin
+      listed_misses++;
+      problems = $sformatf(" listed miss, %.2f MHz from the target", error_mhz(trim));
+    end else problems = " pass";
     $display("case %s: code %0d, nearest %0d, pinned %b, %0d clk cycles,%s", name, trim, nearest, pinned, cycles,
              problems);
   endtask
@@ -88,7 +94,12 @@ module trim_search_tb;
     linear("all_far_below", 2.0, 0.01);
     linear("count_saturated", 170.0, 1.0);
 
+    // not monotonic: bit 4 1.55 MHz weak, so code 16 runs 0.55 MHz slower than code 15, which is nearest
+    for (int code = 0; code < 32; code++) table_mhz[code] = 35.1 + code - ((code >= 16) ? 1.55 : 0.0);
+    check("msb_dip", 1'b1);
+
     $display("behavioural_cases = %0d", cases);
+    $display("behavioural_listed_misses = %0d", listed_misses);
     $display("behavioural_failures = %0d", failures);
     $finish;
   end

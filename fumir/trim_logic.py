@@ -56,6 +56,13 @@ CASES = {
     "top_within_residual": linear(18.6, 1.0),
     "all_above": linear(55.0, 1.0),
     "all_below": linear(10.0, 1.0),
+    # not monotonic: bit 4 1.55 MHz weak, so code 16 runs 0.55 MHz slower than code 15, which is nearest
+    "msb_dip": tuple((35.1 + code - (1.55 if code >= 16 else 0)) * 1e6 for code in range(CODES)),
+}
+
+# cases that the search may end on another code than the nearest, within the residual; every other check counts
+LISTED_MISSES = {
+    "msb_dip": "code 16 reads below the target, so the search keeps bit 4 and never times code 15",
 }
 
 
@@ -220,16 +227,27 @@ def judge(name, table, outcome):
     return failures
 
 
+def listed_miss(name, table, outcome, problems):
+    """The problems that count, once a listed case's miss of the nearest code within the residual is set aside."""
+    if name not in LISTED_MISSES or outcome.code == nearest_code(table):
+        return problems, False
+    if abs(table[outcome.code] - TARGET) > RESIDUAL:
+        return problems, False
+    counted = [problem for problem in problems if not problem.startswith(f"code {outcome.code}, nearest ")]
+    return counted, True
+
+
 def behavioural(folder):
     """The Icarus testbench over synthetic tables; returns its count of failed cases."""
     vvp = compile_sources([RTL, BENCHES / "trim_search_tb.sv"], folder / "trim_search_tb.vvp", top="trim_search_tb",
                           log=folder / "iverilog_behavioural.log")
     text = simulate_icarus(vvp, log=folder / "vvp_behavioural.log")
-    found = figures(text, ("behavioural_cases", "behavioural_failures"))
+    found = figures(text, ("behavioural_cases", "behavioural_listed_misses", "behavioural_failures"))
     for line in text.splitlines():
-        if line.startswith("case ") and "FAIL" in line:
+        if line.startswith("case ") and ("FAIL" in line or "listed miss" in line):
             print("behavioural " + line)
     print(f"behavioural_cases = {found['behavioural_cases']}")
+    print(f"behavioural_listed_misses = {found['behavioural_listed_misses']}")
     print(f"behavioural_failures = {found['behavioural_failures']}", flush=True)
     return found["behavioural_failures"]
 
@@ -266,15 +284,23 @@ def run():
     vvp = compile_sources([RTL, BENCHES / "trim_cosim.sv"], folder / "trim_cosim.vvp", top="trim_cosim",
                           log=folder / "iverilog.log")
     slowest = 0.0
+    misses = 0
     for name, table in CASES.items():
         outcome = analyse(simulate(folder, name, table, vvp), table)
-        problems = judge(name, table, outcome)
-        # a passing case keeps its deck, a failing one its waveforms too
-        if not problems:
+        problems, missed = listed_miss(name, table, outcome, judge(name, table, outcome))
+        # a passing case keeps its deck, a failing one or a listed miss its waveforms too
+        if not problems and not missed:
             (folder / name / "record.txt").unlink()
         failures += len(problems)
+        misses += missed
         slowest = max(slowest, outcome.done_at - RELEASE)
-        verdict = "pass" if not problems else "FAIL: " + ", ".join(problems)
+        if problems:
+            verdict = "FAIL: " + ", ".join(problems)
+        elif missed:
+            residual = abs(table[outcome.code] - TARGET)
+            verdict = f"listed miss, {residual / 1e6:.2f} MHz from the target: {LISTED_MISSES[name]}"
+        else:
+            verdict = "pass"
         print(f"case {name}: code {outcome.code} (nearest {nearest_code(table)}), pinned {int(outcome.pinned)}, "
               f"done {(outcome.done_at - RELEASE) * 1e6:.2f} us after reset, free-running error "
               f"{outcome.free_run_error / 1e6:.3f} MHz, {outcome.final_frequency / 1e6:.3f} MHz after done, {verdict}",
@@ -282,6 +308,7 @@ def run():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cases = {len(CASES)}")
+    print(f"listed_misses = {misses}")
     print(f"search_us = {slowest * 1e6:.3f}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"failures = {failures}", flush=True)

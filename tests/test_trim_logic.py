@@ -151,3 +151,40 @@ def test_record_files(tmp_path):
     short.write_text("\n".join(good.read_text().splitlines()[:100]))
     with pytest.raises(trim_logic.BenchError, match="rows"):
         trim_logic.read_record(short)
+
+
+DIP = trim_logic.CASES["msb_dip"]
+DIP_STEPS = [(0, 16), (10e-6, 24), (18e-6, 20), (26e-6, 18), (34e-6, 17), (41e-6, 16)]
+
+
+def test_the_dip_case_is_not_monotonic():
+    steps = np.diff(DIP)
+    assert steps[15] < 0 and np.all(np.delete(steps, 15) > 0)
+    assert trim_logic.nearest_code(DIP) == 15
+    assert DIP[16] < trim_logic.TARGET < DIP[15]
+
+
+def test_a_listed_miss_within_the_residual_is_set_aside():
+    outcome = trim_logic.analyse(record(DIP, DIP_STEPS, 48e-6), DIP)
+    problems = trim_logic.judge("msb_dip", DIP, outcome)
+    assert problems == ["code 16, nearest 15"]
+    assert trim_logic.listed_miss("msb_dip", DIP, outcome, problems) == ([], True)
+    # the same miss counts in a case that is not listed
+    assert trim_logic.listed_miss("nominal", DIP, outcome, problems) == (problems, False)
+
+
+def test_a_listed_miss_keeps_its_other_failures():
+    outcome = trim_logic.analyse(record(DIP, DIP_STEPS, 48e-6, inj_early=20e-6), DIP)
+    problems = trim_logic.judge("msb_dip", DIP, outcome)
+    assert trim_logic.listed_miss("msb_dip", DIP, outcome, problems) == (["inj_en high before done"], True)
+
+
+def test_a_listed_miss_beyond_the_residual_counts():
+    outcome = trim_logic.analyse(record(DIP, [(0, 16), (10e-6, 20)], 48e-6), DIP)
+    problems = trim_logic.judge("msb_dip", DIP, outcome)
+    assert trim_logic.listed_miss("msb_dip", DIP, outcome, problems) == (problems, False)
+    assert "code 20, nearest 15" in problems
+
+
+def test_every_listed_miss_is_a_case():
+    assert set(trim_logic.LISTED_MISSES) <= set(trim_logic.CASES)
