@@ -56,7 +56,7 @@ The subcircuit line is `.subckt fumir_rx vdd vss inp inn ibias trim4 trim3 trim2
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | electrodes, AC coupled, biased on chip |
 | ibias | input | 10 uA reference current into a diode-connected NMOS |
-| trim4 to trim0 | input | ring tail-current trim, CMOS levels, trim4 is the MSB, each code 2% of the tail current at code 16 (about 1 MHz at tt) |
+| trim4 to trim0 | input | ring tail-current trim, CMOS levels, trim4 is the MSB, each code 2.2% of the tail current at code 16 (about 1 MHz at tt) |
 | inj_en | input | high to inject; held low during the trim search, so a tone already present does not pull the ring |
 | clk | input | 5 MHz bit clock, rising at mid-bit |
 | data | output | 1 for the 60 MHz tone, valid from clk rising plus the comparator delay to the next rising edge |
@@ -123,7 +123,7 @@ The preamplifier with both common-mode loops, cm_ref, the coupling capacitors an
 
 The benches trim as the on-chip search will: successive approximation from code 16, MSB first, then the nearer of c and c + 1. Each window lasts 0.5 us, the first 0.15 us is skipped, and ten ring periods are timed from interpolated crossings of ring_clk. Codes are applied with `alter` on the pin sources inside the one transient, so the mismatch sample is kept. The bench fails on a residual over 0.7 MHz or on a code pinned at 0 or 31.
 
-The ring runs with a stage gain at code 0 of 2.0 at tt and 1.7 at the coldest, slowest crossing (operating points of the start-up deck), close to its small-signal limit, so its frequency follows the conductance of its loads, which falls when hot. The vbp-gated half of each load is as wide as its diode, because at twice that width the gain at code 0 fell to 1.46 at ss, 1.62 V, 0 C with low passives and the ring did not start there. The tail current therefore comes from a reference that rises with temperature, with the poly and MIM corner and at the fast corner, and each code is 2% of the tail current at code 16 at every corner.
+The ring runs with a stage gain at code 0 of 2.0 at tt and 1.7 at the coldest, slowest crossing (operating points of the start-up deck), close to its small-signal limit, so its frequency follows the conductance of its loads, which falls when hot. The vbp-gated half of each load is as wide as its diode, because at twice that width the gain at code 0 fell to 1.46 at ss, 1.62 V, 0 C with low passives and the ring did not start there. The tail current therefore comes from a reference that rises with temperature, with the poly and MIM corner and at the fast corner, and each code is 2.2% of the tail current at code 16 at every corner.
 
 ## Trim search
 
