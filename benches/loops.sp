@@ -10,9 +10,10 @@ loop gain of both preamp cmfb loops and of the replica-bias loop
 
 vdd vdd 0 {vdd}
 
-* nb reference
-ibias vdd nb 10u
-xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bias lines from the bias block, its reference current from a quiet bench supply, as in the receiver bench
+vref vref 0 dc {vdd}
+iref vref ibias 10u
+xbias ibias nb nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
 
 * electrode network, quiet
 rsp 0 ep 100
@@ -74,7 +75,7 @@ etrim3 trim3 0 vdd 0 0
 etrim2 trim2 0 vdd 0 0
 etrim1 trim1 0 vdd 0 0
 etrim0 trim0 0 vdd 0 0
-xtrim nb trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
+xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
 
 * replica bias with its loop broken at the gate of the replica load
 * rebuilt from the devices of replica_bias, because a subcircuit instance can't take the probe;
