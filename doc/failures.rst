@@ -240,3 +240,25 @@ Trim search bench in a folder with capitals
 -------------------------------------------
 
 The first CI run of trim_logic ran in a clone whose temporary folder held capitals, and every d_cosim case ended with done never rising. Its ngspice log showed vvp looking for the compiled search under the same path in lower case, because ngspice lowers the case of a model line, the sim_args string of d_cosim included. The earlier runs had worked only because their folders were all in lower case. The bench now names the vvp file relative to the case folder, where ngspice runs, and fails plainly if that relative path holds a capital. A rerun of the bench in the same clone gave 0 failures.
+
+Trim DAC bits scaled in width alone
+-----------------------------------
+
+The first trim DAC scaled its five bit devices in width alone, from 0.76 to 12.1 um at l=2, beside a 25.8 um fixed part and a 2.91 um diode. The DAC deck, biased from the bias block as in the receiver, gave a worst DNL of 1.09, 1.38 and 0.77 LSB at tt, ss_cold and ff_hot (runs build/dac/old_tt, old_ss_cold and old_ff_hot), and at ss_cold code 16 gave 30.78 uA against 31.02 uA at code 15. Per micrometre of width at ss_cold, bits 0 to 2 passed 0.93 to 0.95 uA and bits 3 and 4 only 0.83 and 0.80 uA. The kit's pfet models are binned by width, and the five bits fell into five bins (0.55 to 1, 1 to 3, 3 to 5, 5 to 7 and above 7 um). Ten mismatch samples at tt gave a worst DNL of 0.90 to 1.71 LSB (run build/dac/mc_olddac_tt).
+
+The diode, the fixed part and the bits are now repeated units of w=2 l=2, all in one bin, with bit n made of 2^n units. They are placed point-symmetric about bit 0 in five rows of 13 with a dummy at each row end. The worst DNL fell to 0.004, 0.042 and 0.002 LSB at tt, ss_cold and ff_hot, with steps of 2.16 to 2.17, 2.06 to 2.17 and 2.16 to 2.17% of iss at code 16 (runs build/dac/final_tt, final_ss_cold and final_ff_hot). Ten mismatch samples at tt gave 0.14 to 0.47 LSB (run build/dac/mc_tt).
+
+Unit mirror at the drawn ratio ran fast
+---------------------------------------
+
+The first unit array kept the drawn ratio, with 34 fixed units and 16 more at code 16 on four diode units of w=1.5 l=2. That is 12.5 against the 13.0 of the former widths. It gave 37.1, 34.4 and 43.7 uA at code 16 at tt, ss_cold and ff_hot, against 34.0, 30.8 and 41.9 uA before (runs build/dac/u15_tt, u15_ss_cold and u15_ff_hot against old_tt, old_ss_cold and old_ff_hot). The former 2.91 um diode had also passed more current per width than its wide mirrors, so their ratio in current had been about 11.2 to 12.0 rather than 13.0. The fixed part is now 30 units, so code 16 is 46 units on four (11.5). This gave 34.3, 31.8 and 40.5 uA at code 16 at a step of 2.2% of iss at code 16, and the lock bench at tt trimmed to code 11 as before, at 49.57 MHz (run build/dac/lock_tt).
+
+Trim search on a table that falls at one code
+---------------------------------------------
+
+A trim_logic case whose bit 4 is 1.55 MHz weak, so that code 16 runs 0.55 MHz slower than code 15, ended on code 16 where code 15 is nearest, both in Icarus and through d_cosim (run build/dac/logic). Code 16 reads below the target, so the successive approximation keeps bit 4 and never times code 15. The residual was 0.45 MHz, within the 0.7 MHz limit. The case is kept as a listed miss, which counts every other check but not the code. The trim DAC's row (at most 0.5 LSB of DNL) keeps every step positive, so the receiver's table does not fall.
+
+Loops deck biased apart from the receiver
+-----------------------------------------
+
+benches/loops.sp fed trim_dac and the preamplifier from a w=5 l=1 bench diode at 10 uA, while the receiver takes them from the bias block, whose nb_trim diode is w=20 l=4. The tracking reference multiplies the difference, and vbp at code 0 was 0.82, 0.49 and 1.18 V in the deck against 1.01, 0.73 and 1.32 V in the receiver's start-up runs at tt, ss_cold and ff_hot (Design review of the receiver plan, Review of the signed-off receiver). The deck now takes every bias line from the bias block, with the reference current from a quiet bench supply. vbp at code 0 is 1.015, 0.733 and 1.338 V, and 1.015 V in the start-up run at tt (runs build/dac/loops_tt, loops_ss_cold, loops_ff_hot and startup_tt). The replica loop's margin at ss_cold fell from 88.5 degrees in the CI run of 740023f to 59.8 degrees at code 0, where its loop gain now crosses 0 dB at 21.7 MHz. The former DAC gave 60.2 degrees in the same deck (run build/dac/loops_olddac_ss_cold), so the fall comes from the bias and not from the unit array.
