@@ -5,6 +5,7 @@ loop gain of both preamp cmfb loops and of the replica-bias loop
 
 * schematic deck: the leaf cells of the drawn preamp come from ip/, not from its extraction
 .include $ROOT/ip/pre_stage.spice
+.include $ROOT/ip/output_stage.spice
 .include $ROOT/ip/cmfb_amp.spice
 .include $ROOT/ip/cm_ref.spice
 
@@ -32,32 +33,32 @@ xc1 mid_p in2_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2 mid_n in2_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xr3 in2_p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=55
 xr4 in2_n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=55
-xstage2 in2_p in2_n outp outn cm2 load2 nb vdd 0 pre_stage
+xstage2 in2_p in2_n outp outn cm2 load2 nb vdd 0 output_stage
 xcmfb2 cm2 vcm amp2 nb vdd 0 cmfb_amp
 xref vcm nb vdd 0 cm_ref
 
 * estimated wire load: each net's whole capacitance in the extracted layout, taken to ground
-c1 mid_p 0 151f
-c2 mid_n 0 153f
-c3 in2_p 0 95f
-c4 in2_n 0 96f
+c1 mid_p 0 150f
+c2 mid_n 0 151f
+c3 in2_p 0 87f
+c4 in2_n 0 88f
 c5 vcm 0 150f
 c6 load1 0 32f
-c7 load2 0 34f
-c8 outp 0 89f
-c9 outn 0 90f
-c10 cm1 0 68f
-c11 cm2 0 87f
-c12 xstage1.tail 0 53f
-c13 xstage2.tail 0 52f
+c7 load2 0 29f
+c8 outp 0 79f
+c9 outn 0 79f
+c10 cm1 0 66f
+c11 cm2 0 91f
+c12 xstage1.tail 0 52f
+c13 xstage2.tail 0 47f
 c14 xcmfb1.mirror 0 16f
-c15 xcmfb1.source_sense 0 72f
-c16 xcmfb1.source_ref 0 50f
-c17 xcmfb2.mirror 0 14f
-c18 xcmfb2.source_sense 0 45f
-c19 xcmfb2.source_ref 0 78f
+c15 xcmfb1.source_sense 0 15f
+c16 xcmfb1.source_ref 0 12f
+c17 xcmfb2.mirror 0 13f
+c18 xcmfb2.source_sense 0 15f
+c19 xcmfb2.source_ref 0 18f
 c20 xref.mirror 0 16f
-c21 xref.drop 0 85f
+c21 xref.drop 0 86f
 
 * tian probes
 vprobe1 load1 amp1 dc 0 ac 0

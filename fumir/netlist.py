@@ -6,7 +6,7 @@ import re
 import sys
 
 CELL = "preamp"
-SCHEMATIC_BLOCKS = ("pre_stage", "cmfb_amp", "cm_ref")
+SCHEMATIC_BLOCKS = ("pre_stage", "output_stage", "cmfb_amp", "cm_ref")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 

@@ -20,7 +20,7 @@ xr3 in2_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
 xr4 in2_n vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
 
 * second stage
-xstage2 in2_p in2_n outp outn cm2 vcmfb2 nb vdd vss pre_stage
+xstage2 in2_p in2_n outp outn cm2 vcmfb2 nb vdd vss output_stage
 xcmfb2 cm2 vcm vcmfb2 nb vdd vss cmfb_amp
 
 xref vcm nb vdd vss cm_ref

@@ -2,6 +2,7 @@
 
 # device sizes as in the schematic: total width, fingers, length (um)
 set pair          {80 8 0.5}
+set output_pair   {32 8 0.3}
 set tail          {80 8 1}
 set fixed_load    {24 6 1.5}
 set control_load  {12 6 0.5}
@@ -32,6 +33,7 @@ set ref_drop      {1.41 27}
 # mim capacitors: width, length (um)
 set coupling_cap  {22 22}
 set sense_cap     {5 5}
+set output_sense_cap {7 7}
 set load_bias_cap {32 32}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -366,8 +368,8 @@ load preamp -silent
 snap internal
 box values 0 0 0 0
 
-proc stage_rows {y stage in_p in_n out_p out_n} {
-    global tail tail_unit load_bias_n pair pair_unit control_load fixed_load load_bias_p row_gap
+proc stage_rows {y stage pair in_p in_n out_p out_n} {
+    global tail tail_unit load_bias_n pair_unit control_load fixed_load load_bias_p row_gap
     set tail_net tail$stage
     set bias_net load_bias$stage
     set control vcmfb$stage
@@ -391,23 +393,40 @@ proc stage_rows {y stage in_p in_n out_p out_n} {
     return [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $fixed_load 1] [list $middle]]]] + $row_gap}]
 }
 
-proc amplifier_rows {y amp} {
-    global sense_tail sense_pair sense_load row_gap
+# from the bottom: tails, split resistor, pair, loads; reversed above the second stage, so the output
+# diode sits next to the loads it drives
+proc amplifier_rows {y amp {reversed 0}} {
+    global sense_tail sense_pair sense_load split_res row_gap
     set mirror cmfb${amp}_mirror
     set sense cmfb${amp}_sense
     set ref cmfb${amp}_ref
 
-    set a [unit nfet_01v8 $sense_tail 1 $sense nb vss]
-    set b [unit nfet_01v8 $sense_tail 1 $ref nb vss]
-    set y [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $sense_tail 1]]]] + $row_gap}]
-
-    set a [unit nfet_01v8 $sense_pair 1 $mirror cm$amp $sense]
-    set b [unit nfet_01v8 $sense_pair 1 vcmfb$amp vcm $ref]
-    set y [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $sense_pair 1]]]] + $row_gap}]
-
-    set a [unit pfet_01v8 $sense_load 1 $mirror $mirror vdd]
-    set b [unit pfet_01v8 $sense_load 1 vcmfb$amp vcmfb$amp vdd]
-    return [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $sense_load 1]]]] + $row_gap}]
+    set rows {tails split pair loads}
+    if {$reversed} { set rows [lreverse $rows] }
+    foreach row $rows {
+        switch $row {
+            tails {
+                set a [unit nfet_01v8 $sense_tail 1 $sense nb vss]
+                set b [unit nfet_01v8 $sense_tail 1 $ref nb vss]
+                set y [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $sense_tail 1]]]] + $row_gap}]
+            }
+            split {
+                # the split resistor between its tails and its pair, so the source nets stay short
+                set y [expr {[res_row $y [list [list {*}$split_res $sense $ref]]] + $row_gap}]
+            }
+            pair {
+                set a [unit nfet_01v8 $sense_pair 1 $mirror cm$amp $sense]
+                set b [unit nfet_01v8 $sense_pair 1 vcmfb$amp vcm $ref]
+                set y [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $sense_pair 1]]]] + $row_gap}]
+            }
+            loads {
+                set a [unit pfet_01v8 $sense_load 1 $mirror $mirror vdd]
+                set b [unit pfet_01v8 $sense_load 1 vcmfb$amp vcmfb$amp vdd]
+                set y [expr {[mos_row $y [with_dummies [centroid $a $b [unit_count $sense_load 1]]]] + $row_gap}]
+            }
+        }
+    }
+    return $y
 }
 
 proc reference_rows {y} {
@@ -428,7 +447,7 @@ proc reference_rows {y} {
 # from the bottom: reference, first amplifier, first stage, resistors, second stage, second amplifier
 set y [reference_rows 0.0]
 set y [amplifier_rows $y 1]
-set y [stage_rows $y 1 inp inn mid_p mid_n]
+set y [stage_rows $y 1 $pair inp inn mid_p mid_n]
 
 # resistors, the p side mirrored on the n side; the shunt across the first stage is two halves in
 # series, so that mid_p and mid_n reach it alike
@@ -436,14 +455,13 @@ set shunt_half [list [lindex $stage_shunt 0] [expr {[lindex $stage_shunt 1] / 2.
 set res_bottom $y
 set y [expr {[res_row $y [list \
     [list {*}$second_bias in2_p vcm] [list {*}$sense_res outp cm2] [list {*}$sense_res mid_p cm1] \
-    [list {*}$input_bias inp vcm] [list {*}$split_res cmfb1_sense cmfb1_ref] [list {*}$shunt_half mid_p shunt_mid] \
-    [list {*}$ref_drop ref_drop vss] [list {*}$shunt_half mid_n shunt_mid] \
-    [list {*}$split_res cmfb2_sense cmfb2_ref] [list {*}$input_bias inn vcm] \
+    [list {*}$input_bias inp vcm] [list {*}$shunt_half mid_p shunt_mid] \
+    [list {*}$ref_drop ref_drop vss] [list {*}$shunt_half mid_n shunt_mid] [list {*}$input_bias inn vcm] \
     [list {*}$sense_res mid_n cm1] [list {*}$sense_res outn cm2] [list {*}$second_bias in2_n vcm]]] + $row_gap}]
 set res_middle [expr {($res_bottom + $y) / 2}]
 
-set y [stage_rows $y 2 in2_p in2_n outp outn]
-set y [amplifier_rows $y 2]
+set y [stage_rows $y 2 $output_pair in2_p in2_n outp outn]
+set y [amplifier_rows $y 2 1]
 set top $y
 
 # capacitor columns, {cell top_net bottom_net} from the top down, the n side mirrored
@@ -451,7 +469,7 @@ set columns {}
 foreach {size p_top p_bottom n_top n_bottom} [list \
     $coupling_cap mid_p in2_p mid_n in2_n \
     $sense_cap mid_p cm1 mid_n cm1 \
-    $sense_cap outp cm2 outn cm2 \
+    $output_sense_cap outp cm2 outn cm2 \
     $load_bias_cap load_bias1 vdd load_bias2 vdd] {
     lappend columns [list [mim_cell {*}$size] $p_top $p_bottom $n_top $n_bottom]
 }
