@@ -38,18 +38,18 @@ xcmfb2 cm2 vcm amp2 nb vdd 0 cmfb_amp
 xref vcm nb vdd 0 cm_ref
 
 * estimated wire load: each net's whole capacitance in the extracted layout, taken to ground
-c1 mid_p 0 150f
-c2 mid_n 0 151f
-c3 in2_p 0 87f
-c4 in2_n 0 88f
+c1 mid_p 0 167f
+c2 mid_n 0 168f
+c3 in2_p 0 107f
+c4 in2_n 0 108f
 c5 vcm 0 150f
 c6 load1 0 32f
 c7 load2 0 29f
 c8 outp 0 79f
-c9 outn 0 79f
-c10 cm1 0 66f
+c9 outn 0 80f
+c10 cm1 0 67f
 c11 cm2 0 91f
-c12 xstage1.tail 0 52f
+c12 xstage1.tail 0 50f
 c13 xstage2.tail 0 47f
 c14 xcmfb1.mirror 0 16f
 c15 xcmfb1.source_sense 0 15f

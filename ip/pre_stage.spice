@@ -1,9 +1,9 @@
 .subckt pre_stage inp inn outp outn cm vcmfb nb vdd vss
 
 * input pair
-* 10 um per 10 ua like the cm_ref replica, large area for offset
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=80 nf=8 l=0.5 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=80 nf=8 l=0.5 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* 10 um per 10 ua like the cm_ref replica, long for matching, since its mismatch sets the supply rejection
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=80 nf=8 l=1 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=80 nf=8 l=1 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * tail
 * 160 ua, 16 times the nb diode

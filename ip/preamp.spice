@@ -13,9 +13,9 @@ xcmfb1 cm1 vcm vcmfb1 nb vdd vss cmfb_amp
 xr5 mid_p mid_n vss sky130_fd_pr__res_high_po w=0.35 l=16
 
 * coupling
-* top plate on the first stage side, 1 pf and 50 kohm put the corner near 3 mhz
-xc1 mid_p in2_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc2 mid_n in2_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* top plate on the first stage side, 1.4 pf and 50 kohm put the corner near 2.3 mhz
+xc1 mid_p in2_p sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xc2 mid_n in2_n sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xr3 in2_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
 xr4 in2_n vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
 

@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/preamp.tcl
 
 # device sizes as in the schematic: total width, fingers, length (um)
-set pair          {80 8 0.5}
+set pair          {80 8 1}
 set output_pair   {32 8 0.3}
 set tail          {80 8 1}
 set fixed_load    {24 6 1.5}
@@ -31,7 +31,7 @@ set split_res     {0.35 8}
 set ref_drop      {1.41 27}
 
 # mim capacitors: width, length (um)
-set coupling_cap  {22 22}
+set coupling_cap  {26 26}
 set sense_cap     {5 5}
 set output_sense_cap {7 7}
 set load_bias_cap {32 32}
