@@ -29,8 +29,8 @@ xr2 inn vcm 0 sky130_fd_pr__res_high_po w=0.35 l=22
 xstage1 inp inn mid_p mid_n cm1 load1 nb vdd 0 pre_stage
 xcmfb1 cm1 vcm amp1 nb vdd 0 cmfb_amp
 xr5 mid_p mid_n 0 sky130_fd_pr__res_high_po w=0.35 l=16
-xc1 mid_p in2_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc2 mid_n in2_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc1 mid_p in2_p sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xc2 mid_n in2_n sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xr3 in2_p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=55
 xr4 in2_n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=55
 xstage2 in2_p in2_n outp outn cm2 load2 nb vdd 0 output_stage
