@@ -253,7 +253,7 @@ Second common-mode loop margin at the fast corner
 
 pm_cmfb2 was 56.3 deg at ff_hot (run ``build/preamp/base_loops_ff_hot``) and fell to 53.3 deg with the narrower second-stage pair, whose smaller output capacitance moved the crossing from 49.6 to 52.3 MHz. Reruns of the same deck, with one wire load changed at a time, showed where the phase went. The second amplifier's source nets carried 45 and 78 fF, because both split resistors sat in the middle resistor row, far from their amplifiers, and taking them to 10 fF gave 60.5 deg. Taking vcmfb2 from 34 to 10 fF gave 56.6 deg, and sensing capacitors of 7 by 7 um instead of 5 by 5 um gave 57.6 deg. A longer split resistor (12 um) gave 60.0 deg but 1.6 dB less loop gain, which the common-mode error at ss_cold (107 mV against 150 mV) can't spare.
 
-Each split resistor is now drawn in its own row between its amplifier's tails and pair, and the second amplifier's rows are stacked the other way up, so its output diode sits next to the loads it drives. The extraction then held 12 to 18 fF on the source nets and 29 fF on vcmfb2 (37 fF before the rows were reversed). With output_stage's sensing capacitors at 7 by 7 um (about 100 fF), pm_cmfb2 was 63.3 deg at ff_hot (run ``build/preamp/c1_corners``) and at least 64.9 deg at the crossings (run ``build/preamp/c1_crossings``, ff_cold the least), and 63.4 and 65.0 deg after the supply-rejection repair (runs ``build/preamp/c2_corners`` and ``c2_crossings``). The planted degeneration fault, the resistor at 3 um instead of 8 um, then left 55.7 deg at ff_hot in a rerun of the same deck, above the row's 55 deg, so the fault now draws the resistor 3.5 um wide instead of 0.35 um, which gave 50.2 deg.
+Each split resistor is now drawn in its own row between its amplifier's tails and pair, and the second amplifier's rows are stacked the other way up, so its output diode sits next to the loads it drives. The extraction then held 12 to 18 fF on the source nets and 29 fF on vcmfb2 (37 fF before the rows were reversed). With output_stage's sensing capacitors at 7 by 7 um (about 100 fF), pm_cmfb2 was 63.3 deg at ff_hot (run ``build/preamp/c1_corners``) and at least 64.9 deg at the crossings (run ``build/preamp/c1_crossings``, ff_cold the least), and 63.3 and 64.9 deg after the supply-rejection repair (run ``build/preamp/c3_loops``, ff_hot and ff_cold). The planted degeneration fault, the resistor at 3 um instead of 8 um, then left 55.7 deg at ff_hot in a rerun of the same deck, above the row's 55 deg, so the fault now draws the resistor 3.5 um wide instead of 0.35 um, which gave 50.2 deg (again 50.2 deg after the supply-rejection repair, run ``build/preamp/c3_fault_cmfb``).
 
 Supply rejection after the gain repair
 --------------------------------------
