@@ -166,3 +166,12 @@ cases were found.
      - Six halvings of the 5 to 30 MHz bracket, and the bench prints the widest bracket that it ended with.
      - the lock bench prints bisection_step_mhz, 0.39 MHz at tt (``signoff sim signoff/fumir.toml lock --corner
        tt``); tests/test_lock.py holds the bracket to 0.5 MHz on synthetic edges.
+   * - DR20
+     - The extracted preamplifier gave 30.02 dB at ff, 1.62 V, 85 C with the passives low, and pm_cmfb2 was
+       56.3 deg at ff_hot, against a budget of 31.5 dB at every crossing and a goal of 60 deg.
+     - serious
+     - The second stage is its own block with a 32 by 0.3 um pair, whose gate and Miller capacitance divided the
+       coupled signal, and the split resistors sit beside their amplifiers (Design failures, Preamplifier gain at
+       the fast, low, hot crossing, and Second common-mode loop margin at the fast corner).
+     - the project's own configuration signoff/gain_crossing.toml (row gain_crossing, at least 31.5 dB at
+       ff_low_hot, extracted); ``make crossings``.
