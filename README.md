@@ -99,7 +99,7 @@ The sweeps run outside CI. Their records are written by fumir/record.py into the
 
 ## Layout
 
-The preamplifier with both common-mode loops, cm_ref, the coupling capacitors and the bias resistors is drawn by layout/preamp.tcl on the kit's device generators. Both input pairs are common-centroid with dummies at the ends, the two halves are mirror images, and every differential pair of nets runs side by side between vss shields. The extracted netlist (capacitance only) replaces the schematic in every bench that includes the preamplifier, and those benches print `preamp_extracted = 1` and fail on any other netlist. The loops bench breaks the common-mode loops with Tian probes, which an extracted subcircuit can't take, so it stays a schematic deck of the leaf cells with the extraction's net capacitances as its wire estimates.
+The preamplifier with both common-mode loops, cm_ref, the coupling capacitors and the bias resistors is drawn by layout/preamp.tcl on the kit's device generators. Both input pairs are common-centroid with dummies at the ends, the two halves are mirror images, and every differential pair of nets runs side by side between vss shields. Each common-mode amplifier's split resistor is drawn in its own row between the amplifier's tails and pair, and the second amplifier is stacked the other way up, so that its output diode sits next to the loads it drives. The extracted netlist (capacitance only) replaces the schematic in every bench that includes the preamplifier, and those benches print `preamp_extracted = 1` and fail on any other netlist. The loops bench breaks the common-mode loops with Tian probes, which an extracted subcircuit can't take, so it stays a schematic deck of the leaf cells with the extraction's net capacitances as its wire estimates.
 
 ![preamplifier layout](doc/preamp_layout.png)
 
