@@ -115,6 +115,9 @@ def run(level, ripple, lead_in=True):
     report("decision_margin_mv", scoring.decision_margin(fp - fn, scored) * 1e3)
     report("filter_high_mv", float(np.mean(np.maximum(fp, fn))) * 1e3)
     report("filter_low_mv", float(np.mean(np.minimum(fp, fn))) * 1e3)
+    report("kick_mv", timing.clock_kick(time, session.vector("v(clk)"), env.vdd / 2,
+                                        [session.vector("v(xrx.fp)"), session.vector("v(xrx.fn)")],
+                                        FRAME_START, stop) * 1e3)
     report("ref_duty_pct", duty_cycle(time, session.vector("v(xrx.ref)"), env.vdd / 2, FRAME_START, stop))
     report("fb_duty_pct", duty_cycle(time, session.vector("v(xrx.fb)"), env.vdd / 2, FRAME_START, stop))
     report("power_mw", (average + 10e-6) * env.vdd * 1e3)

@@ -39,3 +39,27 @@ def frequency(time, value, level, periods=10, start=None, stop=None):
     if edges.size < periods + 1:
         raise TimingError(f"{edges.size} rising crossings of {level:g} V, {periods + 1} needed")
     return periods / (edges[-1] - edges[-1 - periods])
+
+
+def clock_kick(time, clock, level, traces, start, stop, window=5e-9, lead=0.5e-9):
+    """Largest excursion of any trace within `window` after a clock edge, rising or falling, against its
+    value `lead` before that edge's crossing of level; edges from start to stop, at least one needed.
+
+    The lead keeps the reference ahead of the clock's own ramp, so the comparator has not yet moved.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = np.sort(np.concatenate([crossings(time, clock, level, "rise"), crossings(time, clock, level, "fall")]))
+    edges = edges[(edges - lead >= max(start, time[0])) & (edges + window <= min(stop, time[-1]))]
+    if edges.size == 0:
+        raise TimingError(f"no clock edge with its window inside {start:.4g} to {stop:.4g} s")
+    worst = 0.0
+    for trace in traces:
+        trace = np.asarray(trace, dtype=float)
+        if trace.shape != time.shape or not np.all(np.isfinite(trace)):
+            raise TimingError("a trace is not a finite waveform on the time vector")
+        for edge in edges:
+            inside = (time > edge - lead) & (time <= edge + window)
+            before = np.interp(edge - lead, time, trace)
+            worst = max(worst, float(np.max(np.abs(trace[inside] - before), initial=0.0)),
+                        abs(float(np.interp(edge + window, time, trace)) - before))
+    return worst

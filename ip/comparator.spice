@@ -10,13 +10,31 @@ xm4 clock_2 clock_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xm5 clock_b clock_2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 clock_b clock_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* pre-amplifier
+* static, so the filter sees one fixed gate load and the latch's kick falls on the pre-amplifier outputs
+* tail resistor, about 150 kohm, near 7 ua at tt
+xr1 vdd tail_1 vss sky130_fd_pr__res_high_po w=0.35 l=49.8
+xr2 tail_1 tail_2 vss sky130_fd_pr__res_high_po w=0.35 l=49.8
+xr3 tail_2 pre_tail vss sky130_fd_pr__res_high_po w=0.35 l=49.8
+* input pair, 4 um2 a device for the offset, in its own well at the tail so the body effect does not eat the headroom
+xm28 pre_n fp pre_tail pre_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm29 pre_p fn pre_tail pre_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loads, about 100 kohm, so the outputs sit near 0.35 v at tt with a gain near 3
+xr4 pre_n load_n vss sky130_fd_pr__res_high_po w=0.35 l=49.8
+xr5 load_n vss vss sky130_fd_pr__res_high_po w=0.35 l=49.8
+xr6 pre_p load_p vss sky130_fd_pr__res_high_po w=0.35 l=49.8
+xr7 load_p vss vss sky130_fd_pr__res_high_po w=0.35 l=49.8
+* about 30 ff, so the latch's kick on the outputs is small and settles in a few ns
+xc1 pre_n vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xc2 pre_p vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+
 * tail switch, on while clk is high
 xm7 tail clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair
-* 5 um2 a device for the offset, the largest term
-xm8 drain_p fp tail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm9 drain_n fn tail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* latch input pair
+* small, since the pre-amplifier gain divides its offset and its gate load is the kick source
+xm8 drain_p pre_p tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm9 drain_n pre_n tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pair
 * small, because the input pair's gain ahead of it divides its offset
@@ -54,6 +72,9 @@ c3 clock_b vss 3f
 c4 tail vss 2f
 c5 drain_p vss 2f
 c6 drain_n vss 2f
+c11 pre_tail vss 2f
+c12 pre_p vss 2f
+c13 pre_n vss 2f
 c7 less vss 2f
 c8 greater vss 2f
 c9 state vss 2f

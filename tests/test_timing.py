@@ -46,3 +46,35 @@ def test_garbled_input_fails():
         timing.crossings(time, value, 0.9)
     with pytest.raises(timing.TimingError):
         timing.crossings(time[::-1], value, 0.9)
+
+
+def clocked(kick, settle=1e-9, stop=1e-6, step=0.05e-9):
+    time = np.arange(0, stop, step)
+    clock = np.where((time % 200e-9) >= 100e-9, 1.8, 0.0)
+    value = 0.2 + 0.01 * np.sin(2 * np.pi * 3e6 * time)
+    edges = np.arange(100e-9, stop, 100e-9)
+    for edge in edges:
+        after = time - edge
+        value = value + np.where(after > 0, kick * np.exp(-after / settle), 0.0)
+    return time, clock, value
+
+
+def test_clock_kick_finds_the_excursion_after_each_edge():
+    time, clock, value = clocked(-0.3)
+    kick = timing.clock_kick(time, clock, 0.9, [value, value + 0.1], 50e-9, 0.9e-6)
+    assert kick == pytest.approx(0.3, abs=0.01)
+
+
+def test_slow_motion_alone_gives_a_small_kick():
+    time, clock, value = clocked(0.0)
+    assert timing.clock_kick(time, clock, 0.9, [value], 50e-9, 0.9e-6) < 2e-3
+
+
+def test_clock_kick_needs_an_edge_and_finite_traces():
+    time, clock, value = clocked(0.1)
+    with pytest.raises(timing.TimingError):
+        timing.clock_kick(time, clock, 0.9, [value], 101e-9, 104e-9)
+    broken = value.copy()
+    broken[10] = np.nan
+    with pytest.raises(timing.TimingError):
+        timing.clock_kick(time, clock, 0.9, [broken], 50e-9, 0.9e-6)
