@@ -55,7 +55,7 @@ def clocked(kick, settle=1e-9, stop=1e-6, step=0.05e-9):
     edges = np.arange(100e-9, stop, 100e-9)
     for edge in edges:
         after = time - edge
-        value = value + np.where(after > 0, kick * np.exp(-after / settle), 0.0)
+        value = value + np.where(after > 0, kick * np.exp(-np.clip(after, 0, None) / settle), 0.0)
     return time, clock, value
 
 
