@@ -6,7 +6,7 @@ JOBS ?= 8
 CROSSINGS = ss_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 RIPPLE_LEADS = 0.5,5,10,15,20,25,30,35
 BER_LEVELS = 0.3,0.4,0.5,0.7,1.0
-CROSSING_FIGURES = --require rx_2mv_ripple:bit_errors --require lock:lock_range_mhz --require startup:ring_start_ns --require preamp_ac:gain_db --require loops:pm_cmfb2_deg
+CROSSING_FIGURES = --require rx_2mv_ripple:bit_errors --require lock:lock_range_mhz --require startup:ring_start_ns --require preamp_ac:gain_db --require loops:pm_cmfb2_deg --require headroom:headroom_mv
 
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
@@ -68,7 +68,7 @@ layout-png: layout
 
 # sweeps outside CI; a missed row is recorded, a run that printed nothing fails the record
 crossings: $(LAYOUT)
-	-signoff sim sweeps/crossings.toml preamp_ac loops startup lock rx_2mv_ripple --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners
+	-signoff sim sweeps/crossings.toml preamp_ac loops headroom startup lock rx_2mv_ripple --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/corners
 	$(PYTHON) -m fumir.record $(CROSSING_FIGURES) doc/crossings.rst "Crossings of the operating ranges" "make crossings" build/crossings/corners
 
 # one supply after the other, so that no more than JOBS simulations share the machine and none nears

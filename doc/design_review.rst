@@ -166,6 +166,33 @@ cases were found.
      - Six halvings of the 5 to 30 MHz bracket, and the bench prints the widest bracket that it ended with.
      - the lock bench prints bisection_step_mhz, 0.39 MHz at tt (``signoff sim signoff/fumir.toml lock --corner
        tt``); tests/test_lock.py holds the bracket to 0.5 MHz on synthetic edges.
+
+The signed-off receiver was rerun whole in a clean clone, and its netlists, benches, layout script, model and run
+folders were read again, with two operating-point decks at ss_cold. Six of the faults found are repaired here on the
+schematic and in the preamplifier's layout. DR21 (the model's two lock edges) and DR24 (the time of CI) are taken up
+with the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - At ss_cold and the trimmed code the dummy injection pairs of ring stages 2 to 4, of the tap buffers and of the
+       copy path had their gates at vbp, so their tails sat at 24 to 58 mV of Vds against a Vdsat near 0.1 V, and the
+       copy cell's dummy ring pair carried 15 uA instead of 30 uA. The stage loads then carried 47, 36 and 32 uA.
+     - serious
+     - Every dummy device has its own half tail with its gate at vdd (cell inj_dummy, and the same in the limiter and
+       the copy cell), and the replica amplifier's pair is standard threshold so that its vbp-side device stays
+       saturated at code 31 (Design failures, Dummy injection tails out of saturation, Half tails short of half the
+       current, and Replica amplifier input out of saturation at code 31).
+     - the headroom bench, the least Vds - Vdsat of every tail and bias device at the trimmed code and at codes 0 and
+       31 from a transient after the trim, and the project's own row tail_headroom (at least 50 mV at every corner);
+       tests/test_headroom.py holds the device list to the cells.
    * - DR20
      - The extracted preamplifier gave 30.02 dB at ff, 1.62 V, 85 C with the passives low, and pm_cmfb2 was
        56.3 deg at ff_hot, against a budget of 31.5 dB at every crossing and a goal of 60 deg.
@@ -174,4 +201,41 @@ cases were found.
        coupled signal, and the split resistors sit beside their amplifiers (Design failures, Preamplifier gain at
        the fast, low, hot crossing, and Second common-mode loop margin at the fast corner).
      - the project's own configuration signoff/gain_crossing.toml (row gain_crossing, at least 31.5 dB at
-       ff_low_hot, extracted); ``make crossings``.
+       ff_low_hot, extracted); row pm_cmfb2 at every corner; ``make crossings``.
+   * - DR22
+     - The loops deck fed trim_dac from a w=5 l=1 bench diode while the receiver feeds it from the bias block's
+       nb_trim, so vbp at code 0 was 0.82, 0.49 and 1.18 V in the deck against 1.01, 0.73 and 1.32 V in the receiver
+       at tt, ss_cold and ff_hot, and pm_replica described another operating point.
+     - moderate
+     - The deck takes every bias line from the bias block, as the receiver bench does (Design failures, Loops deck
+       biased apart from the receiver).
+     - the loops bench prints vbp_code_0_v and vbp_code_31_v beside pm_replica at every corner.
+   * - DR23
+     - The trim DAC's bits were scaled in width alone, from 0.76 to 12.1 um, so at ss_cold code 15 gave more current
+       than code 16 (about -1.4 LSB of DNL), and at ff_hot one step moved the ring 1.39 MHz and the next 0.26 MHz.
+     - moderate
+     - The diode, the fixed part and the bits are repeated w=2 l=2 units, bit n of 2^n units, placed common-centroid
+       with a dummy at each row end (Design failures, Trim DAC bits scaled in width alone, and Unit mirror at the
+       drawn ratio ran fast).
+     - the trim_dac deck over the 32 codes (worst DNL, largest and smallest step in percent of the tail current at
+       code 16) and the project's own row trim_dac_dnl (at most 0.5 LSB at every corner); trim_logic's msb_dip table,
+       whose code 16 runs slower than code 15, kept as a listed miss (Design failures, Trim search on a table that
+       falls at one code).
+   * - DR25
+     - At each clk falling edge the comparator's input pair kicked fp and fn together by about 0.8 V, below vss, and
+       left 44 to 142 mV of differential residue towards the bit held, so fp - fn fell to 55 to 60% of the printed
+       margin within 3 ns after the decision edge.
+     - serious
+     - A static pre-amplifier, a resistor-loaded PMOS pair on a resistor tail with about 60 fF at its outputs, stands
+       between the filter and the latch, whose pair is gated by the pre-amplifier's outputs; the pair is sized so
+       that the comparator's offset stays near the bare latch's (Design failures, Comparator kick into the filter).
+     - rx_2mv_ripple prints kick_mv, the largest excursion of fp or fn within 5 ns after any clk edge of the frame,
+       and the project's own row comparator_kick (at most 50 mV at every corner); tests/test_timing.py holds the
+       measure on synthetic edges.
+   * - DR26
+     - Every receiver log warned "redefinition of .subckt pfd, ignored", because pfd and its parent edge_pair were
+       both listed as library cells.
+     - minor
+     - The detector lists pfd as the leaf and includes edge_pair as a parent, as ring and copy_path are.
+     - a subcircuit defined twice now fails the bench (tests/test_spice.py on tests/cases/subckt_twice.sp), so every
+       receiver run in CI checks it.

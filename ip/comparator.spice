@@ -12,21 +12,23 @@ xm6 clock_b clock_2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 
 * pre-amplifier
 * static, so the filter sees one fixed gate load and the latch's kick falls on the pre-amplifier outputs
-* tail resistor, about 150 kohm, near 7 ua at tt
+* tail resistor, about 150 kohm, near 6 ua at tt
 xr1 vdd tail_1 vss sky130_fd_pr__res_high_po w=0.35 l=49.8
 xr2 tail_1 tail_2 vss sky130_fd_pr__res_high_po w=0.35 l=49.8
 xr3 tail_2 pre_tail vss sky130_fd_pr__res_high_po w=0.35 l=49.8
-* input pair, 4 um2 a device for the offset, in its own well at the tail so the body effect does not eat the headroom
-xm28 pre_n fp pre_tail pre_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm29 pre_p fn pre_tail pre_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* loads, about 100 kohm, so the outputs sit near 0.35 v at tt with a gain near 3
+* input pair, 16 um2 a device: the comparator's offset near 4 mV sigma at tt, as the bare latch's
+* bodies at vdd, whose body effect lifts pre_tail, so the pair stays saturated down to fp = fn = 0 at ff_hot
+* about 29 fF at fp at tt, a fixed load beside the filter's 56 fF
+xm28 pre_n fp pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm29 pre_p fn pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* loads, about 100 kohm, so the outputs sit at 0.2 to 0.45 v with a gain of 3.2 to 5 over the corners for fp and fn from 0 to 0.3 v
 xr4 pre_n load_n vss sky130_fd_pr__res_high_po w=0.35 l=49.8
 xr5 load_n vss vss sky130_fd_pr__res_high_po w=0.35 l=49.8
 xr6 pre_p load_p vss sky130_fd_pr__res_high_po w=0.35 l=49.8
 xr7 load_p vss vss sky130_fd_pr__res_high_po w=0.35 l=49.8
-* about 30 ff, so the latch's kick on the outputs is small and settles in a few ns
-xc1 pre_n vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xc2 pre_p vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+* about 60 ff, so the latch's kick on the outputs is small, and they settle in about 7 ns
+xc1 pre_n vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2 pre_p vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
 * tail switch, on while clk is high
 xm7 tail clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

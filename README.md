@@ -85,7 +85,7 @@ The project needs ngspice with its shared library and its d_cosim bridge to Icar
 | `make layout` | draws the preamplifier from layout/preamp.tcl into build/layout/preamp.gds |
 | `make layout-png` | redraws doc/preamp_layout.png with KLayout |
 | `make curves RUN=build/signoff/fumir/spec` | redraws the datasheet's curves from the run folders of one sign-off run and of `make ber-curve` |
-| `make crossings` | preamp_ac, loops, startup, lock and rx_2mv_ripple at the eight crossings of sweeps/crossings.toml |
+| `make crossings` | preamp_ac, loops, headroom, startup, lock and rx_2mv_ripple at the eight crossings of sweeps/crossings.toml |
 | `make mismatch` | rx_2mv_ripple over 30 fixed-seed samples at tt and 1.8 V, and the first 10 at 1.62 and 1.98 V |
 | `make ripple-phase` | rx_2mv_ripple at tt with the ripple edge 0.5 to 35 ns ahead of each clk edge |
 | `make copy-offset` | the copy path's offset against its 60 MHz amplitude over 100 samples at tt and ss_cold |
