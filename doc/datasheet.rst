@@ -116,7 +116,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, and typ is tt. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high poly and MIM values, and ff_hot is ff at 1.98 V and 85 C with low ones. Every figure is from the CI run of ``.ci/run`` on a clean clone of commit 740023f (``signoff run signoff/fumir.toml``). The netlist column says what each figure was simulated on: the preamplifier's C-only extraction of its drawn layout with every other block as schematic with estimated wire loads, the schematic alone, or the Verilog-A model with parameters from block runs at the same corner.
+Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, and typ is tt. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high poly and MIM values, and ff_hot is ff at 1.98 V and 85 C with low ones. Every figure is from the CI run of ``.ci/run`` on a clean clone of commit 007568a (``signoff run signoff/fumir.toml``, and ``signoff run signoff/gain_crossing.toml`` for the gain at ff, 1.62 V, 85 C). The netlist column says what each figure was simulated on: the preamplifier's C-only extraction of its drawn layout with every other block as schematic with estimated wire loads, the schematic alone, or the Verilog-A model with parameters from block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -152,16 +152,16 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      - extracted preamplifier
    * - Decision margin, least of the frame
      - 2 mV peak with ripple
-     - 83.3
-     - 121.9
-     - 186.3
+     - 80.7
+     - 114.1
+     - 171.2
      - mV
      - extracted preamplifier
    * - Decision margin, least of the frame
      - 1 mV peak
-     - 95.2
-     - 140.9
-     - 228.9
+     - 88.4
+     - 123.4
+     - 187.7
      - mV
      - extracted preamplifier
    * - Bit error rate, 10,000 bits of PRBS9
@@ -173,28 +173,28 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      - model
    * - Preamplifier gain, pins to output
      - 60 MHz
-     - 30.4
-     - 32.7
-     - 33.7
+     - 32.4
+     - 34.6
+     - 35.5
      - dB
      - extracted
    * - Preamplifier gain, pins to output
      - 40 MHz
-     - 33.5
-     - 36.0
-     - 37.3
+     - 35.3
+     - 37.7
+     - 38.9
      - dB
      - extracted
    * - Input noise density at the pins
      - 50 MHz, estimate from .noise
-     - 6.6
-     - 7.2
-     - 8.5
+     - 7.3
+     - 8.0
+     - 9.5
      - nV/sqrt(Hz)
      - extracted
    * - Supply-to-differential rejection, worst of 10 mismatch samples
      - 50 MHz, tt
-     - 40.0
+     - 35.7
      -
      -
      - dB
@@ -202,115 +202,150 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
    * - Output common mode of either preamplifier stage against vcm
      -
      -
-     - 49.7
-     - 107.4
+     - 47.6
+     - 105.8
      - mV
      - extracted
    * - Phase margin, first common-mode loop
      -
-     - 86.5
-     - 88.3
-     - 93.3
+     - 101.2
+     - 101.2
+     - 105.9
      - deg
      - schematic
    * - Phase margin, second common-mode loop
      -
-     - 56.3
-     - 61.8
-     - 69.4
+     - 63.5
+     - 69.2
+     - 76.1
      - deg
      - schematic
    * - Phase margin, replica-bias loop, worse of codes 0 and 31
      -
-     - 88.5
-     - 89.3
-     - 89.9
+     - 55.6
+     - 79.6
+     - 89.0
      - deg
      - schematic
    * - Free-running frequency after trim
-     - trim codes 14, 11 and 6
-     - 49.97
-     - 50.16
-     - 50.40
+     - trim codes 19, 13 and 10 at ss_cold, tt and ff_hot
+     - 49.63
+     - 49.87
+     - 49.87
      - MHz
      - extracted preamplifier
    * - Trim residual
      -
-     - 0.03
-     - 0.16
-     - 0.40
+     - 0.13
+     - 0.13
+     - 0.37
      - MHz
      - extracted preamplifier
    * - One-sided lock range, smaller side
      - 2 mV peak
+     - 13.59
      - 13.98
-     - 14.38
-     - 15.94
+     - 13.98
      - MHz
      - extracted preamplifier
    * - One-sided lock range, smaller side
      - 2 mV peak
-     - 12.81
+     - 13.20
      - 14.38
-     - 15.94
+     - 14.38
      - MHz
      - model
    * - Model against transistors, smaller side
      - 2 mV peak
      -
-     - 0
-     - 8.4
+     - 2.8
+     - 2.9
      - %
      - model
    * - One-sided lock range, smaller side
      - 1 mV peak
-     - 12.42
      - 13.20
-     - 15.16
+     - 13.59
+     - 13.59
      - MHz
      - extracted preamplifier
    * - Phase of the ring behind the copy
      - 60 MHz tone, 2 mV
-     - 26.2
-     - 27.2
-     - 36.6
+     - 30.4
+     - 31.5
+     - 37.6
      - deg
      - extracted preamplifier
    * - Phase of the ring behind the copy
      - 40 MHz tone, 2 mV
-     - -42.2
-     - -39.7
-     - -39.7
+     - -42.0
+     - -41.6
+     - -41.1
      - deg
      - extracted preamplifier
    * - Bias loops settled after the supply ramp
      - from all nodes at zero
-     - 1377
-     - 1377
-     - 1663
+     - 1499
+     - 1499
+     - 1731
      - ns
      - extracted preamplifier
    * - Ring running after the supply ramp
      - trim code 0
-     - 1116
-     - 1374
-     - 1677
+     - 1153
+     - 1446
+     - 1764
      - ns
      - extracted preamplifier
    * - Power from vdd and ibias
      - 2 mV with ripple
-     - 1.95
-     - 2.47
-     - 2.94
+     - 2.28
+     - 2.54
+     - 3.03
      - mW
      - extracted preamplifier
+   * - Least Vds - Vdsat of every tail and bias device
+     - trimmed code and codes 0 and 31
+     - 137.3
+     - 201.8
+     - 243.5
+     - mV
+     - extracted preamplifier
+   * - Trim DAC's worst DNL over the 32 codes
+     -
+     - 0.002
+     - 0.004
+     - 0.042
+     - LSB
+     - schematic
+   * - Trim step
+     - each of the 31 steps
+     - 2.06
+     - 2.16
+     - 2.17
+     - % of the tail current at code 16
+     - schematic
+   * - Comparator kick on fp and fn
+     - within 5 ns of a clk edge
+     - 10.9
+     - 13.3
+     - 15.3
+     - mV
+     - extracted preamplifier
+   * - Preamplifier gain, pins to output
+     - 60 MHz at ff, 1.62 V, 85 C, low passives
+     - 32.0
+     -
+     -
+     - dB
+     - extracted
 
-The model's lock range matches the transistors' smaller side, but not the shape of their range: the transistors' upper side is 25 to 41% wider than their lower side, and the model's is the smaller one (Model, Agreement).
+The model's lock range matches the transistors' smaller side, but not the shape of their range: the transistors' upper side is 29 to 45% wider than their lower side, and the model's is the smaller one (Model, Agreement).
 
 Power by block
 --------------
 
-Supply current of each block in uA, after trim, over ten bits at 2 mV, from ``make power`` (bench power, run folder build/power). Its tt run was repeated on commit 740023f with the same figures.
+Supply current of each block in uA, after trim, over ten bits at 2 mV, from ``make power`` on commit 007568a (bench power, run folder build/power). The dummy injection pairs' half tails, now saturated, carry their full share, which raised the ring, copy path and limiter currents at ss_cold most; the comparator's static pre-amplifier draws about 6 uA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -324,53 +359,53 @@ Supply current of each block in uA, after trim, over ten bits at 2 mV, from ``ma
      - 50.9
      - 51.7
    * - preamplifier with both common-mode loops
-     - 435.9
-     - 439.5
-     - 440.4
+     - 433.9
+     - 437.1
+     - 436.7
    * - limiter
-     - 71.6
-     - 96.5
-     - 108.2
+     - 105.1
+     - 102.3
+     - 115.1
    * - trim DAC
-     - 62.5
-     - 64.1
-     - 68.0
+     - 66.0
+     - 65.1
+     - 69.3
    * - replica bias
-     - 67.6
-     - 71.0
-     - 77.7
+     - 73.0
+     - 72.5
+     - 79.7
    * - ring with tap buffers and dummies
-     - 225.6
-     - 290.0
-     - 324.5
+     - 314.5
+     - 306.0
+     - 343.8
    * - copy path
-     - 139.3
-     - 191.8
-     - 215.3
+     - 209.8
+     - 204.2
+     - 229.5
    * - both d2s
-     - 78.4
+     - 78.2
      - 82.4
-     - 93.9
+     - 93.3
    * - edge pair and filter
-     - 61.2
-     - 71.5
-     - 91.1
+     - 61.6
+     - 71.6
+     - 91.3
    * - comparator
-     - 1.0
-     - 1.3
-     - 2.0
+     - 5.0
+     - 7.2
+     - 10.1
    * - ibias reference
      - 10
      - 10
      - 10
    * - total
-     - 1203.2
-     - 1369.1
-     - 1482.9
+     - 1407.0
+     - 1409.3
+     - 1530.6
    * - power
-     - 1.95 mW
-     - 2.46 mW
-     - 2.94 mW
+     - 2.28 mW
+     - 2.54 mW
+     - 3.03 mW
 
 Trim
 ----
@@ -387,7 +422,7 @@ Start-up sequence
 #. After five or six windows of 39 clk cycles (39.3 or 47.1 us after reset in the trim_logic run), the search applies its code and raises inj_en and done.
 #. From the next bit on, data is valid at each rising edge of clk.
 
-In the start-up bench of the same CI run the bias loops settled 1377, 1663 and 1378 ns after the start of the supply ramp at tt, ss_cold and ff_hot, and the ring ran at full swing after 1374, 1677 and 1116 ns. At ss, 1.62 V, 0 C with low passives, the slowest crossing for the ring's start, the figures were 1365 and 1386 ns (signoff/startup_crossing.toml). The search therefore may start 2 us after the supply is up.
+In the start-up bench of the same CI run the bias loops settled 1499, 1731 and 1523 ns after the start of the supply ramp at tt, ss_cold and ff_hot, and the ring ran at full swing after 1446, 1764 and 1153 ns. At ss, 1.62 V, 0 C with low passives, the slowest crossing for the ring's start, the figures were 1482 and 1433 ns (signoff/startup_crossing.toml). The search therefore may start 2 us after the supply is up.
 
 Application circuit
 -------------------
@@ -403,7 +438,7 @@ The curves are generated by fumir/curves.py (``make curves``) from the runs name
 
 .. figure:: curve_preamp_gain.png
 
-   Preamplifier gain from the pins to its output, extracted, at the three corners (preamp_ac of the CI run of commit 740023f). The band from 40 to 60 MHz is shaded.
+   Preamplifier gain from the pins to its output, extracted, at the three corners (preamp_ac of the CI run of commit 007568a). The band from 40 to 60 MHz is shaded.
 
 .. figure:: curve_lock_range.png
 
@@ -415,7 +450,7 @@ The curves are generated by fumir/curves.py (``make curves``) from the runs name
 
 .. figure:: curve_frame.png
 
-   Decision signal fp - fn and data over the frame at 2 mV with ripple, tt (rx_2mv_ripple of the same run). The spikes on fp - fn are the comparator's kickback at each clk edge.
+   Decision signal fp - fn and data over the frame at 2 mV with ripple, tt (rx_2mv_ripple of the same run). The comparator's static pre-amplifier keeps its latch's kick off fp and fn: the largest excursion of either within 5 ns of a clk edge was 13.3 mV in this run, where the bare latch of earlier commits kicked them about 0.8 V.
 
 .. figure:: curve_error_rate.png
 

@@ -191,8 +191,9 @@ with the model.
        saturated at code 31 (Design failures, Dummy injection tails out of saturation, Half tails short of half the
        current, and Replica amplifier input out of saturation at code 31).
      - the headroom bench, the least Vds - Vdsat of every tail and bias device at the trimmed code and at codes 0 and
-       31 from a transient after the trim, and the project's own row tail_headroom (at least 50 mV at every corner);
-       tests/test_headroom.py holds the device list to the cells.
+       31 from a transient after the trim, and the project's own row tail_headroom (at least 50 mV at every corner;
+       137.3 mV at ss_cold, code 31, the least in the CI run of commit 007568a); tests/test_headroom.py holds the
+       device list to the cells.
    * - DR20
      - The extracted preamplifier gave 30.02 dB at ff, 1.62 V, 85 C with the passives low, and pm_cmfb2 was
        56.3 deg at ff_hot, against a budget of 31.5 dB at every crossing and a goal of 60 deg.
@@ -201,7 +202,8 @@ with the model.
        coupled signal, and the split resistors sit beside their amplifiers (Design failures, Preamplifier gain at
        the fast, low, hot crossing, and Second common-mode loop margin at the fast corner).
      - the project's own configuration signoff/gain_crossing.toml (row gain_crossing, at least 31.5 dB at
-       ff_low_hot, extracted); row pm_cmfb2 at every corner; ``make crossings``.
+       ff_low_hot, extracted; 32.0 dB in the CI run of commit 007568a); row pm_cmfb2 at every corner (63.5 deg at
+       ff_hot, the least); ``make crossings``.
    * - DR22
      - The loops deck fed trim_dac from a w=5 l=1 bench diode while the receiver feeds it from the bias block's
        nb_trim, so vbp at code 0 was 0.82, 0.49 and 1.18 V in the deck against 1.01, 0.73 and 1.32 V in the receiver
@@ -209,7 +211,9 @@ with the model.
      - moderate
      - The deck takes every bias line from the bias block, as the receiver bench does (Design failures, Loops deck
        biased apart from the receiver).
-     - the loops bench prints vbp_code_0_v and vbp_code_31_v beside pm_replica at every corner.
+     - the loops bench prints vbp_code_0_v and vbp_code_31_v beside pm_replica at every corner (1.015, 0.733 and
+       1.338 V at code 0 at tt, ss_cold and ff_hot in the CI run of commit 007568a, where pm_replica at ss_cold is
+       55.6 deg).
    * - DR23
      - The trim DAC's bits were scaled in width alone, from 0.76 to 12.1 um, so at ss_cold code 15 gave more current
        than code 16 (about -1.4 LSB of DNL), and at ff_hot one step moved the ring 1.39 MHz and the next 0.26 MHz.
@@ -218,7 +222,8 @@ with the model.
        with a dummy at each row end (Design failures, Trim DAC bits scaled in width alone, and Unit mirror at the
        drawn ratio ran fast).
      - the trim_dac deck over the 32 codes (worst DNL, largest and smallest step in percent of the tail current at
-       code 16) and the project's own row trim_dac_dnl (at most 0.5 LSB at every corner); trim_logic's msb_dip table,
+       code 16) and the project's own row trim_dac_dnl (at most 0.5 LSB at every corner; 0.042 LSB at ss_cold, the
+       largest, in the CI run of commit 007568a); trim_logic's msb_dip table,
        whose code 16 runs slower than code 15, kept as a listed miss (Design failures, Trim search on a table that
        falls at one code).
    * - DR25
@@ -230,8 +235,8 @@ with the model.
        between the filter and the latch, whose pair is gated by the pre-amplifier's outputs; the pair is sized so
        that the comparator's offset stays near the bare latch's (Design failures, Comparator kick into the filter).
      - rx_2mv_ripple prints kick_mv, the largest excursion of fp or fn within 5 ns after any clk edge of the frame,
-       and the project's own row comparator_kick (at most 50 mV at every corner); tests/test_timing.py holds the
-       measure on synthetic edges.
+       and the project's own row comparator_kick (at most 50 mV at every corner; 15.3 mV at ff_hot, the largest, in
+       the CI run of commit 007568a); tests/test_timing.py holds the measure on synthetic edges.
    * - DR26
      - Every receiver log warned "redefinition of .subckt pfd, ignored", because pfd and its parent edge_pair were
        both listed as library cells.

@@ -128,4 +128,4 @@ tests/faults/inj_tail_half.patch draws the injection pair's tail at half its wid
      - 0 %
      - 5.3 %
 
-The dummy pairs on stages 2 to 4 carry half the current too, so the ring's swing falls and its sensitivity to charge rises, which the kicks measure.
+In that run the dummy pairs on stages 2 to 4 were copies of the injection pair and carried half the current too, so the ring's swing fell and its sensitivity to charge rose, which the kicks measured. The dummies are now their own cell, inj_dummy, and the patch halves the injection into stage 1 alone. In the CI run of commit 007568a the patched lock bench gave 6.17, 6.56 and 6.56 MHz on the transistors' smaller side at tt, ss_cold and ff_hot, against 13.98, 13.98 and 13.59 MHz without it.

@@ -17,25 +17,29 @@ C marks an AC coupling. The copy path and the ring's tap buffers carry the same 
 
 ## Results
 
-Each figure is from the CI run of `.ci/run` on a clean clone of commit 740023f, on 2026-12-23, which ran `signoff run signoff/fumir.toml` (SIGNOFF PASS, with all four planted faults caught), `signoff run signoff/preamp.toml` (SIGNOFF PASS) and `signoff run signoff/startup_crossing.toml` (SIGNOFF PASS). The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
+Each figure is from the CI run of `.ci/run` on a clean clone of commit 007568a, on 2026-12-23, which took 48 min 15 s and ran `signoff run signoff/fumir.toml` (SIGNOFF PASS, with all three of its planted faults caught), `signoff run signoff/preamp.toml` (SIGNOFF PASS, its planted fault caught), `signoff run signoff/gain_crossing.toml` (SIGNOFF PASS) and `signoff run signoff/startup_crossing.toml` (SIGNOFF PASS). The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | errors at 1 mV peak, 31-bit PRBS5 | at most 0 | 0 | 0 (stretch) | 0 (stretch) | extracted preamplifier | met |
 | errors at 2 mV peak with 50 mV ripple | at most 0 | 0 | 0 | 0 | extracted preamplifier | met |
 | errors at 2 mV with ripple, worst of 5 mismatch samples at tt | at most 0 | 0 | | | extracted preamplifier | met |
-| preamplifier gain at 60 MHz | at least 30 dB | 32.7 dB | 33.7 dB | 30.4 dB | extracted | met |
-| supply rejection at 50 MHz, worst of 10 mismatch samples at tt | at least 35 dB | 40.0 dB | | | extracted | met |
-| phase margin, first common-mode loop | at least 55 deg | 88.3 | 93.3 | 86.5 | schematic | met |
-| phase margin, second common-mode loop | at least 55 deg | 61.8 | 69.4 | 56.3 | schematic | met |
-| phase margin, replica loop, worse of codes 0 and 31 | at least 55 deg | 89.3 | 88.5 | 89.9 | schematic | met |
-| loops settled after the supply ramp | at most 2000 ns | 1377 | 1663 | 1378 | extracted preamplifier | met |
-| ring running after the supply ramp | at most 2000 ns | 1374 | 1677 | 1116 | extracted preamplifier | met |
-| one-sided lock range at 2 mV, smaller side | at least 10 MHz | 14.4 | 15.9 | 14.0 | extracted preamplifier | met |
-| power | at most 3.6 mW | 2.47 mW | 1.95 mW | 2.94 mW | extracted preamplifier | met at tt |
-| common-mode error of the preamplifier (the project's own row) | at most 150 mV | 49.7 | 107.4 | 4.2 | extracted | met |
+| preamplifier gain at 60 MHz | at least 30 dB | 34.6 dB | 35.5 dB | 32.4 dB | extracted | met |
+| supply rejection at 50 MHz, worst of 10 mismatch samples at tt | at least 35 dB | 35.7 dB | | | extracted | met |
+| phase margin, first common-mode loop | at least 55 deg | 101.2 | 105.9 | 102.4 | schematic | met |
+| phase margin, second common-mode loop | at least 55 deg | 69.2 | 76.1 | 63.5 | schematic | met |
+| phase margin, replica loop, worse of codes 0 and 31 | at least 55 deg | 79.6 | 55.6 | 89.0 | schematic | met |
+| loops settled after the supply ramp | at most 2000 ns | 1499 | 1731 | 1523 | extracted preamplifier | met |
+| ring running after the supply ramp | at most 2000 ns | 1446 | 1764 | 1153 | extracted preamplifier | met |
+| one-sided lock range at 2 mV, smaller side | at least 10 MHz | 14.0 | 14.0 | 13.6 | extracted preamplifier | met |
+| power | at most 3.6 mW | 2.54 mW | 2.28 mW | 3.03 mW | extracted preamplifier | met at tt |
+| common-mode error of the preamplifier (the project's own row) | at most 150 mV | 47.6 | 105.8 | 20.3 | extracted | met |
+| least Vds - Vdsat of every tail and bias device, trimmed code and codes 0 and 31 (the project's own row) | at least 50 mV | 201.8 | 137.3 | 243.5 | extracted preamplifier | met |
+| trim DAC's worst DNL over the 32 codes (the project's own row) | at most 0.5 LSB | 0.004 | 0.042 | 0.002 | schematic | met |
+| comparator kick on fp and fn within 5 ns of a clk edge (the project's own row) | at most 50 mV | 13.3 | 10.9 | 15.3 | extracted preamplifier | met |
+| preamplifier gain at 60 MHz at ff, 1.62 V, 85 C, low passives (the project's own row) | at least 31.5 dB | | | | extracted | met, 32.0 dB |
 | start-up at ss, 1.62 V, 0 C, low passives, trim code 0 (the project's own rows) | at most 2000 ns | | | | extracted preamplifier | met |
-| model's one-sided lock range at 2 mV against the transistors' | at most 15% | 0% | 0% | 8.4% | model | met |
+| model's one-sided lock range at 2 mV against the transistors' | at most 15% | 2.8% | 2.8% | 2.9% | model | met |
 | bit error rate over 10,000 bits at 0.7 mV, noise from .noise (stretch) | at most 1e-3 | 0 | | | model | met |
 | trim search's bench around the ring model | 0 failures | 0 | | | logic and model | met |
 | outputs unknown after reset in Icarus | 0 | 0 | | | logic | met |
@@ -43,9 +47,9 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit 740023f, 
 | setup and hold slack, slow corner, 5% derate | at least 0 ns | 3.42, 0.39 ns | | | sky130hd | met |
 | setup and hold slack, fast corner, 5% derate | at least 0 ns | 4.54, 0.14 ns | | | sky130hd | met |
 
-The last row ran in signoff/startup_crossing.toml and gave 1385.6 ns for the ring and 1364.8 ns for the loops. Other figures from the same run: decision margins at 2 mV with ripple of 122, 83 and 186 mV at tt, ss_cold and ff_hot, and 145, 133, 115, 156 and 128 mV in mismatch samples 1 to 5; 141 mV at 1 mV and tt. Trim codes 11, 14 and 6 with residuals of 0.18, 0.33 and 0.03 MHz. Adler angles of 27 and minus 40 degrees at 60 and 40 MHz at tt, minus 9.9 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 13.2 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.1 and 54.7% at tt. Supply rejection ranged from 40.0 to 53.7 dB over the ten samples. The lock range at tt fell from 20.2 MHz in the CI run of commit 06fb6e7 when the ring's loads were narrowed (Design failures, Ring gain at code 0 at a crossing). The model's lock range at 2 mV was 14.38, 15.94 and 12.81 MHz at tt, ss_cold and ff_hot against the transistors' 14.38, 15.94 and 13.98 MHz, with its parameters from block runs of the same lock bench (Model). The error-rate record gave 0 errors in 10,000 bits with a least decision signal of 183.9 mV and an input noise estimate of 7.2 nV/sqrt(Hz) from 30 to 70 MHz. The trim search found the nearest code in all 10 d_cosim cases and all 44 Icarus cases, and reached done 47.1 us after reset at the latest.
+The start-up rows ran in signoff/startup_crossing.toml and gave 1433.4 ns for the ring and 1482.2 ns for the loops, and the gain row at ff_low_hot in signoff/gain_crossing.toml. Other figures from the same run: decision margins at 2 mV with ripple of 114, 81 and 171 mV at tt, ss_cold and ff_hot, and 108, 93, 115, 125 and 90 mV in mismatch samples 1 to 5; 123 mV at 1 mV and tt. The comparator kick was 12.4 to 13.9 mV in the five mismatch samples. Trim codes 13, 19 and 10 with residuals of 0.13, 0.21 and 0.37 MHz. Adler angles of 31.5 and minus 41.6 degrees at 60 and 40 MHz at tt, minus 10.3 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 13.6 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.0 and 54.7% at tt. Supply rejection ranged from 35.7 to 49.3 dB over the ten samples. The loops bench, now biased from the bias block as the receiver is, gave vbp at code 0 of 1.015, 0.733 and 1.338 V and at code 31 of 0.872, 0.610 and 1.140 V at tt, ss_cold and ff_hot; the replica loop's 55.6 degrees at ss_cold is at code 0, where its loop gain crosses 0 dB at 21.1 MHz, against 88.5 degrees in the CI run of 740023f, whose deck fed the DAC from a bench diode (Design failures, Loops deck biased apart from the receiver). The trim DAC's steps were 2.16 to 2.17, 2.06 to 2.17 and 2.16 to 2.17% of the tail current at code 16. The tail headroom's least was at code 31 at every corner. The model's smaller lock side at 2 mV was 14.38, 14.38 and 13.20 MHz at tt, ss_cold and ff_hot against the transistors' 13.98, 13.98 and 13.59 MHz; its upper side is the smaller one, the transistors' lower (Model, Agreement). The error-rate record gave 0 errors in 10,000 bits with a least decision signal of 159.7 mV and an input noise estimate of 8.0 nV/sqrt(Hz). The trim search found the nearest code in 10 of 11 d_cosim cases and 44 of 45 Icarus cases, the other one in each being the listed miss msb_dip, whose code 16 runs slower than code 15 (Design failures, Trim search on a table that falls at one code), and it reached done 47.1 us after reset at the latest.
 
-The datasheet is doc/datasheet.rst. `signoff/pending`, which CI prints, lists what is still open. `make mismatch` gave 0 errors in all 31 runs at 1.8 V (least decision margin 90.2 mV), all 11 at 1.62 V (70.5 mV) and all 11 at 1.98 V (96.8 mV), sample 7 being the least each time, as recorded in Mismatch samples at 2 mV with ripple. On that step the receiver gave 0 errors at all eight crossings (least decision margin 94.0 mV, at ss, 1.62 V, 0 C with low passives) and at all eight ripple leads (least 120.3 mV), as recorded in Crossings of the operating ranges and Ripple phase against the bit clock; the other benches of the crossings met every row but the model's, which was not yet built when they ran.
+The datasheet is doc/datasheet.rst. `signoff/pending`, which CI prints, lists what is still open. The sweep records Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock are from commits before the repairs of the last review (dummy tails, unit trim DAC, the preamplifier's second stage and the comparator's pre-amplifier) and were not rerun on this circuit; Crossings of the operating ranges names the commit that it ran on.
 
 ## Ports
 
@@ -166,15 +170,16 @@ The SDC holds every path between the two clocks, and from reset_n, to 5 ns with 
 
 ## CPU
 
-Measured in the same CI run, which took 41 min 22 s on eight cores, over the 30 minutes aimed at. For its first six minutes the machine also ran one power bench. The three planted faults rerun their rows at every corner and took 17 of those minutes, the inj_tail_half fault alone three lock runs.
+Measured in the same CI run, which took 48 min 15 s on eight cores with nothing else running, over the 30 minutes aimed at. The rows took 26 min 46 s and the three planted faults of signoff/fumir.toml 19 min 49 s, since each reruns its row at every corner; the inj_tail_half fault's lock run at ff_hot alone ended about 17 minutes after the faults began.
 
 | Bench | Circuit | Simulated us a run | CPU seconds a run | Runs in CI |
 |---|---|---|---|---|
-| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 590 to 680 (transient alone) | 11 |
-| lock | preamplifier to both d2s, then the model's block runs and search | about 26 | 360 to 380 transistor search, 47 block runs, 28 model | 3, and 3 for a fault |
+| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 740 to 800 (transient alone) | 11 |
+| lock | preamplifier to both d2s, then the model's block runs and search | about 26 | 459 to 478 transistor search, 69 block runs, 29 model | 3, and 3 for a fault |
+| headroom | whole receiver, trim then codes 0 and 31 | | | 3 |
 | startup | whole receiver | 3 | | 3, and 1 in startup_crossing |
-| model_ber | .noise, trim and block runs, then the model over 2001 us | 2001 on the model | 240 (143 for the record) | 1 |
-| trim_logic | Icarus over 44 tables, then 10 d_cosim runs | | 53 | 1, and 1 for a fault |
-| trim_flow | stock OpenROAD flow on 2 cores, then two timing sessions | | 236 | 1 |
+| model_ber | .noise, trim and block runs, then the model over 2001 us | 2001 on the model | 292 (162 for the record) | 1 |
+| trim_logic | Icarus over 45 tables, then 11 d_cosim runs | | 56 | 1, and 1 for a fault |
+| trim_flow | stock OpenROAD flow on 2 cores, then two timing sessions | | 245 | 1 |
 | trim_reset | Icarus | | about 1 | 1 |
-| loops, preamp_ac, preamp_psrr | AC decks | | | 3, 3, 10 samples |
+| loops, preamp_ac, preamp_psrr, trim_dac | AC and DC decks | | | 3, 3 and 1 at ff_low_hot, 10 samples, 3 |
