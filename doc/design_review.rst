@@ -192,8 +192,9 @@ with the model.
        current, and Replica amplifier input out of saturation at code 31).
      - the headroom bench, the least Vds - Vdsat of every tail and bias device at the trimmed code and at codes 0 and
        31 from a transient after the trim, and the project's own row tail_headroom (at least 50 mV at every corner;
-       137.3 mV at ss_cold, code 31, the least in the CI run of commit 007568a); tests/test_headroom.py holds the
-       device list to the cells.
+       137.3 mV at ss_cold, code 31, the least in the CI run of commit 007568a, and 67.2 mV at ss, 1.62 V, 0 C with
+       low passives, the least of ``make crossings`` on the same commit); tests/test_headroom.py holds the device
+       list to the cells.
    * - DR20
      - The extracted preamplifier gave 30.02 dB at ff, 1.62 V, 85 C with the passives low, and pm_cmfb2 was
        56.3 deg at ff_hot, against a budget of 31.5 dB at every crossing and a goal of 60 deg.
@@ -203,7 +204,8 @@ with the model.
        the fast, low, hot crossing, and Second common-mode loop margin at the fast corner).
      - the project's own configuration signoff/gain_crossing.toml (row gain_crossing, at least 31.5 dB at
        ff_low_hot, extracted; 32.0 dB in the CI run of commit 007568a); row pm_cmfb2 at every corner (63.5 deg at
-       ff_hot, the least); ``make crossings``.
+       ff_hot, the least); ``make crossings`` on the same commit (gain at least 32.0 dB and pm_cmfb2 at least 65.1 deg
+       over the eight crossings).
    * - DR22
      - The loops deck fed trim_dac from a w=5 l=1 bench diode while the receiver feeds it from the bias block's
        nb_trim, so vbp at code 0 was 0.82, 0.49 and 1.18 V in the deck against 1.01, 0.73 and 1.32 V in the receiver

@@ -281,7 +281,7 @@ A trim_logic case whose bit 4 is 1.55 MHz weak, so that code 16 runs 0.55 MHz sl
 Loops deck biased apart from the receiver
 -----------------------------------------
 
-benches/loops.sp fed trim_dac and the preamplifier from a w=5 l=1 bench diode at 10 uA, while the receiver takes them from the bias block, whose nb_trim diode is w=20 l=4. The tracking reference multiplies the difference, and vbp at code 0 was 0.82, 0.49 and 1.18 V in the deck against 1.01, 0.73 and 1.32 V in the receiver's start-up runs at tt, ss_cold and ff_hot (Design review of the receiver plan, Review of the signed-off receiver). The deck now takes every bias line from the bias block, with the reference current from a quiet bench supply. vbp at code 0 is 1.015, 0.733 and 1.338 V, and 1.015 V in the start-up run at tt (runs build/dac/loops_tt, loops_ss_cold, loops_ff_hot and startup_tt). The replica loop's margin at ss_cold fell from 88.5 degrees in the CI run of 740023f to 59.8 degrees at code 0, where its loop gain now crosses 0 dB at 21.7 MHz. The former DAC gave 60.2 degrees in the same deck (run build/dac/loops_olddac_ss_cold), so the fall comes from the bias and not from the unit array.
+benches/loops.sp fed trim_dac and the preamplifier from a w=5 l=1 bench diode at 10 uA, while the receiver takes them from the bias block, whose nb_trim diode is w=20 l=4. The tracking reference multiplies the difference, and vbp at code 0 was 0.82, 0.49 and 1.18 V in the deck against 1.01, 0.73 and 1.32 V in the receiver's start-up runs at tt, ss_cold and ff_hot (Design review of the receiver plan, Review of the signed-off receiver). The deck now takes every bias line from the bias block, with the reference current from a quiet bench supply. vbp at code 0 is 1.015, 0.733 and 1.338 V, and 1.015 V in the start-up run at tt (runs build/dac/loops_tt, loops_ss_cold, loops_ff_hot and startup_tt). The replica loop's margin at ss_cold fell from 88.5 degrees in the CI run of 740023f to 59.8 degrees at code 0, where its loop gain now crosses 0 dB at 21.7 MHz. The former DAC gave 60.2 degrees in the same deck (run build/dac/loops_olddac_ss_cold), so the fall comes from the bias and not from the unit array. With the repaired dummy tails merged beside it, the CI run of commit 007568a gave 55.6 degrees at ss_cold, code 0 (crossing at 21.1 MHz), and ``make crossings`` on the same commit at least 58.0 degrees; the further fall from 59.8 degrees was not traced, and the row's 55 degrees is met with 0.6 degrees to spare.
 
 Preamplifier gain at the fast, low, hot crossing
 ------------------------------------------------

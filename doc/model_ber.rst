@@ -84,7 +84,7 @@ The record ran as ``signoff sim signoff/fumir.toml model_ber --corner tt --out b
    * - record_cpu_seconds, cpu_seconds
      - 138.7, 232.0
 
-The whole command took 3 min 53 s of wall time on one core. Earlier runs of commits f3d500a and 1b85d8a into build/ber/record gave the same bits, margins and noise figures, and CPU figures within 14 s.
+The whole command took 3 min 53 s of wall time on one core. Earlier runs of commits f3d500a and 1b85d8a into build/ber/record gave the same bits, margins and noise figures, and CPU figures within 14 s. After the repairs of the review of the signed-off receiver (saturated dummy tails, the unit trim DAC, the preamplifier's own second stage and the comparator's pre-amplifier), the model_ber run of the CI run of commit 007568a gave 0 errors in 10,000 bits, a least decision signal of 159.7 mV (mean 229.5 mV, standard deviation 40.1 mV), a noise density of 8.02 nV/sqrt(Hz), 4.77% of the noise from 44 poly resistors, trim code 13, and 162 s of CPU for the record (292 s in all); its parameters come from the repaired blocks, so the figures above describe commit 6a5cec5 only.
 
 Checks
 ------
