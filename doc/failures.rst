@@ -307,6 +307,6 @@ Comparator kick into the filter
 
 The comparator's input pair, w=20 l=0.35 at the filter outputs, switched with the latch, so at every clk edge its gate charge went into fp and fn, whose last filter capacitor (about 56 fF) is no larger than the pair's gate capacitance. The review of the signed-off receiver found fp and fn kicked about 0.8 V below vss at each falling edge, with a residue towards the held bit (Design review, Review of the signed-off receiver). A scratch deck, the comparator on the filter with both filter inputs held at 0.25 and 0.05 V and clk at 5 MHz, gave 893 mV at ff_hot for the largest excursion of fp or fn within 5 ns after an edge.
 
-A static pre-amplifier now stands between the filter and the latch: a PMOS pair on a resistor tail with resistor loads and a capacitor on each output, whose outputs gate the latch's pair. The filter sees one fixed gate load, and the latch's kick falls on the pre-amplifier's outputs. The first version, a w=4 l=1 pair with its bodies at its tail and 30 fF outputs, gave 0 errors and a kick of 11.5, 8.0 and 18.7 mV at tt, ss_cold and ff_hot in the receiver (runs build/chk/rx_tt, rx_ss_cold and rx_ff_hot), but a staircase deck on the comparator alone, fp - fn stepped 1 mV a clock period over 40 mismatch seeds, gave an offset of 7.3 mV sigma at tt against 4.0 mV for the bare latch, 3 sigma above the 15 mV of the decision budget. At ff_hot with fp and fn near 50 mV, where the filter's low side rests, its pair left saturation (gain 0.77) and the offset was 14.6 mV sigma. The pair is now w=16 l=1 with its bodies at vdd, whose body effect lifts the tail so that the pair stays saturated down to fp = fn = 0 at ff_hot (gain 3.5 there, 3.2 to 5 over the corners from 0 to 0.3 V), and the output capacitors are about 60 fF. The same staircase deck gave 4.1 mV sigma at tt and at ff_hot near 50 mV, and the scratch kick deck 6.9 mV at ff_hot. The pair's gate load at fp is about 29 fF at tt, beside 13 fF for the bare latch in reset. In the CI run of commit 007568a the receiver gave 0 errors at every corner and sample, a kick of 13.3, 10.9 and 15.3 mV at tt, ss_cold and ff_hot (12.4 to 13.9 mV over the five mismatch samples), and decision margins of 114, 81 and 171 mV (90 to 125 mV over the samples).
+A static pre-amplifier now stands between the filter and the latch: a PMOS pair on a resistor tail with resistor loads and a capacitor on each output, whose outputs gate the latch's pair. The filter sees one fixed gate load, and the latch's kick falls on the pre-amplifier's outputs. The first version, a w=4 l=1 pair with its bodies at its tail and 30 fF outputs, gave 0 errors and a kick of 11.5, 8.0 and 18.7 mV at tt, ss_cold and ff_hot in the receiver (runs build/chk/rx_tt, rx_ss_cold and rx_ff_hot), but a staircase deck on the comparator alone, fp - fn stepped 1 mV a clock period over 40 mismatch seeds, gave an offset of 7.3 mV sigma at tt against 4.0 mV for the bare latch, 3 sigma above the 15 mV of the decision budget. At ff_hot with fp and fn near 50 mV, where the filter's low side rests, its pair left saturation (gain 0.77) and the offset was 14.6 mV sigma. The pair is now w=16 l=1 with its bodies at vdd, whose body effect lifts the tail so that the pair stays saturated down to fp = fn = 0 at ff_hot (gain 3.5 there, 3.2 to 5 over the corners from 0 to 0.3 V), and the output capacitors are about 60 fF. The same staircase deck gave 4.1 mV sigma at tt and at ff_hot near 50 mV, and the scratch kick deck 6.9 mV at ff_hot. The pair's gate load at fp is about 29 fF at tt, beside 13 fF for the bare latch in reset. In the CI run of commit 007568a the receiver gave 0 errors at every corner and sample, a kick of 13.3, 10.9 and 15.3 mV at tt, ss_cold and ff_hot (12.4 to 13.9 mV over the five mismatch samples). A look at the frame of the tt run, resampled at 1 ns, showed that figure to hold the filter's carrier ripple and the step of the supply ripple, whose edge lands 0.5 ns ahead of each clk edge, besides the kick; the same receiver without ripple (rx_1mv) gave 8.9, 8.5 and 13.8 mV, and decision margins of 114, 81 and 171 mV (90 to 125 mV over the samples).
 
 A first run of the staircase deck at a 0.5 ns print step showed the trip 5 mV apart in the rising and the falling staircase, which looked like memory; at 0.1 ns both trips were 0 mV, so the step was the simulator's and not the circuit's.

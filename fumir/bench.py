@@ -8,6 +8,7 @@ import time as wallclock
 import numpy as np
 
 from . import netlist, source, timing, trim
+from .spice import SpiceError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # preamp is a leaf cell: signoff puts its extracted layout in SIGNOFF_NETLIST, and an include of the
@@ -64,6 +65,14 @@ def report(name, value, digits=6):
 def fail(message):
     print(f"error: {message}", file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+def main(run):
+    """A transistor bench's entry: run it, and end on the message of any bench, simulator or timing error."""
+    try:
+        run()
+    except (BenchError, SpiceError, timing.TimingError) as error:
+        fail(str(error))
 
 
 def electrode(amplitude_node="amplitude", phase_node="phase"):

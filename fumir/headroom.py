@@ -11,13 +11,11 @@ device works in triode there by design, so the loads are not part of the headroo
 Run by signoff as a command bench.
 """
 
-import re
-
 import numpy as np
 
-from .bench import (BenchError, Environment, PinDriver, fail, pin, report, search_trim, trim_pins)
-from .spice import Session, SpiceError
-from . import timing
+from . import bench, netlist, timing
+from .bench import BenchError, Environment, PinDriver, pin, report, search_trim, trim_pins
+from .spice import Session
 
 ROOT_CELLS = ("ring", "copy_path")
 TONE = 50e6
@@ -68,25 +66,25 @@ LOAD_GROUPS = (
 REPLICA_LOADS = ("xm4", "xm5")
 
 
-def device_models(text):
-    """Kit model of each MOS instance in a block's netlist, by lower-case instance name."""
+def device_models(body):
+    """Kit model of each MOS instance in a subcircuit body of netlist.subcircuits, by lower-case instance name."""
     models = {}
-    for line in text.lower().splitlines():
-        words = line.split()
-        if words and words[0].startswith("x"):
-            model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
-            if model and ("fet" in model):
-                models[words[0]] = model
+    for words in body:
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if words[0].startswith("x") and model and "fet" in model:
+            models[words[0]] = model
     return models
 
 
-def devices(read_block):
-    """(label, role, ngspice device) of every judged MOS; read_block(cell) returns the cell's netlist text."""
+def devices(bodies):
+    """(label, role, ngspice device) of every judged MOS; bodies holds each cell's body by lower-case name."""
     found = []
     models = {}
     for path, cell, roles in INSTANCES:
         if cell not in models:
-            models[cell] = device_models(read_block(cell))
+            if cell not in bodies:
+                raise BenchError(f"the netlist holds no subcircuit {cell}")
+            models[cell] = device_models(bodies[cell])
         for instance, role in roles.items():
             if instance not in models[cell]:
                 raise BenchError(f"{instance} of {cell} is not a MOS in its netlist")
@@ -206,7 +204,10 @@ def judge(window, found):
 def run():
     env = Environment()
     session = Session(env.folder / "ngspice.log")
-    found = devices(lambda cell: subcircuit_text(env.netlist, cell))
+    try:
+        found = devices(netlist.subcircuits(env.netlist.read_text()))
+    except netlist.NetlistError as error:
+        raise BenchError(f"{env.netlist}: {error}") from error
     roles = {label: role for label, role, _ in found}
     path = env.folder / "headroom.sp"
     path.write_text(headroom_deck(env))
@@ -261,20 +262,8 @@ def run():
     session.close()
 
 
-def subcircuit_text(netlist, cell):
-    """A cell's body from the bench netlist, or from ip/ for a parent that the deck includes."""
-    text = netlist.read_text()
-    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise BenchError(f"{netlist} holds no subcircuit {cell}")
-    return match.group(0)
-
-
 def main():
-    try:
-        run()
-    except (BenchError, SpiceError, timing.TimingError) as error:
-        fail(str(error))
+    bench.main(run)
 
 
 if __name__ == "__main__":

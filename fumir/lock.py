@@ -9,10 +9,10 @@ import time as clock
 
 import numpy as np
 
-from . import model, timing
-from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, fail, pin, report,
-                    search_trim, trim_pins)
-from .spice import Session, SpiceError
+from . import bench, model, timing
+from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, pin, report, search_trim,
+                    trim_pins)
+from .spice import Session
 
 SETTLE = 0.3e-6
 MEASURE = 0.4e-6
@@ -296,10 +296,7 @@ def run():
 
 
 def main():
-    try:
-        run()
-    except (BenchError, SpiceError, timing.TimingError) as error:
-        fail(str(error))
+    bench.main(run)
 
 
 if __name__ == "__main__":

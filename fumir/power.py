@@ -7,10 +7,10 @@ through a 0 V source, so that every block's current is read on its own.
 
 import numpy as np
 
-from . import source, timing
-from .bench import (TRIM_END, BenchError, Environment, calibrate, clock as clock_source, electrode, fail,
-                    pin, report, trim_pins, trim_then_run)
-from .spice import Session, SpiceError
+from . import bench, source
+from .bench import (TRIM_END, BenchError, Environment, calibrate, clock as clock_source, electrode, pin, report,
+                    trim_pins, trim_then_run)
+from .spice import Session
 
 LEVEL = 2e-3
 PATTERN = (1, 0, 1, 1, 0, 0, 1, 0, 1, 0)
@@ -113,10 +113,7 @@ def run():
 
 
 def main():
-    try:
-        run()
-    except (BenchError, SpiceError, timing.TimingError) as error:
-        fail(str(error))
+    bench.main(run)
 
 
 if __name__ == "__main__":

@@ -5,9 +5,9 @@ Run by signoff as a command bench.
 
 import numpy as np
 
-from . import settle, timing
-from .bench import BenchError, Environment, electrode, fail, pin, report, trim_pins
-from .spice import Session, SpiceError
+from . import bench, settle
+from .bench import BenchError, Environment, electrode, pin, report, trim_pins
+from .spice import Session
 
 RAMP = 100e-9
 STOP = 3e-6
@@ -97,10 +97,7 @@ def run():
 
 
 def main():
-    try:
-        run()
-    except (BenchError, SpiceError, timing.TimingError) as error:
-        fail(str(error))
+    bench.main(run)
 
 
 if __name__ == "__main__":

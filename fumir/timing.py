@@ -45,7 +45,7 @@ def clock_kick(time, clock, level, traces, start, stop, window=5e-9, lead=0.5e-9
     """Largest excursion of any trace within `window` after a clock edge, rising or falling, against its
     value `lead` before that edge's crossing of level; edges from start to stop, at least one needed.
 
-    The lead keeps the reference ahead of the clock's own ramp, so the comparator has not yet moved.
+    The reference value is taken before the clock's own ramp begins, while the comparator is still at rest.
     """
     time = np.asarray(time, dtype=float)
     edges = np.sort(np.concatenate([crossings(time, clock, level, "rise"), crossings(time, clock, level, "fall")]))

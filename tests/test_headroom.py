@@ -3,31 +3,37 @@ import pathlib
 import numpy as np
 import pytest
 
-from fumir import headroom
+from fumir import headroom, netlist
 from fumir.bench import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "headroom_cells.spice"
 
 
+def case_bodies():
+    return netlist.subcircuits(CASE.read_text())
+
+
+def ip_bodies():
+    return netlist.subcircuits("\n".join(path.read_text() for path in sorted((ROOT / "ip").glob("*.spice"))))
+
+
 def test_models_of_mos_instances_only():
-    models = headroom.device_models(headroom.subcircuit_text(CASE, "half_cell"))
+    models = headroom.device_models(case_bodies()["half_cell"])
     assert models == {"xm1": "sky130_fd_pr__nfet_01v8", "xm2": "sky130_fd_pr__pfet_01v8_lvt"}
 
 
-def test_subcircuit_by_whole_name():
-    text = headroom.subcircuit_text(CASE, "half_cell")
-    assert "w=4 l=1" in text and "w=2 l=1" not in text
-    assert "w=2 l=1" in headroom.subcircuit_text(CASE, "half_cell_twin")
+def test_models_of_a_cell_alone():
+    assert headroom.device_models(case_bodies()["half_cell_twin"]) == {"xm1": "sky130_fd_pr__nfet_01v8"}
 
 
 def test_missing_subcircuit_fails():
     with pytest.raises(BenchError):
-        headroom.subcircuit_text(CASE, "nocell")
+        headroom.devices(case_bodies())
 
 
 def test_every_listed_device_is_a_mos_of_its_cell():
-    found = headroom.devices(lambda cell: (ROOT / "ip" / f"{cell}.spice").read_text())
+    found = headroom.devices(ip_bodies())
     labels = [label for label, _, _ in found]
     assert len(labels) == len(set(labels))
     assert ("xring.xinj2.xm1", "tail", "@m.xring.xinj2.xm1.msky130_fd_pr__nfet_01v8") in found
@@ -37,8 +43,9 @@ def test_every_listed_device_is_a_mos_of_its_cell():
 
 
 def test_a_listed_device_missing_from_its_cell_fails():
+    half_cell = case_bodies()["half_cell"]
     with pytest.raises(BenchError):
-        headroom.devices(lambda cell: headroom.subcircuit_text(CASE, "half_cell"))
+        headroom.devices({cell: half_cell for _, cell, _ in headroom.INSTANCES})
 
 
 def test_tail_is_judged_at_its_least_instant():

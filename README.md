@@ -36,7 +36,7 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit 007568a, 
 | common-mode error of the preamplifier (the project's own row) | at most 150 mV | 47.6 | 105.8 | 20.3 | extracted | met |
 | least Vds - Vdsat of every tail and bias device, trimmed code and codes 0 and 31 (the project's own row) | at least 50 mV | 201.8 | 137.3 | 243.5 | extracted preamplifier | met |
 | trim DAC's worst DNL over the 32 codes (the project's own row) | at most 0.5 LSB | 0.004 | 0.042 | 0.002 | schematic | met |
-| comparator kick on fp and fn within 5 ns of a clk edge (the project's own row) | at most 50 mV | 13.3 | 10.9 | 15.3 | extracted preamplifier | met |
+| largest move of fp or fn within 5 ns of a clk edge, kick, filter ripple and supply step together (the project's own row) | at most 50 mV | 13.3 | 10.9 | 15.3 | extracted preamplifier | met |
 | preamplifier gain at 60 MHz at ff, 1.62 V, 85 C, low passives (the project's own row) | at least 31.5 dB | | | | extracted | met, 32.0 dB |
 | start-up at ss, 1.62 V, 0 C, low passives, trim code 0 (the project's own rows) | at most 2000 ns | | | | extracted preamplifier | met |
 | model's one-sided lock range at 2 mV against the transistors' | at most 15% | 2.8% | 2.8% | 2.9% | model | met |
@@ -47,7 +47,7 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit 007568a, 
 | setup and hold slack, slow corner, 5% derate | at least 0 ns | 3.42, 0.39 ns | | | sky130hd | met |
 | setup and hold slack, fast corner, 5% derate | at least 0 ns | 4.54, 0.14 ns | | | sky130hd | met |
 
-The start-up rows ran in signoff/startup_crossing.toml and gave 1433.4 ns for the ring and 1482.2 ns for the loops, and the gain row at ff_low_hot in signoff/gain_crossing.toml. Other figures from the same run: decision margins at 2 mV with ripple of 114, 81 and 171 mV at tt, ss_cold and ff_hot, and 108, 93, 115, 125 and 90 mV in mismatch samples 1 to 5; 123 mV at 1 mV and tt. The comparator kick was 12.4 to 13.9 mV in the five mismatch samples. Trim codes 13, 19 and 10 with residuals of 0.13, 0.21 and 0.37 MHz. Adler angles of 31.5 and minus 41.6 degrees at 60 and 40 MHz at tt, minus 10.3 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 13.6 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.0 and 54.7% at tt. Supply rejection ranged from 35.7 to 49.3 dB over the ten samples. The loops bench, now biased from the bias block as the receiver is, gave vbp at code 0 of 1.015, 0.733 and 1.338 V and at code 31 of 0.872, 0.610 and 1.140 V at tt, ss_cold and ff_hot; the replica loop's 55.6 degrees at ss_cold is at code 0, where its loop gain crosses 0 dB at 21.1 MHz, against 88.5 degrees in the CI run of 740023f, whose deck fed the DAC from a bench diode (Design failures, Loops deck biased apart from the receiver). The trim DAC's steps were 2.16 to 2.17, 2.06 to 2.17 and 2.16 to 2.17% of the tail current at code 16. The tail headroom's least was at code 31 at every corner. The model's smaller lock side at 2 mV was 14.38, 14.38 and 13.20 MHz at tt, ss_cold and ff_hot against the transistors' 13.98, 13.98 and 13.59 MHz; its upper side is the smaller one, the transistors' lower (Model, Agreement). The error-rate record gave 0 errors in 10,000 bits with a least decision signal of 159.7 mV and an input noise estimate of 8.0 nV/sqrt(Hz). The trim search found the nearest code in 10 of 11 d_cosim cases and 44 of 45 Icarus cases, the other one in each being the listed miss msb_dip, whose code 16 runs slower than code 15 (Design failures, Trim search on a table that falls at one code), and it reached done 47.1 us after reset at the latest.
+The start-up rows ran in signoff/startup_crossing.toml and gave 1433.4 ns for the ring and 1482.2 ns for the loops, and the gain row at ff_low_hot in signoff/gain_crossing.toml. Other figures from the same run: decision margins at 2 mV with ripple of 114, 81 and 171 mV at tt, ss_cold and ff_hot, and 108, 93, 115, 125 and 90 mV in mismatch samples 1 to 5; 123 mV at 1 mV and tt. The comparator kick was 12.4 to 13.9 mV in the five mismatch samples. That figure also holds the filter's own carrier ripple and the step of the supply ripple, which the bench lands 0.5 ns ahead of each clk edge, so it bounds the kick from above: without ripple (rx_1mv) it was 8.9, 8.5 and 13.8 mV at tt, ss_cold and ff_hot. Trim codes 13, 19 and 10 with residuals of 0.13, 0.21 and 0.37 MHz. Adler angles of 31.5 and minus 41.6 degrees at 60 and 40 MHz at tt, minus 10.3 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 13.6 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.0 and 54.7% at tt. Supply rejection ranged from 35.7 to 49.3 dB over the ten samples. The loops bench, now biased from the bias block as the receiver is, gave vbp at code 0 of 1.015, 0.733 and 1.338 V and at code 31 of 0.872, 0.610 and 1.140 V at tt, ss_cold and ff_hot; the replica loop's 55.6 degrees at ss_cold is at code 0, where its loop gain crosses 0 dB at 21.1 MHz, against 88.5 degrees in the CI run of 740023f, whose deck fed the DAC from a bench diode (Design failures, Loops deck biased apart from the receiver). The trim DAC's steps were 2.16 to 2.17, 2.06 to 2.17 and 2.16 to 2.17% of the tail current at code 16. The tail headroom's least was at code 31 at every corner. The model's smaller lock side at 2 mV was 14.38, 14.38 and 13.20 MHz at tt, ss_cold and ff_hot against the transistors' 13.98, 13.98 and 13.59 MHz; its upper side is the smaller one, the transistors' lower (Model, Agreement). The error-rate record gave 0 errors in 10,000 bits with a least decision signal of 159.7 mV and an input noise estimate of 8.0 nV/sqrt(Hz). The trim search found the nearest code in 10 of 11 d_cosim cases and 44 of 45 Icarus cases, the other one in each being the listed miss msb_dip, whose code 16 runs slower than code 15 (Design failures, Trim search on a table that falls at one code), and it reached done 47.1 us after reset at the latest.
 
 The datasheet is doc/datasheet.rst. `signoff/pending`, which CI prints, lists what is still open. The sweep records Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock are from commits before the repairs of the last review (dummy tails, unit trim DAC, the preamplifier's second stage and the comparator's pre-amplifier) and were not rerun on this circuit. `make crossings` on commit 007568a met every row at all eight crossings of sweeps/crossings.toml, as recorded in Crossings of the operating ranges: 0 errors at 2 mV with ripple (least decision margin 74.7 mV, at ss, 1.62 V, 85 C), the extracted preamplifier's gain at least 32.0 dB (ff, 1.62 V, 85 C, low passives), pm_cmfb2 at least 65.1 deg (ff, 1.98 V, 0 C), pm_replica at least 58.0 deg (ss, 1.98 V, 0 C), the tail headroom at least 67.2 mV (ss, 1.62 V, 0 C, low passives), the comparator kick at most 22.3 mV (ff, 1.98 V, 85 C, high passives), the lock range at least 13.6 MHz and the ring running after 1669 ns at the latest.
 
