@@ -17,7 +17,7 @@ C marks an AC coupling. The copy path and the ring's tap buffers carry the same 
 
 ## Results
 
-Each figure is from the CI run of `.ci/run` on a clean clone of commit 007568a, on 2026-12-23, which took 48 min 15 s and ran `signoff run signoff/fumir.toml` (SIGNOFF PASS, with all three of its planted faults caught), `signoff run signoff/preamp.toml` (SIGNOFF PASS, its planted fault caught), `signoff run signoff/gain_crossing.toml` (SIGNOFF PASS) and `signoff run signoff/startup_crossing.toml` (SIGNOFF PASS). The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
+Each figure is from the CI run of `.ci/run` on a clean clone of commit 007568a, on 2026-12-23, which took 48 min 15 s and ran `signoff run signoff/fumir.toml` (SIGNOFF PASS, with all three of its planted faults caught), `signoff run signoff/preamp.toml` (SIGNOFF PASS, its planted fault caught), `signoff run signoff/gain_crossing.toml` (SIGNOFF PASS) and `signoff run signoff/startup_crossing.toml` (SIGNOFF PASS). A second CI run on a clean clone of commit 8fc7da3, which changed only the benches' code and the docs, gave every row the same figure, SIGNOFF PASS in all four configurations, and took 47 min 11 s. The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
