@@ -19,10 +19,13 @@ PIN_RESISTANCE = 1e3
 ELECTRODE_RESISTANCE = "100"
 ELECTRODE_CAPACITANCE = "10p"
 PAD_CAPACITANCE = "1p"
-START_UP = 1.0e-6
-TRIM_WINDOW = 0.5e-6
+# the ring oscillates at full swing within 0.3 us of the operating point at every corner
+START_UP = 0.5e-6
+# the window holds the settling time and the ten periods that are timed, down to 40 MHz
+TRIM_WINDOW = 0.4e-6
 TRIM_SETTLE = 0.15e-6
-TRIM_WINDOWS = 7
+# the search measures five codes, and code 0 as a sixth when it refuses every trial
+TRIM_WINDOWS = 6
 TRIM_END = START_UP + TRIM_WINDOWS * TRIM_WINDOW
 FIRST_CODE = 16
 

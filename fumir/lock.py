@@ -7,21 +7,13 @@ step while the carrier phase stays continuous.
 
 import time as clock
 
-import numpy as np
-
-from . import bench, model, timing
+from . import bench, model
 from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, pin, report, search_trim,
                     trim_pins)
+from .locking import HORIZON, Steps, Tone, smaller_side
 from .spice import Session
 
-SETTLE = 0.3e-6
-MEASURE = 0.4e-6
-HALVINGS = 6
-NEAR = 5e6
-FAR = 30e6
-LOCK_TOLERANCE = 0.1e6
 LEVELS = (2e-3, 1e-3)
-HORIZON = 1e-3
 # datasheet curves: extra transistor tones at 2 mV, model levels and the model's phase sweep
 ANGLE_OFFSETS = (4e6, -4e6, 8e6, -8e6)
 CURVE_LEVELS = (0.5e-3, 0.7e-3, 1.5e-3, 3e-3, 4e-3)
@@ -62,104 +54,8 @@ xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
 """
 
 
-class Tone:
-    """Carrier whose frequency and level change at given instants with its phase continuous."""
-
-    def __init__(self, session, gain):
-        self.session = session
-        self.gain = gain
-        self.phase = [(0.0, 0.0)]
-        self.frequency = 0.0
-        self.amplitude = PinDriver(session, "amplitude", 0.0)
-
-    def set(self, when, frequency, level):
-        start_phase = self.phase[-1][1] + self.frequency * (when - self.phase[-1][0])
-        self.phase = [(when, start_phase)]
-        self.frequency = frequency
-        corners = self.phase + [(HORIZON, start_phase + frequency * (HORIZON - when))]
-        values = " ".join(f"{t:.9e} {p:.9e}" for t, p in corners)
-        self.session.command(f"alter @vphase[pwl] = [ {values} ]")
-        amplitude = level / self.gain(frequency)
-        if not np.isfinite(amplitude):
-            raise BenchError(f"no calibration at {frequency / 1e6:.2f} MHz")
-        self.amplitude.set(when, amplitude)
-
-
-def phase_lag(time, ring, copy, level, frequency, start):
-    """Mean phase by which the ring side's rising edges follow the copy side's, in degrees within +-180."""
-    ring_edges = timing.crossings(time, ring, level)
-    copy_edges = timing.crossings(time, copy, level)
-    ring_edges = ring_edges[ring_edges > start]
-    copy_edges = copy_edges[copy_edges > start - 1 / frequency]
-    if ring_edges.size < 5 or copy_edges.size < 5:
-        raise BenchError("too few d2s edges to time the phase")
-    angles = []
-    for edge in ring_edges:
-        before = copy_edges[copy_edges <= edge]
-        if before.size:
-            angles.append(2 * np.pi * frequency * (edge - before[-1]))
-    mean = np.angle(np.mean(np.exp(1j * np.array(angles))))
-    return float(np.degrees(mean))
-
-
-def smaller_side(f0, lower_edge, upper_edge):
-    """One-sided lock range: the smaller of the two sides about the free-running frequency."""
-    return min(upper_edge - f0, f0 - lower_edge)
-
-
-class Bench:
-    """Lock steps on one circuit; signals(session) returns time, the ring clock, and the ring and copy sides."""
-
-    def __init__(self, session, tone, signals, level, label="step"):
-        self.session = session
-        self.tone = tone
-        self.signals = signals
-        self.level = level
-        self.label = label
-
-    def step(self, frequency, level):
-        """Inject for SETTLE plus MEASURE; returns whether the ring locked and, if it did, the phase lag."""
-        begin = self.session.now()
-        self.tone.set(begin, frequency, level)
-        self.session.stop_at(begin + SETTLE + MEASURE)
-        self.session.command("resume")
-        time, ring, fb, ref = self.signals(self.session)
-        edges = timing.crossings(time, ring, self.level)
-        edges = edges[edges > begin + SETTLE]
-        if edges.size < 6:
-            raise BenchError(f"ring stopped at {frequency / 1e6:.2f} MHz")
-        ring_frequency = (edges.size - 1) / (edges[-1] - edges[0])
-        locked = abs(ring_frequency - frequency) < LOCK_TOLERANCE
-        lag = None
-        if locked:
-            lag = phase_lag(time, fb, ref, self.level, frequency, begin + SETTLE)
-        described = f"lag {lag:.1f} deg, locked" if locked else "not locked"
-        print(f"{self.label}: {frequency / 1e6:.3f} MHz at {level * 1e3:g} mV, ring {ring_frequency / 1e6:.3f} MHz, "
-              f"{described}", flush=True)
-        return locked, lag
-
-    def edge(self, f0, direction, level):
-        """Bracket of the lock edge on one side of f0, as offsets (last locked, first unlocked)."""
-        return bracket_edge(lambda offset: self.step(f0 + direction * offset, level)[0])
-
-
 def transistor_signals(session):
     return session.vector("time"), session.vector("v(ring_clk)"), session.vector("v(fb)"), session.vector("v(ref)")
-
-
-def bracket_edge(locks, halvings=HALVINGS):
-    """Bisection of the lock edge between NEAR and FAR, or between 0 and NEAR where NEAR does not lock."""
-    inside, outside = NEAR, FAR
-    if not locks(inside):
-        print(f"no lock {NEAR / 1e6:g} MHz from f0, so the edge is sought below it", flush=True)
-        inside, outside = 0.0, NEAR
-    for _ in range(halvings):
-        middle = (inside + outside) / 2
-        if locks(middle):
-            inside = middle
-        else:
-            outside = middle
-    return inside, outside
 
 
 def offset_name(offset):
@@ -193,6 +89,13 @@ def write_csv(path, rows):
     path.write_text("".join(",".join(row) + "\n" for row in rows))
 
 
+def edge_error(model_side, transistor_side):
+    """Absolute error of one side of the model's lock range against the transistors', in percent."""
+    if not transistor_side > 0:
+        raise BenchError(f"transistor lock side {transistor_side / 1e6:.3f} MHz leaves no error to judge")
+    return 100 * abs(model_side - transistor_side) / transistor_side
+
+
 def lock_range_errors(model_range, transistor_range):
     """Absolute and signed error of the model's one-sided lock range against the transistors', in percent."""
     if not transistor_range > 0:
@@ -219,7 +122,7 @@ def run():
     session.stop_at(TRIM_END + 0.2e-6)
     session.command("resume")
     f0 = result.frequency
-    bench = Bench(session, tone, transistor_signals, env.vdd / 2)
+    bench = Steps(session, tone, transistor_signals, env.vdd / 2)
 
     locked, offset = bench.step(f0, LEVELS[0])
     if not locked:
@@ -280,14 +183,20 @@ def run():
     report("lock_range_signed_error_pct", signed)
     report("model_upper_mhz", (upper - f0) / 1e6)
     report("model_lower_mhz", (f0 - lower) / 1e6)
+    transistor_lower, transistor_upper = ranges[LEVELS[0]]
+    report("model_upper_error_pct", edge_error(upper - f0, transistor_upper - f0))
+    report("model_lower_error_pct", edge_error(f0 - lower, f0 - transistor_lower))
     lower, upper = model_ranges[LEVELS[1]]
     report("model_range_1mv_mhz", smaller_side(f0, lower, upper) / 1e6)
     report("model_phase_offset_deg", steps["offset"])
-    for name in ("60mhz", "40mhz"):
+    for name, transistors in (("60mhz", adler_60), ("40mhz", adler_40)):
         locked, lag = steps[name]
         report(f"model_locked_{name}", int(locked))
         if locked:
             report(f"model_lag_{name}_deg", lag)
+        # an angle that either circuit lacks leaves its row without a figure, which fails it
+        if locked and transistors[0]:
+            report(f"model_angle_{name}_error_deg", abs(lag - transistors[1]))
     report("model_seconds", steps["seconds"])
     write_csv(env.folder / "lock_curves.csv", curve_rows(f0, ranges, model_ranges))
     write_csv(env.folder / "adler.csv", [("circuit", "tone_mhz", "offset_mhz", "locked", "lag_deg")]

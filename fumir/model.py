@@ -6,7 +6,7 @@ import time as clock
 
 import numpy as np
 
-from . import lock, timing
+from . import locking, timing
 from .bench import (ELECTRODE_RESISTANCE, ROOT, BenchError, PinDriver, ac_electrode,
                     electrode, pin, trim_pins)
 
@@ -35,6 +35,13 @@ DRIVE_SETTLE = 50e-9
 DRIVE_WINDOW = 60e-9
 LEVEL = 2e-3
 
+# tap buffer chains and d2s, whose coupling capacitors settle the copy path's crossings
+PATH_SETTLE = 0.15e-6
+PATH_WINDOW = 0.15e-6
+
+# ring stages, each lagging pi / stages at the free-running frequency
+RING_STAGES = 4
+
 # model run
 MODEL_STEP = 0.1e-9
 MODEL_ENABLE = 0.1e-6
@@ -42,18 +49,20 @@ MODEL_START = 0.3e-6
 
 
 class Parameters:
-    """Instance parameters of the four modules, with the free-running frequency that the ring is tuned to."""
+    """Instance parameters of the four modules, the free-running frequency that the ring is tuned to, and the
+    delay by which the ring's tap buffers and d2s lead the copy path's (path, in seconds)."""
 
-    def __init__(self, preamp, injector, ring, copy, tune):
+    def __init__(self, preamp, injector, ring, copy, tune, path=0.0):
         self.preamp = preamp
         self.injector = injector
         self.ring = ring
         self.copy = copy
         self.tune = tune
+        self.path = path
 
     def save(self, path):
         path.write_text(json.dumps({"preamp": self.preamp, "injector": self.injector, "ring": self.ring,
-                                    "copy": self.copy, "tune": self.tune}, indent=1))
+                                    "copy": self.copy, "tune": self.tune, "path": self.path}, indent=1))
 
     @classmethod
     def load(cls, path):
@@ -82,6 +91,9 @@ class Parameters:
             "model_ring_amplitude_mv": ring["amplitude"] * 1e3,
             "model_copy_resistance_kohm": copy["resistance"] / 1e3,
             "model_copy_capacitance_ff": copy["capacitance"] * 1e15,
+            "model_ring_average_mhz": ring["average"],
+            "model_path_delay_ns": self.path * 1e9,
+            "model_path_offset_deg": 360 * self.tune * self.path,
         }
 
 
@@ -319,24 +331,32 @@ xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
 xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
 xreplica vbn vbi vbp vdd 0 replica_bias
 
-* ring and copy path behind a quiet limiter
+* ring behind a quiet limiter
 xlimiter quiet quiet inj_p inj_n vbp vbn inj_en vdd 0 limiter
 xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
-xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
 ikick xring.s1n xring.s1p pwl(0 0)
-icopy xcopy.cn xcopy.cp dc 0 ac 1
 
-* driven limiter into two injection pairs, one with its drains held at the copy node's level
+* driven limiter into the copy path and two injection pairs, one with its drains held at the copy node's level
 bdrivep drive_p 0 v = {middle} + 0.5 * v(amplitude) * sin(2 * pi * v(phase))
 bdriven drive_n 0 v = {middle} - 0.5 * v(amplitude) * sin(2 * pi * v(phase))
 xdriven drive_p drive_n driven_p driven_n vbp vbn inj_en vdd 0 limiter
+xcopy driven_p driven_n copyp copyn vbp vbn vbi vdd 0 copy_path
+icopy xcopy.cn xcopy.cp dc 0 ac 1
 bhold hold 0 v = (v(xcopy.cp) + v(xcopy.cn)) / 2
 vsense_p hold pair_p dc 0
 vsense_n hold pair_n dc 0
 xpair driven_p driven_n pair_p pair_n vbn 0 inj_pair
 xpair_load driven_p driven_n hold hold vbn 0 inj_pair
 
-.save v(xring.s1p) v(xring.s1n) v(xcopy.cp) v(xcopy.cn) v(phase) i(vsense_p) i(vsense_n)
+* both d2s with their loads, as in the receiver
+xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
+xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd 0 d2s
+xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
+xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
+xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
+xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
+
+.save v(xring.s1p) v(xring.s1n) v(xcopy.cp) v(xcopy.cn) v(phase) i(vsense_p) i(vsense_n) v(fb) v(ref)
 .tran 0.05n 1m 0 0.1n
 .end
 """
@@ -422,9 +442,45 @@ def measure_isf(session, log=print):
     return ring, spread, 1 / period
 
 
+def tap_delay(time, node, output, level, start, stop):
+    """Mean delay from each rising zero crossing of node between start and stop to the next rising crossing
+    of the d2s output at level."""
+    inputs = timing.crossings(time, node, 0.0)
+    outputs = timing.crossings(time, output, level)
+    inputs = inputs[(inputs > start) & (inputs < stop)]
+    delays = [outputs[outputs > edge][0] - edge for edge in inputs if np.any(outputs > edge)]
+    if len(delays) < 3:
+        raise BenchError(f"{len(delays)} edges through a tap buffer chain and d2s, 3 needed")
+    return float(np.mean(delays))
+
+
+def ring_path_delay(session, vdd):
+    """Delay from stage 1 to the ring's d2s output in the free-running ring, before the first kick."""
+    time = session.vector("time")
+    node = session.vector("v(xring.s1p)") - session.vector("v(xring.s1n)")
+    return tap_delay(time, node, session.vector("v(fb)"), vdd / 2, RING_START / 2, RING_START)
+
+
+def copy_path_delay(session, frequency, amplitude, vdd):
+    """Delay from the copy node to its d2s output with the limiter driven at frequency."""
+    tone = locking.Tone(session, lambda frequency: 1.0)
+    begin = session.now()
+    tone.set(begin, frequency, amplitude)
+    session.stop_at(begin + PATH_SETTLE + PATH_WINDOW)
+    session.command("resume")
+    time = session.vector("time")
+    node = session.vector("v(xcopy.cp)") - session.vector("v(xcopy.cn)")
+    return tap_delay(time, node, session.vector("v(ref)"), vdd / 2, begin + PATH_SETTLE, session.now())
+
+
+def shifted_copy(time, copy, path):
+    """The copy waveform moved earlier by path, so that its crossings carry the two paths' delay difference."""
+    return np.interp(np.asarray(time) + path, time, copy)
+
+
 def measure_injector(session, drives, log=print):
     """Fundamental of the pair's differential current, (sink at outn - sink at outp) / 2, at each drive."""
-    tone = lock.Tone(session, lambda frequency: 1.0)
+    tone = locking.Tone(session, lambda frequency: 1.0)
     fundamentals = []
     for frequency, amplitude in drives:
         begin = session.now()
@@ -455,6 +511,7 @@ def extract(session, env, code, tune, log=print):
     session.source(path)
     copy = measure_copy_node(session)
     ring, spread, ring_frequency = measure_isf(session, log)
+    ring_delay = ring_path_delay(session, env.vdd)
 
     def at_limiter(frequency, level=LEVEL):
         return level * abs(preamp_response(frequency, preamp["gain"], preamp["highpass"], preamp["pole1"],
@@ -464,9 +521,14 @@ def extract(session, env, code, tune, log=print):
     drives += [(tune + offset, at_limiter(tune + offset)) for offset in DRIVE_OFFSETS]
     injector = measure_injector(session, drives, log)
     injector["vdd"] = env.vdd
+    copy_delay = copy_path_delay(session, tune, at_limiter(tune), env.vdd)
 
     ring["reference"] = tune / 1e6
-    parameters = Parameters(preamp, injector, ring, copy, tune)
+    ring["stages"] = RING_STAGES
+    # the injected current reaches the phase through stage 1's own pole, which lies at the free-running
+    # frequency where each stage lags pi / 4
+    ring["average"] = tune / 1e6 / math.tan(math.pi / RING_STAGES)
+    parameters = Parameters(preamp, injector, ring, copy, tune, ring_delay - copy_delay)
     parameters.save(env.folder / "model_parameters.json")
     figures = parameters.figures()
     figures["model_isf_spread_pct"] = 100 * spread
@@ -486,7 +548,7 @@ vdd vdd 0 dc {env.vdd}
 vtune tune 0 dc {parameters.tune / 1e6:.9g}
 {pin("inj_en", 0)}
 
-vphase phase 0 pwl(0 0 {lock.HORIZON:g} {60e6 * lock.HORIZON:.9e})
+vphase phase 0 pwl(0 0 {locking.HORIZON:g} {60e6 * locking.HORIZON:.9e})
 vamplitude amplitude 0 pwl(0 0)
 {electrode()}
 
@@ -500,16 +562,19 @@ vamplitude amplitude 0 pwl(0 0)
 .model copy copy_model
 
 .save v(ringp) v(ringn) v(copyp) v(copyn)
-.tran {MODEL_STEP:g} {lock.HORIZON:g} 0 {MODEL_STEP:g}
+.tran {MODEL_STEP:g} {locking.HORIZON:g} 0 {MODEL_STEP:g}
 .end
 """
 
 
-def model_signals(session):
-    time = session.vector("time")
-    ring = session.vector("v(ringp)") - session.vector("v(ringn)")
-    copy = session.vector("v(copyp)") - session.vector("v(copyn)")
-    return time, ring, ring, copy
+def model_signals(path):
+    """Signals for the lock steps, with the copy moved by the paths' delay difference."""
+    def signals(session):
+        time = session.vector("time")
+        ring = session.vector("v(ringp)") - session.vector("v(ringn)")
+        copy = session.vector("v(copyp)") - session.vector("v(copyn)")
+        return time, ring, ring, shifted_copy(time, copy, path)
+    return signals
 
 
 def lock_search(session, env, gain, parameters, levels, sweep=()):
@@ -519,7 +584,7 @@ def lock_search(session, env, gain, parameters, levels, sweep=()):
     path = env.folder / "model_lock.sp"
     path.write_text(model_deck(env, parameters))
     session.source(path)
-    tone = lock.Tone(session, gain)
+    tone = locking.Tone(session, gain)
     tone.set(0.0, 60e6, levels[0])
     session.stop_at(MODEL_ENABLE)
     session.command("run")
@@ -528,7 +593,7 @@ def lock_search(session, env, gain, parameters, levels, sweep=()):
     session.command("resume")
 
     f0 = parameters.tune
-    bench = lock.Bench(session, tone, model_signals, 0.0, label="model step")
+    bench = locking.Steps(session, tone, model_signals(parameters.path), 0.0, label="model step")
     locked, offset = bench.step(f0, levels[0])
     if not locked:
         raise BenchError("model does not lock at its free-running frequency")

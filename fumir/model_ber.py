@@ -148,7 +148,7 @@ def run(level=LEVEL, bit_count=BITS, max_step=MAX_STEP, noisy=True):
     if time[-1] < stop * (1 - 1e-9):
         raise BenchError(f"transient ended at {time[-1]:.4g} s, before {stop:.4g} s")
     ring = session.vector("v(ringp)") - session.vector("v(ringn)")
-    copy = session.vector("v(copyp)") - session.vector("v(copyn)")
+    copy = model.shifted_copy(time, session.vector("v(copyp)") - session.vector("v(copyn)"), parameters.path)
     decided, difference = decide.decide(time, ring, copy, first_bit_start, bit_count, step_time, step, env.vdd)
     errors, margin = decide.errors_and_margin(decided, difference, bits)
 

@@ -3,9 +3,14 @@
 
 // The carrier phase is theta = 2 pi reference t + phi. phi is held as its cosine and sine on a unit
 // circle that the restore term keeps, so no state grows without bound over a long record.
-// The injected push is averaged over about a carrier period before it moves the phase. Applied at
-// once, its ripple at twice the carrier pulled the lock range down by about wL^2 / (4 w0), which the
-// transistor ring does not show (Model, Agreement).
+// The impulse sensitivity projects the injected current on the quadrature of stage 1's node. The node
+// follows the sum of the stage's own current and the injected one, so the loop phase that stage 1 then
+// supplies is the asin of that projection against the stage current, not the projection itself.
+// Each of the equal stages lags by atan(f / pole), with the pole where they lag pi / stages at the
+// free-running frequency, so the ring runs at the frequency whose lag meets that loop phase, and the
+// same injection moves it further up than down.
+// The projection is averaged through stage 1's own pole before it acts. Applied at once, its
+// ripple at twice the carrier pulled the lock range down by about wL^2 / (4 w0).
 module ring_model(injp, injn, tune, outp, outn);
     inout injp, injn, tune, outp, outn;
     electrical injp, injn, tune, outp, outn;
@@ -17,11 +22,12 @@ module ring_model(injp, injn, tune, outp, outn);
     (*type="instance"*) parameter real isf3 = 0 from [0:inf);
     (*type="instance"*) parameter real isf3_phase = 0;
     (*type="instance"*) parameter real amplitude = 0.1 from (0:inf);
+    (*type="instance"*) parameter real stages = 4 from [3:inf);
+    (*type="instance"*) parameter real average = 50 from (0:inf);
     localparam real amps_per_volt = 1e-3;
     localparam real restore = 1e8;
-    localparam real average = 20e6;
 
-    real carrier, theta, radius, sensitivity, rate, running;
+    real carrier, theta, radius, quadrature, slope, loop, frequency, rate, running;
 
     analog begin
         carrier = `M_TWO_PI * 1e6 * reference * $abstime;
@@ -29,12 +35,20 @@ module ring_model(injp, injn, tune, outp, outn);
         radius = sqrt(V(c) * V(c) + V(s) * V(s));
 
         // impulse sensitivity in rad/C, first and third harmonics
-        sensitivity = -isf1 * sin(theta - isf1_phase * `M_PI / 180)
+        quadrature = -isf1 * sin(theta - isf1_phase * `M_PI / 180)
             - isf3 * sin(3 * theta - isf3_phase * `M_PI / 180);
+
         // push in MHz
-        I(push) <+ V(push) - sensitivity * amps_per_volt * V(injp, injn) / (`M_TWO_PI * 1e6)
-            + ddt(V(push)) / (`M_TWO_PI * average);
-        rate = `M_TWO_PI * 1e6 * (V(tune) + V(push) - reference);
+        I(push) <+ V(push) - quadrature * amps_per_volt * V(injp, injn) / (`M_TWO_PI * 1e6)
+            + ddt(V(push)) / (`M_TWO_PI * 1e6 * average);
+
+        // loop phase per MHz at the free-running frequency, the phase that stage 1 supplies, and the
+        // frequency whose stage lag meets it
+        // tune is held off zero, where source stepping starts the operating point
+        slope = stages / 2 * sin(`M_TWO_PI / stages) / max(V(tune), 1);
+        loop = asin(min(max(slope * V(push), -1), 1));
+        frequency = V(tune) * tan(`M_PI / stages + loop / stages) / tan(`M_PI / stages);
+        rate = `M_TWO_PI * 1e6 * (frequency - reference);
 
         // the operating point starts phi at zero
         running = $abstime > 0 ? 1 : 0;

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fumir import lock
+from fumir import lock, locking
 
 
 def squares(frequency, delay, stop=1e-6, step=0.05e-9):
@@ -13,34 +13,34 @@ def squares(frequency, delay, stop=1e-6, step=0.05e-9):
 
 def test_ring_after_copy_is_a_positive_lag():
     time, ring, copy = squares(60e6, 40 / 360 / 60e6)
-    assert lock.phase_lag(time, ring, copy, 0.9, 60e6, 0.1e-6) == pytest.approx(40, abs=0.5)
+    assert locking.phase_lag(time, ring, copy, 0.9, 60e6, 0.1e-6) == pytest.approx(40, abs=0.5)
 
 
 def test_ring_before_copy_is_a_negative_lag():
     time, ring, copy = squares(40e6, -35 / 360 / 40e6)
-    assert lock.phase_lag(time, ring, copy, 0.9, 40e6, 0.1e-6) == pytest.approx(-35, abs=0.5)
+    assert locking.phase_lag(time, ring, copy, 0.9, 40e6, 0.1e-6) == pytest.approx(-35, abs=0.5)
 
 
 def test_too_few_edges_fail():
     time, ring, copy = squares(60e6, 1e-9, stop=0.05e-6)
-    with pytest.raises(lock.BenchError):
-        lock.phase_lag(time, ring, copy, 0.9, 60e6, 0.0)
+    with pytest.raises(locking.BenchError):
+        locking.phase_lag(time, ring, copy, 0.9, 60e6, 0.0)
 
 
 def test_smaller_side_in_either_order():
-    assert lock.smaller_side(50e6, 35e6, 66e6) == pytest.approx(15e6)
-    assert lock.smaller_side(50e6, 34e6, 65e6) == pytest.approx(15e6)
+    assert locking.smaller_side(50e6, 35e6, 66e6) == pytest.approx(15e6)
+    assert locking.smaller_side(50e6, 34e6, 65e6) == pytest.approx(15e6)
 
 
 def test_bracket_holds_the_edge_within_half_a_megahertz():
     for edge in (13.7e6, 6.2e6, 29.9e6):
-        inside, outside = lock.bracket_edge(lambda offset: offset <= edge)
+        inside, outside = locking.bracket_edge(lambda offset: offset <= edge)
         assert inside <= edge < outside
         assert outside - inside <= 0.5e6
 
 
 def test_bracket_below_near():
-    inside, outside = lock.bracket_edge(lambda offset: offset <= 2.3e6)
+    inside, outside = locking.bracket_edge(lambda offset: offset <= 2.3e6)
     assert inside <= 2.3e6 < outside
     assert outside - inside < 0.1e6
 

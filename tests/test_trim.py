@@ -38,10 +38,11 @@ def test_every_code_between_is_reachable():
         assert result.code == target_code
 
 
-def test_at_most_seven_windows():
-    measure, calls = counting(linear(34e6, 1e6))
-    trim.search(measure)
-    assert len(set(calls)) == len(calls) <= 7
+def test_six_windows_at_most():
+    for target_code in range(32):
+        measure, calls = counting(linear(50e6 - target_code * 1.2e6 + 0.1e6, 1.2e6))
+        trim.search(measure)
+        assert len(set(calls)) == len(calls) == (6 if target_code < 2 else 5)
 
 
 def test_pinned_at_zero_fails():
