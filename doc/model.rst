@@ -104,7 +104,9 @@ At 1 mV, which no row judges, the model's smaller side is 12.03, 12.81 and 10.47
 Fault
 -----
 
-tests/faults/inj_tail_half.patch draws the injection pair's tail at half its width, and the lock_range row catches it. The model takes its injection strength from the same cell, so its range moves with the transistors'. In a scratch copy of the project with the patch applied, the lock bench at tt (run build/model/fault_final_tt of that copy) gave:
+tests/faults/inj_tail_half.patch draws the injection pair's tail at half its width, and the injection_strength row catches it. That row reads the injection bench, which runs the model's block runs at the trimmed code and prints isf1 I1 / (4 pi), the one-sided range of Adler's equation above for the fitted injector's fundamental at the 2 mV tone at f0. In a scratch copy of the project with the patch applied it gave 7.09 MHz at tt, against 14.78 MHz without the patch, in about 2.5 minutes a corner.
+
+The model takes its injection strength from the same cell, so its range moves with the transistors'. Before the fault was aimed at the injection bench the lock_range row caught it. In a scratch copy of the project with the patch applied, the lock bench at tt (run build/model/fault_final_tt of that copy) gave:
 
 .. list-table::
    :header-rows: 1

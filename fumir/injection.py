@@ -1,0 +1,187 @@
+import math
+import time as clock
+
+import numpy as np
+
+from . import bench, model, netlist
+from .bench import (ROOT, TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, pin, report, search_trim,
+                    trim_pins)
+from .lock import HORIZON, Tone
+from .spice import Session
+
+LEVEL = 1e-3
+TONES = (40e6, 60e6)
+SETTLE = 0.15e-6
+WINDOW = 0.2e-6
+RECEIVER = ROOT / "ip" / "fumir_rx.spice"
+WIRED_NETS = ("pre_p", "pre_n", "inj_p", "inj_n", "tapp", "tapn", "fb")
+
+
+def wire_estimates(nets, path=RECEIVER):
+    """fumir_rx's estimated wire capacitors on the given nets, each to ground."""
+    found = {}
+    for words in netlist.subcircuits(path.read_text()).get("fumir_rx", []):
+        if words[0].startswith("c") and words[2] == "vss" and words[1] in nets:
+            found[words[1]] = f"{words[0]} {words[1]} 0 {words[3]}"
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise BenchError(f"no wire estimate in {path} for " + ", ".join(missing))
+    return "\n".join(found[net] for net in nets)
+
+
+def injection_deck(env):
+    return f"""* fumir injection bench
+{env.includes(("ring",))}
+
+vdd vdd 0 dc {env.vdd}
+vref vref 0 dc {env.vdd}
+iref vref ibias 10u
+{trim_pins(env.vdd)}
+{pin("inj_en", 0)}
+
+vphase phase 0 pwl(0 0)
+vamplitude amplitude 0 pwl(0 0)
+{electrode()}
+
+* bias
+xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
+xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
+xreplica vbn vbi vbp vdd 0 replica_bias
+
+* pins to the injection pair
+xpreamp inp inn pre_p pre_n nb_preamp vdd 0 preamp
+xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
+xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
+
+* ring clock for the trim
+xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
+xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
+xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
+
+* held-drain pair in the copy cell's place
+* the same devices as the copy cell's injection pair load the limiter, and the tail is on vbi as in the
+* ring's pair; the drains are held at stage 1's common mode, as the model's block run holds them at the copy
+* node's, so the sensing sources carry the injected current without the ring's swing on the drains
+bhold hold 0 v = (v(xring.s1p) + v(xring.s1n)) / 2
+vsense_p hold pair_p dc 0
+vsense_n hold pair_n dc 0
+xpair inj_p inj_n pair_p pair_n vbi 0 inj_pair
+
+* estimated wire load, as in fumir_rx
+{wire_estimates(WIRED_NETS)}
+
+.save v(ring_clk) v(pre_p) v(pre_n) v(inj_p) v(inj_n) v(phase) i(vsense_p) i(vsense_n)
+.tran 0.1n {HORIZON:g} 0 0.25n
+.end
+"""
+
+
+def least_peak(time, value, frequency, start, stop):
+    """Least peak of either sign over each whole period from start to stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    periods = int(math.floor((stop - start) * frequency + 1e-6))
+    if periods < 1 or not time[0] <= start or stop > time[-1] * (1 + 1e-12):
+        raise BenchError(f"window {start:.4g} to {stop:.4g} s holds no whole period inside the record")
+    peaks = []
+    for index in range(periods):
+        inside = (time >= start + index / frequency) & (time < start + (index + 1) / frequency)
+        if np.count_nonzero(inside) < 8:
+            raise BenchError(f"{np.count_nonzero(inside)} samples in a period at {frequency / 1e6:g} MHz")
+        peaks += [value[inside].max(), -value[inside].min()]
+    return float(min(peaks))
+
+
+def adler_half_range(isf1, current):
+    """One-sided lock range in Hz of a ring with first-harmonic sensitivity isf1 (rad/C) under a current
+    fundamental (A)."""
+    # -isf1 sin(w t + psi) times current cos(w t) averages over a period to -(isf1 current / 2) sin(psi),
+    # a half range of isf1 current / 2 in rad/s
+    return isf1 * current / (4 * math.pi)
+
+
+def injected_current(parameters, frequency, level):
+    """Fundamental of the fitted injector's current for a tone of `level` peak at the pins."""
+    preamp, injector = parameters.preamp, parameters.injector
+    drive = level * abs(model.preamp_response(frequency, preamp["gain"], preamp["highpass"], preamp["pole1"],
+                                              preamp["pole2"]))
+    current = model.injector_fundamental(frequency, drive, injector["current"], injector["transconductance"],
+                                         injector["bandwidth"])
+    return float(drive), float(np.squeeze(current))
+
+
+def measure_tone(session, tone, frequency, begin):
+    """Run one tone from begin; peak and fundamental at the pair's gates and the pair's current fundamental."""
+    tone.set(begin, frequency, LEVEL)
+    window = math.ceil(WINDOW * frequency) / frequency
+    stop = begin + SETTLE + window
+    session.stop_at(stop)
+    session.command("resume")
+    stop = session.now()
+    start = stop - window
+
+    time = session.vector("time")
+    cycles = session.vector("v(phase)")
+    gates = session.vector("v(inj_p)") - session.vector("v(inj_n)")
+    limiter_input = session.vector("v(pre_p)") - session.vector("v(pre_n)")
+    current = (session.vector("i(vsense_n)") - session.vector("i(vsense_p)")) / 2
+    return {
+        "peak": least_peak(time, gates, frequency, start, stop),
+        "signal": abs(model.fundamental(time, gates, frequency, start, stop, phase=cycles)),
+        "limiter_input": abs(model.fundamental(time, limiter_input, frequency, start, stop, phase=cycles)),
+        "current": abs(model.fundamental(time, current, frequency, start, stop, phase=cycles)),
+    }
+
+
+def run():
+    started = clock.time()
+    env = Environment()
+    session = Session(env.folder / "ngspice.log")
+    gain = calibrate(session, env)
+    path = env.folder / "injection.sp"
+    path.write_text(injection_deck(env))
+    session.source(path)
+    # the tone is on through the trim, so the couplings have settled when inj_en lets it through
+    tone = Tone(session, gain)
+    tone.set(0.0, TONES[0], LEVEL)
+
+    result, windows = search_trim(session, env.vdd, "v(ring_clk)")
+    PinDriver(session, "inj_en", 0.0).set(TRIM_END, env.vdd)
+    f0 = result.frequency
+    figures = {}
+    for frequency in TONES:
+        figures[frequency] = measure_tone(session, tone, frequency, max(session.now(), TRIM_END))
+    transistor_seconds = clock.time() - started
+
+    report("injection_signal_mv", min(figure["peak"] for figure in figures.values()) * 1e3)
+    report("injection_current_ua", min(figure["current"] for figure in figures.values()) * 1e6)
+    for frequency, figure in figures.items():
+        name = f"{frequency / 1e6:g}mhz"
+        report(f"peak_{name}_mv", figure["peak"] * 1e3)
+        report(f"signal_{name}_mv", figure["signal"] * 1e3)
+        report(f"current_{name}_ua", figure["current"] * 1e6)
+        report(f"limiter_input_{name}_mv", figure["limiter_input"] * 1e3)
+    report("trim_code", result.code)
+    report("f0_mhz", f0 / 1e6)
+    report("trim_residual_mhz", result.residual / 1e6)
+    report("trim_windows", windows)
+    report("transistor_seconds", transistor_seconds)
+
+    # the model's injection strength, from its own block runs at the trimmed code
+    parameters, model_figures = model.extract(session, env, result.code, f0)
+    for name, value in model_figures.items():
+        report(name, value)
+    drive, current = injected_current(parameters, f0, model.LEVEL)
+    report("model_drive_mv", drive * 1e3)
+    report("model_injected_ua", current * 1e6)
+    report("injection_strength_mhz", adler_half_range(parameters.ring["isf1"], current) / 1e6)
+    report("bench_seconds", clock.time() - started)
+    session.close()
+
+
+def main():
+    bench.main(run)
+
+
+if __name__ == "__main__":
+    main()

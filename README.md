@@ -117,7 +117,7 @@ The preamplifier with both common-mode loops, cm_ref, the coupling capacitors an
 | flow/ | the trim search's configuration of the stock OpenROAD flow on sky130hd |
 | layout/ | the preamplifier's Magic script and the KLayout script that draws its picture |
 | benches/ | plain ngspice decks: preamp_ac, preamp_psrr, loops, trim_dac, copy_offset; the trim search's Icarus testbenches and d_cosim wrapper; startup.toml, the start-up bench that two configurations include |
-| fumir/ | the command benches (rx, lock, startup, model_ber, trim_logic, trim_reset, trim_flow) with source generation, trim search, period timing, scoring, the model's parameter extraction, the extracted-netlist check, the sweep records and the datasheet's curves |
+| fumir/ | the command benches (rx, lock, injection, startup, model_ber, trim_logic, trim_reset, trim_flow) with source generation, trim search, period timing, scoring, the model's parameter extraction, the extracted-netlist check, the sweep records and the datasheet's curves |
 | tests/ | pytest tests of the measurement code; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the sweeps that CI does not run |
