@@ -57,7 +57,9 @@ The table keeps each finding with its failing case, its severity, the fix taken 
      - A 10,000-bit record with any transistor block in it is about 2 ms of simulated time.
      - moderate
      - Behavioural blocks only, bits decided in numpy, step at most 0.5 ns.
-     - not built yet (model_ber in the pending list).
+     - the model_ber bench, 10,000 bits of PRBS9 on the Verilog-A model at 0.7 mV at tt with bits decided in numpy and
+       a largest step of 0.5 ns, and the stretch row model_ber_0p7mv; ``make ber-curve`` repeats it at five levels
+       (Error-rate record on the model).
    * - DR8
      - Injection current flowed through stage 1's load on top of Iss, while the replica and the copy cell did not
        carry it, so fixed delays of the two paths did not cancel.
@@ -68,7 +70,8 @@ The table keeps each finding with its failing case, its severity, the fix taken 
      - 200 ns of clk is 2.5 ripple periods, so the ripple phase at each decision never moved.
      - moderate
      - A ripple edge ends 0.5 ns before every clk edge in the bench; the ripple phase is swept outside CI.
-     - row rx_2mv_ripple; the sweep outside CI is not built yet (crossings in the pending list).
+     - row rx_2mv_ripple; ``make ripple-phase`` runs rx_2mv_ripple at tt with the ripple edge 0.5 to 35 ns ahead of
+       each clk edge (Ripple phase against the bit clock).
    * - DR10
      - A resistive divider for the input common mode left the tails about 0.1 V at ss_cold.
      - moderate
@@ -103,7 +106,10 @@ A second reading of the plan found two more cases, DR11 and DR12.
      - serious
      - preamp_ac, preamp_psrr and rx_2mv_ripple are to use the preamplifier netlist extracted in the same run,
        fail when it is missing and print which netlist they used.
-     - not built yet (the drawn preamplifier and extracted_preamp_benches in the pending list).
+     - preamp is a leaf cell with its layout, so signoff hands every bench the preamplifier extracted in the same run,
+       and signoff/preamp.toml signs the layout off (DRC, LVS, extraction). preamp_ac and preamp_psrr through their post step and
+       every command bench print preamp_extracted and the netlist's parasitic capacitors, and fail when the
+       netlist holds no extracted preamplifier (fumir/netlist.py, tests/test_netlist.py).
 
 The first landing was reviewed again at the schematic level, with its failing mismatch sample rerun from its own run
 folder, and the falling-edge detector that answers it was read against the specification and the plan. Six more

@@ -208,7 +208,7 @@ The vbp-gated device is now 8 um wide, as wide as the diode beside it, in delay_
 Detector race made by the time step
 -----------------------------------
 
-After the load change, ``make crossings`` read one bit wrong at ff_cold (ff, 1.98 V, 0 C, low passives): the first scored 1 after a 0, with fp - fn at -146 mV at mid-bit (run build/crossings/corners, rx_2mv_ripple ff_cold). A rerun of that run folder with the detectors' outputs saved showed the rising detector clearing UP just before fb's edge and then holding DN high for 10 ns, until the clear pulse at both-low. In nine of the 1 bits DN was high for 7 to 13% of the bit. The saved points lay 0.25 ns apart across that fb edge, so ngspice had stepped across the detector's reset loop, which lasts about 0.3 ns at ff. The same run folder with the largest step at 0.05 ns gave 0 errors and a decision margin of 163.7 mV, with DN high for 2 to 3% of every 1 bit, and at 0.1 and 0.15 ns it gave 164.2 and 160.6 mV. With 0.25 ns and the print step at 0.01 ns instead of 0.1 ns it gave 13.4 mV, so the largest step is what matters. The receiver bench now steps at 0.15 ns at most, at about 1.6 times the CPU (95 against 61 seconds a simulated us, with eight or nine runs sharing eight cores). The lock and start-up benches keep 0.25 ns: the lock bench holds no detector, and the start-up bench reads only the bias nodes and ring_clk. The receiver runs of the crossings were rerun on the 0.15 ns step and gave 0 errors at all eight, with decision margins from 94.0 mV (ss_cold_passives_low) to 160.6 mV (ff_cold) (Crossings of the operating ranges, folder rx_step). The mismatch sweep ran only its 1.8 V runs, on the 0.25 ns step.
+After the load change, ``make crossings`` read one bit wrong at ff_cold (ff, 1.98 V, 0 C, low passives): the first scored 1 after a 0, with fp - fn at -146 mV at mid-bit (run build/crossings/corners, rx_2mv_ripple ff_cold). A rerun of that run folder with the detectors' outputs saved showed the rising detector clearing UP just before fb's edge and then holding DN high for 10 ns, until the clear pulse at both-low. In nine of the 1 bits DN was high for 7 to 13% of the bit. The saved points lay 0.25 ns apart across that fb edge, so ngspice had stepped across the detector's reset loop, which lasts about 0.3 ns at ff. The same run folder with the largest step at 0.05 ns gave 0 errors and a decision margin of 163.7 mV, with DN high for 2 to 3% of every 1 bit, and at 0.1 and 0.15 ns it gave 164.2 and 160.6 mV. With 0.25 ns and the print step at 0.01 ns instead of 0.1 ns it gave 13.4 mV, so the largest step is what matters. The receiver bench now steps at 0.15 ns at most, at about 1.6 times the CPU (95 against 61 seconds a simulated us, with eight or nine runs sharing eight cores). The lock and start-up benches keep 0.25 ns: the lock bench holds no detector, and the start-up bench reads only the bias nodes and ring_clk. The receiver runs of the crossings were rerun on the 0.15 ns step and gave 0 errors at all eight, with decision margins from 94.0 mV (ss_cold_passives_low) to 160.6 mV (ff_cold) (Crossings of the operating ranges, folder rx_step). Mismatch samples at 2 mV with ripple was then run whole on the 0.15 ns step, 30 samples at 1.8 V and the first 10 at 1.62 and 1.98 V, with 0 errors in every run and least decision margins of 90.2, 70.5 and 96.8 mV.
 
 Ring model held at the origin
 -----------------------------

@@ -14,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # preamp is a leaf cell: signoff puts its extracted layout in SIGNOFF_NETLIST, and an include of the
 # schematic here would silently replace it
 PARENTS = ("edge_pair", "ring", "copy_path", "fumir_rx")
+RECEIVER = ROOT / "ip" / "fumir_rx.spice"
 PIN_EDGE = 0.5e-9
 PIN_RESISTANCE = 1e3
 ELECTRODE_RESISTANCE = "100"
@@ -230,3 +231,16 @@ def clock(vdd, first_bit_start):
     period = source.CLOCK_PERIOD
     return (f"vclk clk_drive 0 pulse(0 {vdd} {delay:.6e} {edge:g} {edge:g} {period / 2 - edge:.6e} {period:.6e})\n"
             "rclk clk_drive clk 50")
+
+
+def wire_estimates(nets, path=RECEIVER, names=None):
+    """fumir_rx's estimated wire capacitors on the given nets, each to ground; names maps a receiver net to the
+    bench's own name for it."""
+    found = {}
+    for words in netlist.subcircuits(path.read_text()).get("fumir_rx", []):
+        if words[0].startswith("c") and words[2] == "vss" and words[1] in nets:
+            found[words[1]] = f"{words[0]} {(names or {}).get(words[1], words[1])} 0 {words[3]}"
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise BenchError(f"no wire estimate in {path} for " + ", ".join(missing))
+    return "\n".join(found[net] for net in nets)

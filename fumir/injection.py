@@ -3,8 +3,8 @@ import time as clock
 
 import numpy as np
 
-from . import bench, model, netlist
-from .bench import (ROOT, TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, pin, report, search_trim,
+from . import bench, model
+from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, pin, report, search_trim,
                     trim_pins)
 from .locking import HORIZON, Tone
 from .spice import Session
@@ -13,20 +13,7 @@ LEVEL = 1e-3
 TONES = (40e6, 60e6)
 SETTLE = 0.15e-6
 WINDOW = 0.2e-6
-RECEIVER = ROOT / "ip" / "fumir_rx.spice"
 WIRED_NETS = ("pre_p", "pre_n", "inj_p", "inj_n", "tapp", "tapn", "fb")
-
-
-def wire_estimates(nets, path=RECEIVER):
-    """fumir_rx's estimated wire capacitors on the given nets, each to ground."""
-    found = {}
-    for words in netlist.subcircuits(path.read_text()).get("fumir_rx", []):
-        if words[0].startswith("c") and words[2] == "vss" and words[1] in nets:
-            found[words[1]] = f"{words[0]} {words[1]} 0 {words[3]}"
-    missing = [net for net in nets if net not in found]
-    if missing:
-        raise BenchError(f"no wire estimate in {path} for " + ", ".join(missing))
-    return "\n".join(found[net] for net in nets)
 
 
 def injection_deck(env):
@@ -68,7 +55,7 @@ vsense_n hold pair_n dc 0
 xpair inj_p inj_n pair_p pair_n vbi 0 inj_pair
 
 * estimated wire load, as in fumir_rx
-{wire_estimates(WIRED_NETS)}
+{bench.wire_estimates(WIRED_NETS)}
 
 .save v(ring_clk) v(pre_p) v(pre_n) v(inj_p) v(inj_n) v(phase) i(vsense_p) i(vsense_n)
 .tran 0.1n {HORIZON:g} 0 0.25n

@@ -14,6 +14,7 @@ from .locking import HORIZON, Steps, Tone, smaller_side
 from .spice import Session
 
 LEVELS = (2e-3, 1e-3)
+WIRED_NETS = ("pre_p", "pre_n", "inj_p", "inj_n", "tapp", "tapn", "copyp", "copyn", "ref", "fb", "copy_aux")
 # datasheet curves: extra transistor tones at 2 mV, model levels and the model's phase sweep
 ANGLE_OFFSETS = (4e6, -4e6, 8e6, -8e6)
 CURVE_LEVELS = (0.5e-3, 0.7e-3, 1.5e-3, 3e-3, 4e-3)
@@ -47,6 +48,9 @@ xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
 xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
+
+* estimated wire load, as in fumir_rx
+{bench.wire_estimates(WIRED_NETS)}
 
 .save v(ring_clk) v(fb) v(ref)
 .tran 0.1n {HORIZON:g} 0 0.25n

@@ -7,7 +7,7 @@ import time as clock
 import numpy as np
 
 from . import locking, timing
-from .bench import (ELECTRODE_RESISTANCE, ROOT, BenchError, PinDriver, ac_electrode,
+from .bench import (ELECTRODE_RESISTANCE, ROOT, BenchError, PinDriver, ac_electrode, wire_estimates,
                     electrode, pin, trim_pins)
 
 MODELS = ("preamp", "injector", "ring", "copy")
@@ -38,6 +38,8 @@ LEVEL = 2e-3
 # tap buffer chains and d2s, whose coupling capacitors settle the copy path's crossings
 PATH_SETTLE = 0.15e-6
 PATH_WINDOW = 0.15e-6
+
+RING_WIRED_NETS = ("inj_p", "inj_n", "tapp", "tapn", "copyp", "copyn", "ref", "fb", "copy_aux")
 
 # ring stages, each lagging pi / stages at the free-running frequency
 RING_STAGES = 4
@@ -336,7 +338,8 @@ xlimiter quiet quiet inj_p inj_n vbp vbn inj_en vdd 0 limiter
 xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
 ikick xring.s1n xring.s1p pwl(0 0)
 
-* driven limiter into the copy path and two injection pairs, one with its drains held at the copy node's level
+* driven limiter into the copy path and, in the ring's place, an injection pair with its drains held at the
+* copy node's level
 bdrivep drive_p 0 v = {middle} + 0.5 * v(amplitude) * sin(2 * pi * v(phase))
 bdriven drive_n 0 v = {middle} - 0.5 * v(amplitude) * sin(2 * pi * v(phase))
 xdriven drive_p drive_n driven_p driven_n vbp vbn inj_en vdd 0 limiter
@@ -346,7 +349,6 @@ bhold hold 0 v = (v(xcopy.cp) + v(xcopy.cn)) / 2
 vsense_p hold pair_p dc 0
 vsense_n hold pair_n dc 0
 xpair driven_p driven_n pair_p pair_n vbn 0 inj_pair
-xpair_load driven_p driven_n hold hold vbn 0 inj_pair
 
 * both d2s with their loads, as in the receiver
 xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
@@ -355,6 +357,9 @@ xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
 xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
+
+* estimated wire load, as in fumir_rx, the limiter's on the driven one
+{wire_estimates(RING_WIRED_NETS, names={"inj_p": "driven_p", "inj_n": "driven_n"})}
 
 .save v(xring.s1p) v(xring.s1n) v(xcopy.cp) v(xcopy.cn) v(phase) i(vsense_p) i(vsense_n) v(fb) v(ref)
 .tran 0.05n 1m 0 0.1n

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from fumir import injection, model
+from fumir import bench, injection, model
 from fumir.bench import BenchError
 
 ROOT = pathlib.Path(__file__).parent.parent
@@ -84,9 +84,9 @@ def test_wire_estimates_come_from_the_receiver(tmp_path):
     receiver = tmp_path / "fumir_rx.spice"
     receiver.write_text(".subckt fumir_rx vdd vss inp\nxpre inp a vdd vss preamp\ncw1 a vss 10f\n"
                         "cw3 b vss\n+ 20f\n.ends fumir_rx\n")
-    assert injection.wire_estimates(("b", "a"), receiver) == "cw3 b 0 20f\ncw1 a 0 10f"
+    assert bench.wire_estimates(("b", "a"), receiver) == "cw3 b 0 20f\ncw1 a 0 10f"
     with pytest.raises(BenchError):
-        injection.wire_estimates(("a", "c"), receiver)
+        bench.wire_estimates(("a", "c"), receiver)
 
 
 def test_deck_loads_every_wired_net():

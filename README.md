@@ -125,7 +125,7 @@ The preamplifier with both common-mode loops, cm_ref, the coupling capacitors an
 
 ## Trim
 
-The benches trim as the on-chip search will: successive approximation from code 16, MSB first, then the nearer of c and c + 1. Each window lasts 0.5 us, the first 0.15 us is skipped, and ten ring periods are timed from interpolated crossings of ring_clk. Codes are applied with `alter` on the pin sources inside the one transient, so the mismatch sample is kept. The bench fails on a residual over 0.7 MHz or on a code pinned at 0 or 31.
+The benches trim as the on-chip search will: successive approximation from code 16, MSB first, then the nearer of c and c + 1. The first window opens 0.5 us after the operating point, each lasts 0.4 us, and the last ten ring periods of a window, after at least 0.15 us, are timed from interpolated crossings of ring_clk. The search measures five codes, and code 0 as a sixth where every trial is refused, so injection rises six windows after the first, at 2.9 us. Codes are applied with `alter` on the pin sources inside the one transient, so the mismatch sample is kept. The bench fails on a residual over 0.7 MHz or on a code pinned at 0 or 31.
 
 The ring runs with a stage gain at code 0 of 2.0 at tt and 1.7 at the coldest, slowest crossing (operating points of the start-up deck), close to its small-signal limit, so its frequency follows the conductance of its loads, which falls when hot. The vbp-gated half of each load is as wide as its diode, because at twice that width the gain at code 0 fell to 1.46 at ss, 1.62 V, 0 C with low passives and the ring did not start there. The tail current therefore comes from a reference that rises with temperature, with the poly and MIM corner and at the fast corner, and each code is 2.2% of the tail current at code 16 at every corner.
 
