@@ -1,7 +1,7 @@
 Model
 =====
 
-The Verilog-A model holds the receiver's front end in four modules under model/, compiled by OpenVAF (``make model`` writes build/model/NAME.osdi). The electrode network drives preamp_model, whose output drives injector_model. The injected signal drives ring_model and copy_model, and the sign of the phase between their outputs is the bit, as between the ring and copy paths of the transistors. The lock bench extracts every parameter from block runs of the corner's own netlist at the trimmed code, in the same command, and then runs the transistors' lock search on the model.
+The Verilog-A model holds the receiver's front end in four modules under model/, compiled by OpenVAF (``make model`` writes build/model/NAME.osdi). The electrode network drives preamp_model, whose output drives injector_model. The injected signal drives ring_model and copy_model, and the sign of the phase between their outputs is the bit, as between the ring and copy paths of the transistors. The benches move the copy output earlier by the delay by which the ring's tap buffers and d2s lead the copy path's, so the model's phase is the one that the transistors' d2s outputs carry. The lock bench extracts every parameter from block runs of the corner's own netlist at the trimmed code, in the same command, and then runs the transistors' lock search on the model.
 
 Modules
 -------
@@ -20,14 +20,20 @@ Modules
      - i = current tanh(transconductance V(inp, inn) / current), through one pole at bandwidth and gated by inj_en against vdd / 2. V(injp, injn) is i at 1 V per mA.
    * - ring_model
      - injp, injn, tune, outp, outn
-     - theta = 2 pi reference t + phi, d phi / dt = 2 pi (V(tune) + push - reference), and push is h(theta) i / (2 pi), in MHz, through one pole at 20 MHz. h(theta) = -isf1 sin(theta - isf1_phase) - isf3 sin(3 theta - isf3_phase) in rad/C. V(outp, outn) = amplitude cos(theta).
+     - theta = 2 pi reference t + phi and d phi / dt = 2 pi (f - reference). push is h(theta) i / (2 pi), in MHz, through one pole at average, with h(theta) = -isf1 sin(theta - isf1_phase) - isf3 sin(3 theta - isf3_phase) in rad/C. Stage 1 supplies the loop phase psi = asin(k push), k = (stages / 2) sin(2 pi / stages) / V(tune), and the ring runs at f = V(tune) tan(pi / stages + psi / stages) / tan(pi / stages). V(outp, outn) = amplitude cos(theta).
    * - copy_model
      - injp, injn, outp, outn
      - V(outp, outn) = i resistance / (1 + s resistance capacitance), the injected current alone on a ring-stage load.
 
 The injected current i is the current that a source from the ring's first negative node to its first positive node would carry to the same effect, (sink at outn minus sink at outp) / 2 of the injection pair. V(tune) is the free-running frequency in MHz. phi is held as its cosine and sine on a unit circle with a restoring term, against a carrier at reference, so no state grows without bound in a 2 ms record. The operating point starts phi at zero, because OpenVAF's analysis("static") and the initial condition of idt did not hold in ngspice's transient operating point.
 
-Over one carrier period, with i = I1 cos(w t) and theta = w t + psi, the push averages to -(isf1 I1 / 2) sin(psi - isf1_phase), so d psi / dt = w0 - w - wL sin(psi - isf1_phase). This is Adler's equation with a one-sided lock range wL = isf1 I1 / 2, and the ring locks arcsin((w - w0) / wL) - isf1_phase behind the injected current. The third harmonic adds a smaller term with a square-wave injection. The push passes one pole at 20 MHz before it moves the phase, which leaves the average unchanged and cuts its ripple at twice the carrier by 3.6 to 7 times for tones from 35 to 70 MHz (Design failures, Model lock range pulled down by the carrier ripple).
+Over one carrier period, with i = I1 cos(w t) and theta = w t + phi, the push averages to -(isf1 I1 / 2) sin(phi - isf1_phase). For a weak injection psi is k times that push, f - f0 is the push itself, and the model is Adler's equation with a one-sided lock range wL = isf1 I1 / 2. The third harmonic adds a smaller term with a square-wave injection.
+
+Two terms make the lock range asymmetric, as the transistors' is. Each of the ring's equal stages lags by atan(f / fp), and the ring runs free where they lag pi in all, so fp = f0 / tan(pi / stages) and the injection must make up the loop phase stages (atan(f / fp) - pi / stages). That deficit grows more slowly above f0 than below, so the same push reaches further up. The stage-1 node follows the sum of the stage's own current and the injected one, and the injected current turns it by asin(r sin gamma) for a current ratio r at the angle gamma, not by r sin gamma. The sensitivity's projection is that r sin gamma, so asin of it is the loop phase, which reaches about 7% further at the edges for the r near 0.59 of the ring at tt. Neither term has a parameter: stages is the ring's count of four, and f0 is the trimmed free-running frequency.
+
+A scratch open chain of the ring's four stages, stage 1 driven by a 130 mV differential sine and stage 4 loaded by a fifth stage, at tt and code 13, gave a total lag of 125.8, 156.4, 181.6, 203.1 and 228.2 deg at 30, 40, 49.85, 60 and 75 MHz. Four equal single-pole stages with fp at 50.65 MHz fit all ten frequencies from 30 to 75 MHz within 0.7 deg (0.4 deg rms), and at 49.85 MHz each stage lagged 44.6 to 45.9 deg. That deck opens the ring, so it is not one of the bench's block runs, and fp is set by the law above. A static imbalance of the injection pair, the limiter's inputs held apart, lowered the free-running frequency from 49.85 to 47.36 MHz at full switching, the wrong sign for the transistors' wider upper side, so that term was not taken.
+
+The push passes one pole at average before it moves the phase. The injected current reaches the phase through stage 1's node, whose pole is fp, so average is fp. That leaves the average push unchanged and cuts its ripple at twice the carrier (Design failures, Model lock range pulled down by the carrier ripple). The 20 MHz pole of the landed model had been chosen from a table scored against the transistors' smaller side, so it was dropped.
 
 Parameters
 ----------
