@@ -175,8 +175,8 @@ cases were found.
 
 The signed-off receiver was rerun whole in a clean clone, and its netlists, benches, layout script, model and run
 folders were read again, with two operating-point decks at ss_cold. Six of the faults found are repaired here on the
-schematic and in the preamplifier's layout. DR21 (the model's two lock edges) and DR24 (the time of CI) are taken up
-with the model.
+schematic and in the preamplifier's layout, and DR21 (the model's two lock edges) and DR24 (the time of CI) with the
+model and the benches.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,27 @@ with the model.
      - The detector lists pfd as the leaf and includes edge_pair as a parent, as ring and copy_path are.
      - a subcircuit defined twice now fails the bench (tests/test_spice.py on tests/cases/subckt_twice.sp), so every
        receiver run in CI checks it.
+   * - DR21
+     - The model's agreement row compared smaller sides that were different edges: at tt the transistors' lower and
+       upper edges were 14.38 and 20.23 MHz from f0 and the model's 15.16 and 14.38 MHz, each edge off by up to 29%,
+       the phase between the paths at f0 of the wrong sign and the Adler angles 41 and -29 deg against 27 and -40 deg.
+       The push's pole had been chosen from a table scored against the transistors' smaller side.
+     - serious
+     - The ring model takes the loop phase that stage 1 supplies as the asin of the sensitivity's projection and maps
+       it on four stages that each lag atan(f / fp), fp being where they lag pi / 4 at f0, so the same injection
+       reaches further up than down. The push is averaged through that stage pole, and the model's block runs
+       measure the delay by which the ring's tap buffers and d2s lead the copy path's, which moves the copy output
+       (Design failures, Model's lock edges from the wrong law).
+     - the lock bench prints both edges, the angles at 60 and 40 MHz and the phase at f0 for the model and the
+       transistors, and the project's own rows model_upper_edge and model_lower_edge (each edge within 15%) and
+       model_angle_60 and model_angle_40 (each angle within 5 deg) judge them at every corner, beside
+       model_lock_range. CI_DR21
+   * - DR24
+     - CI took 41 to 48 min on clean clones against the 30 min aimed at, 17 to 20 of them in the faults, because the
+       injection-tail fault reran the lock bench at three corners.
+     - moderate
+     - The injection-tail fault is caught by the injection bench's injection_strength row, which reads the model's
+       block runs without the transistors' lock search. The transistor benches trim in six 0.3 us windows from
+       0.4 us after the operating point, where seven 0.5 us windows from 1 us had held a window that the search
+       never uses and 0.6 us of start-up after the ring already ran, and time seven periods a window.
+     - .ci/run prints its time in seconds, and the CPU table of the README is measured in the same run. CI_DR24

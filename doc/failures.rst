@@ -310,3 +310,33 @@ The comparator's input pair, w=20 l=0.35 at the filter outputs, switched with th
 A static pre-amplifier now stands between the filter and the latch: a PMOS pair on a resistor tail with resistor loads and a capacitor on each output, whose outputs gate the latch's pair. The filter sees one fixed gate load, and the latch's kick falls on the pre-amplifier's outputs. The first version, a w=4 l=1 pair with its bodies at its tail and 30 fF outputs, gave 0 errors and a kick of 11.5, 8.0 and 18.7 mV at tt, ss_cold and ff_hot in the receiver (runs build/chk/rx_tt, rx_ss_cold and rx_ff_hot), but a staircase deck on the comparator alone, fp - fn stepped 1 mV a clock period over 40 mismatch seeds, gave an offset of 7.3 mV sigma at tt against 4.0 mV for the bare latch, 3 sigma above the 15 mV of the decision budget. At ff_hot with fp and fn near 50 mV, where the filter's low side rests, its pair left saturation (gain 0.77) and the offset was 14.6 mV sigma. The pair is now w=16 l=1 with its bodies at vdd, whose body effect lifts the tail so that the pair stays saturated down to fp = fn = 0 at ff_hot (gain 3.5 there, 3.2 to 5 over the corners from 0 to 0.3 V), and the output capacitors are about 60 fF. The same staircase deck gave 4.1 mV sigma at tt and at ff_hot near 50 mV, and the scratch kick deck 6.9 mV at ff_hot. The pair's gate load at fp is about 29 fF at tt, beside 13 fF for the bare latch in reset. In the CI run of commit 007568a the receiver gave 0 errors at every corner and sample, a kick of 13.3, 10.9 and 15.3 mV at tt, ss_cold and ff_hot (12.4 to 13.9 mV over the five mismatch samples). A look at the frame of the tt run, resampled at 1 ns, showed that figure to hold the filter's carrier ripple and the step of the supply ripple, whose edge lands 0.5 ns ahead of each clk edge, besides the kick; the same receiver without ripple (rx_1mv) gave 8.9, 8.5 and 13.8 mV, and decision margins of 114, 81 and 171 mV (90 to 125 mV over the samples).
 
 A first run of the staircase deck at a 0.5 ns print step showed the trip 5 mV apart in the rising and the falling staircase, which looked like memory; at 0.1 ns both trips were 0 mV, so the step was the simulator's and not the circuit's.
+
+Model's lock edges from the wrong law
+-------------------------------------
+
+The landed model pushed the ring's frequency by the impulse sensitivity's projection of the injected current, as Adler's equation does, so its lower and upper lock edges lay nearly symmetric about f0 (14.77 and 14.38 MHz from f0 at tt, CI run of commit 8fc7da3) while the transistors' were 13.98 and 20.23 MHz. Two block runs at tt and code 13 looked for the cause. With the limiter's inputs held apart, a static imbalance of the injection pair lowered the free-running frequency from 49.85 to 47.36 MHz at full switching, so a load-current term would narrow the upper side, the wrong way. An open chain of the four ring stages, driven by a 130 mV sine at 30 to 75 MHz, lagged as four equal single-pole stages with their pole at 50.65 MHz, within 0.7 deg at every frequency. The injection must make up that lag's excess, which grows more slowly above f0 than below. A scratch model with that law and the same push gave 12.81 and 16.72 MHz, 17% short on the upper edge, because a push taken as a frequency keeps growing with the injected current while the phase that a current adds to the stage's own saturates at asin of their ratio. The model now takes the loop phase as asin of the projection and maps it on the stage lag, which gave 14.38 and 18.28 MHz at tt (Model, Agreement).
+
+Model operating point at zero tune
+----------------------------------
+
+The first ring_model with the stage lag divided by V(tune) to scale the loop phase. ngspice's source stepping starts the operating point with every source at zero, so the division failed and the transient had no operating point ("timestep too small" at the initial point). The divisor is held at 1 MHz or more.
+
+Copy path's delay read before its couplings settled
+---------------------------------------------------
+
+The delay from the copy node to its d2s output was first read 50 ns after the drive began, over 60 ns. At ss_cold and ff_hot the window held only two copy-node edges and the block run failed, and at tt it read a paths' difference of -8.3 deg where 0.15 us of settling and 0.15 us of window give -4.9 deg, because the copy path's coupling capacitors were still moving its crossings. The drive now settles 0.15 us and is read over 0.15 us.
+
+Trim windows counted as five
+----------------------------
+
+The trim's six windows first were five, from the argument that the nearer-of-two step always finds code c + 1 among the trials. tests/test_trim.py over all 32 target codes found two exceptions: where every trial is refused, the search ends at code 0, which was never a trial, and times it in a sixth window. Six windows are kept, so a ring that trims to code 0 or 1 still ends inside the bench's schedule.
+
+Injection bench without the receiver's wire loads
+-------------------------------------------------
+
+The injection bench's first deck left out the receiver's estimated wire capacitors on the preamplifier and limiter outputs and on the taps, and read 168.6 mV at the injection pair's gates at tt, against 165.7 mV with them. Those capacitors are now read from the receiver's netlist by the benches that stand in for it (injection, lock and the model's ring deck), so a change there reaches them all. The lock bench had driven a lighter limiter output than the receiver since its first version.
+
+Signal at the injection pair below its budget
+---------------------------------------------
+
+The injection bench gave 165.7, 163.9 and 181.7 mV as the least peak at the injection pair's gates for 1 mV tones at tt, ss_cold and ff_hot, against the 200 mV budget of the architecture, each at 60 MHz, where the preamplifier gives the limiter only 53, 59 and 42 mV. The budget was read before in a scratch deck on the first-cut limiter, which gave 277 mV at tt from 80 mV. The pair still switches fully, with 11.1 to 11.5 uA of current fundamental against 11.5 uA at full switching, and the lock rows hold. The limiter has not been changed, and injection_level stands in signoff/pending.

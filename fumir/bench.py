@@ -21,10 +21,12 @@ ELECTRODE_RESISTANCE = "100"
 ELECTRODE_CAPACITANCE = "10p"
 PAD_CAPACITANCE = "1p"
 # the ring oscillates at full swing within 0.3 us of the operating point at every corner
-START_UP = 0.5e-6
-# the window holds the settling time and the ten periods that are timed, down to 40 MHz
-TRIM_WINDOW = 0.4e-6
-TRIM_SETTLE = 0.15e-6
+START_UP = 0.4e-6
+# the window holds the settling time and the seven periods that are timed, down to 40 MHz; the replica
+# loop settles a code step in a few tens of ns
+TRIM_WINDOW = 0.3e-6
+TRIM_SETTLE = 0.1e-6
+TRIM_PERIODS = 7
 # the search measures five codes, and code 0 as a sixth when it refuses every trial
 TRIM_WINDOWS = 6
 TRIM_END = START_UP + TRIM_WINDOWS * TRIM_WINDOW
@@ -177,7 +179,7 @@ def search_trim(session, vdd, clock_node, log=print, saves=()):
         session.stop_at(begin + TRIM_WINDOW)
         session.command("resume")
         frequency = timing.frequency(session.vector("time"), session.vector(clock_node), vdd / 2,
-                                     periods=10, start=begin + TRIM_SETTLE)
+                                     periods=TRIM_PERIODS, start=begin + TRIM_SETTLE)
         windows.append((code, frequency))
         log(f"trim window: code {code} {frequency / 1e6:.3f} MHz")
         return frequency

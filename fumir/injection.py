@@ -155,7 +155,8 @@ def run():
     report("transistor_seconds", transistor_seconds)
 
     # the model's injection strength, from its own block runs at the trimmed code
-    parameters, model_figures = model.extract(session, env, result.code, f0)
+    # the paths' delays are left out, because the injection strength does not use them
+    parameters, model_figures = model.extract(session, env, result.code, f0, paths=False)
     for name, value in model_figures.items():
         report(name, value)
     drive, current = injected_current(parameters, f0, model.LEVEL)

@@ -39,7 +39,7 @@ LEVEL = 2e-3
 PATH_SETTLE = 0.15e-6
 PATH_WINDOW = 0.15e-6
 
-RING_WIRED_NETS = ("inj_p", "inj_n", "tapp", "tapn", "copyp", "copyn", "ref", "fb", "copy_aux")
+PATH_WIRED_NETS = ("tapp", "tapn", "copyp", "copyn", "ref", "fb", "copy_aux")
 
 # ring stages, each lagging pi / stages at the free-running frequency
 RING_STAGES = 4
@@ -315,8 +315,9 @@ def measure_preamp(session, env, code):
     return preamp
 
 
-def ring_deck(env, code):
+def ring_deck(env, code, paths=True):
     middle = env.vdd / 2
+    loads = d2s_loads() if paths else ""
     return f"""* fumir ring, copy node and injection pair for the model
 {env.includes(("ring", "copy_path"))}
 
@@ -350,6 +351,18 @@ vsense_p hold pair_p dc 0
 vsense_n hold pair_n dc 0
 xpair driven_p driven_n pair_p pair_n vbn 0 inj_pair
 
+* estimated wire load, as in fumir_rx, the limiter's on the driven one
+{wire_estimates(("inj_p", "inj_n"), names={"inj_p": "driven_p", "inj_n": "driven_n"})}
+{loads}
+.save v(xring.s1p) v(xring.s1n) v(xcopy.cp) v(xcopy.cn) v(phase) i(vsense_p) i(vsense_n)
+.tran 0.05n 1m 0 0.1n
+.end
+"""
+
+
+def d2s_loads():
+    """Both d2s with their loads and wire estimates, as in the receiver, for the paths' delays."""
+    return f"""
 * both d2s with their loads, as in the receiver
 xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
 xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd 0 d2s
@@ -357,13 +370,8 @@ xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
 xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
-
-* estimated wire load, as in fumir_rx, the limiter's on the driven one
-{wire_estimates(RING_WIRED_NETS, names={"inj_p": "driven_p", "inj_n": "driven_n"})}
-
-.save v(xring.s1p) v(xring.s1n) v(xcopy.cp) v(xcopy.cn) v(phase) i(vsense_p) i(vsense_n) v(fb) v(ref)
-.tran 0.05n 1m 0 0.1n
-.end
+{wire_estimates(PATH_WIRED_NETS)}
+.save v(fb) v(ref)
 """
 
 
@@ -506,17 +514,20 @@ def measure_injector(session, drives, log=print):
     return fit_injector(frequency, amplitude, fundamentals)
 
 
-def extract(session, env, code, tune, log=print):
-    """Every model parameter from block runs of this corner's netlist at trim code `code`."""
+def extract(session, env, code, tune, log=print, paths=True):
+    """Every model parameter from block runs of this corner's netlist at trim code `code`.
+
+    Without paths the ring deck has no d2s, and the paths' delay difference is neither measured nor set.
+    """
     started = clock.time()
     preamp = measure_preamp(session, env, code)
 
     path = env.folder / "model_ring.sp"
-    path.write_text(ring_deck(env, code))
+    path.write_text(ring_deck(env, code, paths))
     session.source(path)
     copy = measure_copy_node(session)
     ring, spread, ring_frequency = measure_isf(session, log)
-    ring_delay = ring_path_delay(session, env.vdd)
+    ring_delay = ring_path_delay(session, env.vdd) if paths else 0.0
 
     def at_limiter(frequency, level=LEVEL):
         return level * abs(preamp_response(frequency, preamp["gain"], preamp["highpass"], preamp["pole1"],
@@ -526,7 +537,7 @@ def extract(session, env, code, tune, log=print):
     drives += [(tune + offset, at_limiter(tune + offset)) for offset in DRIVE_OFFSETS]
     injector = measure_injector(session, drives, log)
     injector["vdd"] = env.vdd
-    copy_delay = copy_path_delay(session, tune, at_limiter(tune), env.vdd)
+    copy_delay = copy_path_delay(session, tune, at_limiter(tune), env.vdd) if paths else 0.0
 
     ring["reference"] = tune / 1e6
     ring["stages"] = RING_STAGES
@@ -536,6 +547,9 @@ def extract(session, env, code, tune, log=print):
     parameters = Parameters(preamp, injector, ring, copy, tune, ring_delay - copy_delay)
     parameters.save(env.folder / "model_parameters.json")
     figures = parameters.figures()
+    if not paths:
+        for name in ("model_path_delay_ns", "model_path_offset_deg"):
+            del figures[name]
     figures["model_isf_spread_pct"] = 100 * spread
     figures["model_ring_kick_mhz"] = ring_frequency / 1e6
     figures["model_block_seconds"] = clock.time() - started

@@ -27,7 +27,7 @@ module ring_model(injp, injn, tune, outp, outn);
     localparam real amps_per_volt = 1e-3;
     localparam real restore = 1e8;
 
-    real carrier, theta, radius, quadrature, slope, loop, frequency, rate, running;
+    real carrier, theta, radius, quadrature, slope, projection, loop, frequency, rate, running;
 
     analog begin
         carrier = `M_TWO_PI * 1e6 * reference * $abstime;
@@ -46,7 +46,11 @@ module ring_model(injp, injn, tune, outp, outn);
         // frequency whose stage lag meets it
         // tune is held off zero, where source stepping starts the operating point
         slope = stages / 2 * sin(`M_TWO_PI / stages) / max(V(tune), 1);
-        loop = asin(min(max(slope * V(push), -1), 1));
+        // the projection is held smoothly below 0.98, so a ring trimmed far off, as in a faulty search,
+        // keeps a finite slope instead of asin's at 1
+        projection = slope * V(push);
+        projection = projection / pow(1 + pow(projection * projection / (0.98 * 0.98), 8), 1.0 / 16);
+        loop = asin(projection);
         frequency = V(tune) * tan(`M_PI / stages + loop / stages) / tan(`M_PI / stages);
         rate = `M_TWO_PI * 1e6 * (frequency - reference);
 

@@ -84,6 +84,15 @@ The first command draws the preamplifier and runs the receiver at 1 mV and tt (t
 
 The project needs ngspice with its shared library and its d_cosim bridge to Icarus (ivlng), Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, this machine's sign-off command. `signoff run signoff/fumir.toml` simulates every bench at every corner and judges each figure against the specification's limits, `signoff run signoff/preamp.toml` checks the drawn preamplifier (DRC, LVS, C-only extraction and its gain), and `signoff run signoff/startup_crossing.toml` runs the start-up bench at the crossing where the ring once failed to start (ss, 1.62 V, 0 C, low passives). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
+Each configuration plants its faults in a copy of the project and must see the row or check named below fail. Each fault aims at a short bench, because signoff reruns the row at every corner.
+
+| Fault | Slip | Configuration | Caught by |
+|---|---|---|---|
+| tests/faults/cmfb_gain_slip.patch | the common-mode amplifier's degeneration resistor drawn ten times wide | signoff/fumir.toml | row pm_cmfb2 (loops, an AC deck) |
+| tests/faults/inj_tail_half.patch | the injection pair's tail drawn at half its width | signoff/fumir.toml | row injection_strength (injection bench) |
+| tests/faults/sar_compare_slip.patch | the successive approximation keeping a bit on the wrong comparison | signoff/fumir.toml | row logic_bench (trim_logic) |
+| tests/faults/pair_gate_slip.patch | both devices of each preamplifier input pair drawn on one gate net, with a `make layout` step | signoff/preamp.toml | check lvs |
+
 | Target | What it runs |
 |---|---|
 | `make layout` | draws the preamplifier from layout/preamp.tcl into build/layout/preamp.gds |
@@ -125,7 +134,7 @@ The preamplifier with both common-mode loops, cm_ref, the coupling capacitors an
 
 ## Trim
 
-The benches trim as the on-chip search will: successive approximation from code 16, MSB first, then the nearer of c and c + 1. The first window opens 0.5 us after the operating point, each lasts 0.4 us, and the last ten ring periods of a window, after at least 0.15 us, are timed from interpolated crossings of ring_clk. The search measures five codes, and code 0 as a sixth where every trial is refused, so injection rises six windows after the first, at 2.9 us. Codes are applied with `alter` on the pin sources inside the one transient, so the mismatch sample is kept. The bench fails on a residual over 0.7 MHz or on a code pinned at 0 or 31.
+The benches trim as the on-chip search will: successive approximation from code 16, MSB first, then the nearer of c and c + 1. The first window opens 0.4 us after the operating point, each lasts 0.3 us, and the last seven ring periods of a window, after at least 0.1 us, are timed from interpolated crossings of ring_clk. The search measures five codes, and code 0 as a sixth where every trial is refused, so injection rises six windows after the first, at 2.2 us. Codes are applied with `alter` on the pin sources inside the one transient, so the mismatch sample is kept. The bench fails on a residual over 0.7 MHz or on a code pinned at 0 or 31.
 
 The ring runs with a stage gain at code 0 of 2.0 at tt and 1.7 at the coldest, slowest crossing (operating points of the start-up deck), close to its small-signal limit, so its frequency follows the conductance of its loads, which falls when hot. The vbp-gated half of each load is as wide as its diode, because at twice that width the gain at code 0 fell to 1.46 at ss, 1.62 V, 0 C with low passives and the ring did not start there. The tail current therefore comes from a reference that rises with temperature, with the poly and MIM corner and at the fast corner, and each code is 2.2% of the tail current at code 16 at every corner.
 
