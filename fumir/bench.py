@@ -27,9 +27,12 @@ START_UP = 0.4e-6
 TRIM_WINDOW = 0.3e-6
 TRIM_SETTLE = 0.1e-6
 TRIM_PERIODS = 7
-# the search measures five codes, and code 0 as a sixth when it refuses every trial
+# the search measures five codes, and code 0 as a sixth when it refuses every trial; the benches are
+# scheduled for five, and a sixth runs into the unscored preamble or the first step
 TRIM_WINDOWS = 6
-TRIM_END = START_UP + TRIM_WINDOWS * TRIM_WINDOW
+TRIM_END = START_UP + 5 * TRIM_WINDOW
+# KLU for the transient and AC decks; .noise needs the default solver
+SOLVER = ".options klu"
 FIRST_CODE = 16
 
 
@@ -119,6 +122,11 @@ class PinDriver:
         self.session.command(f"alter @v{self.name}[pwl] = [ {values} ]")
 
 
+def injection_on(session, vdd):
+    """Raise inj_en at TRIM_END, or at once where the trim took a sixth window."""
+    PinDriver(session, "inj_en", 0.0).set(max(session.now(), TRIM_END), vdd)
+
+
 def ac_electrode():
     """The electrode network of electrode() driven by a 1 V differential AC source, for AC and .noise runs."""
     return f"""vsp sp 0 dc 0 ac 0.5
@@ -162,7 +170,8 @@ def calibrate(session, env, frequencies=(20e6, 80e6, 61)):
 
 
 def search_trim(session, vdd, clock_node, log=print, saves=()):
-    """Run from START_UP, one window a code, the ring free-running; returns the trim result at TRIM_END at the latest.
+    """Run from START_UP, one window a code, the ring free-running; returns the trim result after five windows, or
+    six where the search refuses every trial.
 
     saves are issued as save commands just before the run, after the stop list is cleared, because delete all
     also drops every save.
@@ -207,7 +216,7 @@ def trim_then_run(session, path, vdd, stop):
     session.source(path)
     started = wallclock.time()
     result, windows = search_trim(session, vdd, "v(ring_clk)")
-    PinDriver(session, "inj_en", 0.0).set(TRIM_END, vdd)
+    injection_on(session, vdd)
     session.command("delete all")
     session.command("resume")
     elapsed = wallclock.time() - started

@@ -14,7 +14,7 @@ Run by signoff as a command bench.
 import numpy as np
 
 from . import bench, netlist, timing
-from .bench import BenchError, Environment, PinDriver, pin, report, search_trim, trim_pins
+from .bench import SOLVER, BenchError, Environment, PinDriver, pin, report, search_trim, trim_pins
 from .spice import Session
 
 ROOT_CELLS = ("ring", "copy_path")
@@ -153,6 +153,7 @@ xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
 xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 
+{SOLVER}
 .tran 0.1n 20u 0 0.25n
 .end
 """

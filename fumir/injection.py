@@ -4,8 +4,8 @@ import time as clock
 import numpy as np
 
 from . import bench, model
-from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, pin, report, search_trim,
-                    trim_pins)
+from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, electrode, injection_on, pin, report,
+                    search_trim, trim_pins)
 from .locking import HORIZON, Tone
 from .spice import Session
 
@@ -58,6 +58,7 @@ xpair inj_p inj_n pair_p pair_n vbi 0 inj_pair
 {bench.wire_estimates(WIRED_NETS)}
 
 .save v(ring_clk) v(pre_p) v(pre_n) v(inj_p) v(inj_n) v(phase) i(vsense_p) i(vsense_n)
+{SOLVER}
 .tran 0.1n {HORIZON:g} 0 0.25n
 .end
 """
@@ -133,7 +134,7 @@ def run():
     tone.set(0.0, TONES[0], LEVEL)
 
     result, windows = search_trim(session, env.vdd, "v(ring_clk)")
-    PinDriver(session, "inj_en", 0.0).set(TRIM_END, env.vdd)
+    injection_on(session, env.vdd)
     f0 = result.frequency
     figures = {}
     for frequency in TONES:

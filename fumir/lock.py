@@ -8,8 +8,8 @@ step while the carrier phase stays continuous.
 import time as clock
 
 from . import bench, model
-from .bench import (TRIM_END, BenchError, Environment, PinDriver, calibrate, electrode, pin, report, search_trim,
-                    trim_pins)
+from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, electrode, injection_on, pin, report,
+                    search_trim, trim_pins)
 from .locking import HORIZON, Steps, Tone, smaller_side
 from .spice import Session
 
@@ -53,6 +53,7 @@ xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
 {bench.wire_estimates(WIRED_NETS)}
 
 .save v(ring_clk) v(fb) v(ref)
+{SOLVER}
 .tran 0.1n {HORIZON:g} 0 0.25n
 .end
 """
@@ -122,8 +123,8 @@ def run():
     started = clock.time()
 
     result, windows = search_trim(session, env.vdd, "v(ring_clk)")
-    PinDriver(session, "inj_en", 0.0).set(TRIM_END, env.vdd)
-    session.stop_at(TRIM_END + 0.2e-6)
+    injection_on(session, env.vdd)
+    session.stop_at(max(session.now(), TRIM_END) + 0.2e-6)
     session.command("resume")
     f0 = result.frequency
     bench = Steps(session, tone, transistor_signals, env.vdd / 2)

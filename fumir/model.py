@@ -7,7 +7,7 @@ import time as clock
 import numpy as np
 
 from . import locking, timing
-from .bench import (ELECTRODE_RESISTANCE, ROOT, BenchError, PinDriver, ac_electrode, wire_estimates,
+from .bench import (ELECTRODE_RESISTANCE, ROOT, SOLVER, BenchError, PinDriver, ac_electrode, wire_estimates,
                     electrode, pin, trim_pins)
 
 MODELS = ("preamp", "injector", "ring", "copy")
@@ -355,6 +355,7 @@ xpair driven_p driven_n pair_p pair_n vbn 0 inj_pair
 {wire_estimates(("inj_p", "inj_n"), names={"inj_p": "driven_p", "inj_n": "driven_n"})}
 {loads}
 .save v(xring.s1p) v(xring.s1n) v(xcopy.cp) v(xcopy.cn) v(phase) i(vsense_p) i(vsense_n)
+{SOLVER}
 .tran 0.05n 1m 0 0.1n
 .end
 """

@@ -8,7 +8,7 @@ through a 0 V source, so that every block's current is read on its own.
 import numpy as np
 
 from . import bench, source
-from .bench import (TRIM_END, BenchError, Environment, calibrate, clock as clock_source, electrode, pin, report,
+from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, clock as clock_source, electrode, pin, report,
                     trim_pins, trim_then_run)
 from .spice import Session
 
@@ -70,6 +70,7 @@ cw15 dn_fall 0 5f
 cw13 copy_aux 0 5f
 
 .save v(ring_clk) v(data) {" ".join(f"i(v{block})" for block in BLOCKS)} i(vref)
+{SOLVER}
 .tran 0.1n {stop:.6e} 0 {MAX_STEP:g}
 .end
 """

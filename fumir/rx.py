@@ -8,7 +8,7 @@ import argparse
 import numpy as np
 
 from . import prbs, scoring, source, timing
-from .bench import (TRIM_END, BenchError, Environment, calibrate, clock as clock_source, electrode, fail,
+from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, clock as clock_source, electrode, fail,
                     pin, report, supply, trim_pins, trim_then_run)
 from .spice import Session, SpiceError
 
@@ -72,6 +72,7 @@ xload_data data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
 xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 
 .save v(data) v(clk) v(ring_clk) v(inp) v(inn) v(xrx.fp) v(xrx.fn) v(xrx.ref) v(xrx.fb) i(vsupply)
+{SOLVER}
 .tran 0.1n {stop:.6e} 0 {MAX_STEP:g}
 .end
 """

@@ -6,7 +6,7 @@ Run by signoff as a command bench.
 import numpy as np
 
 from . import bench, settle
-from .bench import BenchError, Environment, electrode, pin, report, trim_pins
+from .bench import SOLVER, BenchError, Environment, electrode, pin, report, trim_pins
 from .spice import Session
 
 RAMP = 100e-9
@@ -42,6 +42,7 @@ xload_data data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
 xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 
 .save v(ring_clk) {" ".join(LOOP_NODES + CM_NODES + (VCM_NODE,))}
+{SOLVER}
 {analysis}
 .end
 """

@@ -27,7 +27,7 @@ module ring_model(injp, injn, tune, outp, outn);
     localparam real amps_per_volt = 1e-3;
     localparam real restore = 1e8;
 
-    real carrier, theta, radius, quadrature, slope, projection, loop, frequency, rate, running;
+    real carrier, theta, radius, quadrature, slope, projection, held, loop, frequency, rate, running;
 
     analog begin
         carrier = `M_TWO_PI * 1e6 * reference * $abstime;
@@ -42,14 +42,20 @@ module ring_model(injp, injn, tune, outp, outn);
         I(push) <+ V(push) - quadrature * amps_per_volt * V(injp, injn) / (`M_TWO_PI * 1e6)
             + ddt(V(push)) / (`M_TWO_PI * 1e6 * average);
 
-        // loop phase per MHz at the free-running frequency, the phase that stage 1 supplies, and the
-        // frequency whose stage lag meets it
-        // tune is held off zero, where source stepping starts the operating point
+        // loop phase per MHz at the free-running frequency, with tune held off zero, where source stepping
+        // starts the operating point
         slope = stages / 2 * sin(`M_TWO_PI / stages) / max(V(tune), 1);
-        // the projection is held smoothly below 0.98, so a ring trimmed far off, as in a faulty search,
-        // keeps a finite slope instead of asin's at 1
+
+        // the projection held smoothly below 0.98 as x / (1 + (x / 0.98)^16)^(1/16), so a ring trimmed far
+        // off, as by a faulty search, keeps a finite slope; products and square roots cost far less than pow
         projection = slope * V(push);
-        projection = projection / pow(1 + pow(projection * projection / (0.98 * 0.98), 8), 1.0 / 16);
+        held = projection * projection / (0.98 * 0.98);
+        held = held * held;
+        held = held * held;
+        held = held * held;
+        projection = projection / sqrt(sqrt(sqrt(sqrt(1 + held))));
+
+        // the loop phase that stage 1 supplies, and the frequency whose stage lag meets it
         loop = asin(projection);
         frequency = V(tune) * tan(`M_PI / stages + loop / stages) / tan(`M_PI / stages);
         rate = `M_TWO_PI * 1e6 * (frequency - reference);
