@@ -116,7 +116,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, and typ is tt. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high poly and MIM values, and ff_hot is ff at 1.98 V and 85 C with low ones. Every figure is from the CI run of ``.ci/run`` on a clean clone of commit 007568a (``signoff run signoff/fumir.toml``, and ``signoff run signoff/gain_crossing.toml`` for the gain at ff, 1.62 V, 85 C). The netlist column says what each figure was simulated on: the preamplifier's C-only extraction of its drawn layout with every other block as schematic with estimated wire loads, the schematic alone, or the Verilog-A model with parameters from block runs at the same corner.
+Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, and typ is tt. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high poly and MIM values, and ff_hot is ff at 1.98 V and 85 C with low ones. Every figure is from the CI run of ``.ci/run`` on a clean clone of commit a1e746c (``signoff run signoff/fumir.toml``, and ``signoff run signoff/gain_crossing.toml`` for the gain at ff, 1.62 V, 85 C). The netlist column says what each figure was simulated on: the preamplifier's C-only extraction of its drawn layout with every other block as schematic with estimated wire loads, the schematic alone, or the Verilog-A model with parameters from block runs at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -152,16 +152,16 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      - extracted preamplifier
    * - Decision margin, least of the frame
      - 2 mV peak with ripple
-     - 80.7
-     - 114.1
-     - 171.2
+     - 81.4
+     - 113.8
+     - 172.2
      - mV
      - extracted preamplifier
    * - Decision margin, least of the frame
      - 1 mV peak
      - 88.4
-     - 123.4
-     - 187.7
+     - 124.3
+     - 188.1
      - mV
      - extracted preamplifier
    * - Bit error rate, 10,000 bits of PRBS9
@@ -228,39 +228,67 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      - deg
      - schematic
    * - Free-running frequency after trim
-     - trim codes 19, 13 and 10 at ss_cold, tt and ff_hot
+     - trim codes 19, 13 and 10 at ss_cold, tt and ff_hot, 2 mV with ripple
      - 49.63
-     - 49.87
-     - 49.87
+     - 49.91
+     - 49.91
      - MHz
      - extracted preamplifier
    * - Trim residual
-     -
-     - 0.13
-     - 0.13
+     - 2 mV with ripple
+     - 0.09
+     - 0.09
      - 0.37
      - MHz
      - extracted preamplifier
    * - One-sided lock range, smaller side
      - 2 mV peak
      - 13.59
-     - 13.98
-     - 13.98
+     - 14.38
+     - 14.38
      - MHz
      - extracted preamplifier
-   * - One-sided lock range, smaller side
+   * - One-sided lock range, upper side
      - 2 mV peak
-     - 13.20
-     - 14.38
-     - 14.38
+     - 17.50
+     - 20.23
+     - 20.23
+     - MHz
+     - extracted preamplifier
+   * - One-sided lock range, lower and upper side
+     - 2 mV peak
+     - 13.20, 15.94
+     - 14.38, 18.28
+     - 14.77, 18.67
      - MHz
      - model
    * - Model against transistors, smaller side
      - 2 mV peak
      -
-     - 2.8
-     - 2.9
+     - 0.0
+     - 5.6
      - %
+     - model
+   * - Model against transistors, lower and upper edge
+     - 2 mV peak
+     -
+     - 0.0, 9.7
+     - 5.6, 9.7
+     - %
+     - model
+   * - Model against transistors, phase between the paths
+     - 60 MHz tone, 2 mV
+     - 0.1
+     - 1.7
+     - 3.3
+     - deg
+     - model
+   * - Model against transistors, phase between the paths
+     - 40 MHz tone, 2 mV; over the 5 deg of the project's row at tt and ss_cold
+     - 4.0
+     - 7.5
+     - 9.8
+     - deg
      - model
    * - One-sided lock range, smaller side
      - 1 mV peak
@@ -271,17 +299,31 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      - extracted preamplifier
    * - Phase of the ring behind the copy
      - 60 MHz tone, 2 mV
-     - 30.4
-     - 31.5
-     - 37.6
+     - 30.1
+     - 32.2
+     - 40.0
      - deg
      - extracted preamplifier
    * - Phase of the ring behind the copy
      - 40 MHz tone, 2 mV
-     - -42.0
      - -41.6
-     - -41.1
+     - -40.3
+     - -40.3
      - deg
+     - extracted preamplifier
+   * - Signal at the injection pair's gates, least peak
+     - 1 mV tones at 40 and 60 MHz; under the 200 mV budget
+     - 164.3
+     - 166.0
+     - 181.7
+     - mV
+     - extracted preamplifier
+   * - Injection pair's current, fundamental
+     - 1 mV tones at 40 and 60 MHz
+     - 11.1
+     - 11.4
+     - 11.5
+     - uA
      - extracted preamplifier
    * - Bias loops settled after the supply ramp
      - from all nodes at zero
@@ -327,7 +369,7 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      - schematic
    * - Comparator kick on fp and fn
      - within 5 ns of a clk edge, 2 mV with ripple; an upper bound, with the filter ripple and the supply step
-     - 10.9
+     - 11.1
      - 13.3
      - 15.3
      - mV
@@ -340,7 +382,7 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      - dB
      - extracted
 
-The model's lock range matches the transistors' smaller side, but not the shape of their range: the transistors' upper side is 29 to 45% wider than their lower side, and the model's is the smaller one (Model, Agreement).
+The model's lower and upper lock edges follow the transistors' within 10%, with the upper side the wider in both, and its phase between the paths at 60 MHz within 3.3 deg. At 40 MHz its phase reads 4.0 to 9.8 deg less than the transistors', over the project's 5 deg at tt and ss_cold (Model, Agreement).
 
 Power by block
 --------------
@@ -438,7 +480,7 @@ The curves are generated by fumir/curves.py (``make curves``) from the runs name
 
 .. figure:: curve_preamp_gain.png
 
-   Preamplifier gain from the pins to its output, extracted, at the three corners (preamp_ac of the CI run of commit 007568a). The band from 40 to 60 MHz is shaded.
+   Preamplifier gain from the pins to its output, extracted, at the three corners (preamp_ac of the CI run of commit a1e746c). The band from 40 to 60 MHz is shaded.
 
 .. figure:: curve_lock_range.png
 
@@ -446,7 +488,7 @@ The curves are generated by fumir/curves.py (``make curves``) from the runs name
 
 .. figure:: curve_adler.png
 
-   Phase of the ring behind the copy against the tone at 2 mV, tt: the model from f0 - 15 to f0 + 15 MHz, the transistors at seven tones (lock bench of the same run).
+   Phase of the ring behind the copy against the tone at 2 mV, tt: the model from f0 - 15 to f0 + 15 MHz, its copy moved by the paths' delay difference, and the transistors at seven tones (lock bench of the same run).
 
 .. figure:: curve_frame.png
 
@@ -454,7 +496,7 @@ The curves are generated by fumir/curves.py (``make curves``) from the runs name
 
 .. figure:: curve_error_rate.png
 
-   Bit error rate of the model over 10,000 bits against the tone at the pins, tt, with the preamplifier's input noise from .noise (``make ber-curve`` on commit 007568a, run folder build/ber_curve: 632, 125 and 24 errors at 0.3, 0.4 and 0.5 mV, none at 0.7 and 1.0 mV). Its record at 0.7 mV gave the same figures as the model_ber run of the CI run. Below 0.7 mV the model's lock range is under the 10 MHz between f0 and each tone, so its margin collapses (13.5 mV at 0.5 mV in a rerun of that level without noise on commit 1b85d8a, build/ber/checks/no_noise_0p5) and the noise makes the errors. Below 0.5 mV the injector's limiting transfer is extrapolated from drives of 0.5 mV and more. Records without an error are drawn at one error in 10,000 bits, as a bound.
+   Bit error rate of the model over 10,000 bits against the tone at the pins, tt, with the preamplifier's input noise from .noise (``make ber-curve`` on commit a1e746c, run folder build/ber_curve: 561, 76 and 4 errors at 0.3, 0.4 and 0.5 mV, none at 0.7 and 1.0 mV). Its record at 0.7 mV gave the same figures as the model_ber run of the CI run of that commit. At 0.5 mV the model's lock sides are 11.64 and 11.25 MHz below and above f0 (lock bench of the same CI run), little more than the 10 MHz between f0 and each tone, and the decision signal's spread is 28.0 mV against 19.5 mV at 0.7 mV. A record at 0.5 mV without the noise was not run on this commit. Below 0.5 mV the injector's limiting transfer is extrapolated from drives of 0.5 mV and more. Records without an error are drawn at one error in 10,000 bits, as a bound.
 
 .. figure:: preamp_layout.png
 

@@ -266,7 +266,10 @@ model and the benches.
      - the lock bench prints both edges, the angles at 60 and 40 MHz and the phase at f0 for the model and the
        transistors, and the project's own rows model_upper_edge and model_lower_edge (each edge within 15%) and
        model_angle_60 and model_angle_40 (each angle within 5 deg) judge them at every corner, beside
-       model_lock_range. CI_DR21
+       model_lock_range. In the CI run of commit a1e746c the model's
+       edges were within 9.7% (upper, tt) and 5.6% (lower, ss_cold) and its angle at 60 MHz within 3.3 deg (ff_hot),
+       while its angle at 40 MHz missed by 7.5 and 9.8 deg at tt and ss_cold (4.0 deg at ff_hot), so model_angle_40
+       stands in signoff/pending after three recorded attempts (Model, Agreement).
    * - DR24
      - CI took 41 to 48 min on clean clones against the 30 min aimed at, 17 to 20 of them in the faults, because the
        injection-tail fault reran the lock bench at three corners.
@@ -275,4 +278,6 @@ model and the benches.
        block runs without the transistors' lock search. The transistor benches trim in six 0.3 us windows from
        0.4 us after the operating point, where seven 0.5 us windows from 1 us had held a window that the search
        never uses and 0.6 us of start-up after the ring already ran, and time seven periods a window.
-     - .ci/run prints its time in seconds, and the CPU table of the README is measured in the same run. CI_DR24
+     - .ci/run prints its time in seconds, and the CPU table of the README is measured in the same run. The CI run of commit a1e746c took 29 min 6 s
+       (1746 s), 3 min 38 s of it in the faults, where the patched injection bench gave 7.08, 7.07 and 6.66 MHz of
+       injection strength at tt, ss_cold and ff_hot against 14.76, 14.95 and 13.53 MHz.

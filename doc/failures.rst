@@ -340,3 +340,13 @@ Signal at the injection pair below its budget
 ---------------------------------------------
 
 The injection bench gave 165.7, 163.9 and 181.7 mV as the least peak at the injection pair's gates for 1 mV tones at tt, ss_cold and ff_hot, against the 200 mV budget of the architecture, each at 60 MHz, where the preamplifier gives the limiter only 53, 59 and 42 mV. The budget was read before in a scratch deck on the first-cut limiter, which gave 277 mV at tt from 80 mV. The pair still switches fully, with 11.1 to 11.5 uA of current fundamental against 11.5 uA at full switching, and the lock rows hold. The limiter has not been changed, and injection_level stands in signoff/pending.
+
+Trim search's fault ended the bench instead of failing its cases
+------------------------------------------------------------------
+
+In the CI run of commit 4dd23d7 the planted successive-approximation slip was not caught: trim_logic exited with an error, so logic_bench gave no value rather than a count of failures. The run folder of the fault showed case slow_offset stopped by ngspice ("timestep too small", trouble with node outp of the ring model) after the faulty search had left the ring far from its tone, while the other cases failed as they should. There the sensitivity's projection passed 1 and was clamped with min and max, where asin's slope is infinite and the clamp has a corner. The projection is now held below 0.98 by x / (1 + (x / 0.98)^16)^(1/16), which moves it by less than 1e-5 at the 0.6 of the ring at tt, and the fault was caught in the CI runs of commits d6bfe8f and a1e746c, with 64 failing cases in the latter.
+
+CI over 30 minutes after the fault moved
+----------------------------------------
+
+With the injection-tail fault on the injection bench, CI took 1912 and 1947 s on clean clones of commits 4dd23d7 and d6bfe8f. The receiver runs set the time: eleven share eight cores, so three run after the first eight, and the stretch row's two runs start only when the start-up runs free their cores, about 1.5 minutes later. Each fault's runs also share about two cores, so the injection-tail fault's three corners ran in two turns of about 130 s. The receiver run was cut from 11.7 to 9.0 simulated us by trimming in 0.3 us windows of seven periods from 0.4 us, scheduling for the usual five windows and starting the frame 0.1 us after inj_en, the decks moved to KLU, and the injection bench's block runs left out the d2s that only the paths' delays need. CI then took 1746 s on a clean clone of commit a1e746c.

@@ -20,7 +20,7 @@ Modules
      - i = current tanh(transconductance V(inp, inn) / current), through one pole at bandwidth and gated by inj_en against vdd / 2. V(injp, injn) is i at 1 V per mA.
    * - ring_model
      - injp, injn, tune, outp, outn
-     - theta = 2 pi reference t + phi and d phi / dt = 2 pi (f - reference). push is h(theta) i / (2 pi), in MHz, through one pole at average, with h(theta) = -isf1 sin(theta - isf1_phase) - isf3 sin(3 theta - isf3_phase) in rad/C. Stage 1 supplies the loop phase psi = asin(k push), k = (stages / 2) sin(2 pi / stages) / V(tune), and the ring runs at f = V(tune) tan(pi / stages + psi / stages) / tan(pi / stages). V(outp, outn) = amplitude cos(theta).
+     - theta = 2 pi reference t + phi and d phi / dt = 2 pi (f - reference). push is h(theta) i / (2 pi), in MHz, through one pole at average, with h(theta) = -isf1 sin(theta - isf1_phase) - isf3 sin(3 theta - isf3_phase) in rad/C. Stage 1 supplies the loop phase psi = asin(k push), k = (stages / 2) sin(2 pi / stages) / V(tune), with k push held smoothly below 0.98, and the ring runs at f = V(tune) tan(pi / stages + psi / stages) / tan(pi / stages). V(outp, outn) = amplitude cos(theta).
    * - copy_model
      - injp, injn, outp, outn
      - V(outp, outn) = i resistance / (1 + s resistance capacitance), the injected current alone on a ring-stage load.
@@ -38,7 +38,7 @@ The push passes one pole at average before it moves the phase. The injected curr
 Parameters
 ----------
 
-Every parameter is an instance parameter, set on the instance line by fumir/model.py. The lock bench prints each one and writes them to model_parameters.json in its run folder. Values are from the lock bench at tt (run build/model/curves_tt, trim code 11).
+Every parameter is an instance parameter, set on the instance line by fumir/model.py, but path, which the benches apply to the copy output. The lock bench prints each one and writes them to model_parameters.json in its run folder. Values are from the lock bench at tt in the CI run of commit a1e746c (trim code 13).
 
 .. list-table::
    :header-rows: 1
@@ -48,69 +48,109 @@ Every parameter is an instance parameter, set on the instance line by fumir/mode
      - tt
    * - preamp gain, highpass, pole1, pole2
      - AC of the extracted preamplifier from the pins, behind the electrode network and loaded by the limiter, fitted on log magnitude and phase from 2 to 400 MHz
-     - 41.6 dB, 1.28, 30.1 and 93.0 MHz, within 0.31 dB and 1.4 deg of the AC run from 20 to 100 MHz
+     - 42.6 dB, 1.32, 36.4 and 83.7 MHz
    * - supply_gain
      - AC from vdd to the differential output in the same deck, at 50 MHz through the fitted shape
-     - -0.0065
+     - -0.0103
    * - input_resistance, input_capacitance, input_bias
      - pin current over pin voltage in the first AC run, averaged from 20 to 100 MHz, and the operating point
-     - 14.8 kohm, 1.40 pF, 0.96 V
+     - 14.4 kohm, 1.64 pF, 0.96 V
    * - injector current, transconductance, bandwidth
-     - transient of a limiter driving two injection pairs, one with its drains held at the copy node's level through current probes. The fundamental of the differential current is taken at 0.25 to 4 times the 2 mV tone at the limiter input at f0, and at the 2 mV tone at f0 - 15 and f0 + 20 MHz
-     - 8.67 uA (11.0 uA fundamental when switched), 0.333 mS, 325 MHz
+     - transient of a limiter driving the copy path and an injection pair whose drains are held at the copy node's level through current probes, in the ring's place. The fundamental of the differential current is taken at 0.25 to 4 times the 2 mV tone at the limiter input at f0, and at the 2 mV tone at f0 - 15 and f0 + 20 MHz
+     - 9.00 uA (11.5 uA fundamental when switched), 0.373 mS, 366 MHz
    * - isf1, isf1_phase, isf3, isf3_phase, amplitude
      - transient of the ring, trimmed, behind a quiet limiter. Charge kicks of plus and minus 2 fC into stage 1 at eight phases of the free-running carrier, each timed from the stage-1 crossings three to six periods after the kick
-     - 0.0178 rad/fC at -41.3 deg, 0.0025 rad/fC at 134.8 deg, 119 mV
+     - 0.0165 rad/fC at -40.5 deg, 0.0025 rad/fC at 135.8 deg, 126 mV
    * - copy resistance, capacitance
      - AC of a 1 A source across the copy node of the copy path, fitted from 20 to 100 MHz
-     - 9.98 kohm, 310 fF
+     - 10.18 kohm, 310 fF
    * - reference, V(tune)
      - the trimmed free-running frequency that the lock bench measures
-     - 50.157 MHz
+     - 49.911 MHz
+   * - stages, average
+     - none: the ring's four stages, and stage 1's pole at the free-running frequency, where each stage lags pi / 4
+     - 4, 49.911 MHz
+   * - path (the benches' shift of the copy output)
+     - the same ring transient before the first kick, from stage 1's rising zero crossings to the ring's d2s output, less the delay from the copy node to the copy path's d2s output with the limiter driven by the 2 mV tone at f0 for 0.15 us and read over 0.15 us
+     - -0.272 ns (-4.9 deg at f0)
 
-The block runs take about 48 s of CPU at each corner, against about 350 s for the transistor search, and the model's search about 6 s.
+The block runs took 104 to 109 s at each corner in that run, against 504 to 519 s for the transistor search, and the model's searches 34 to 40 s.
 
 Agreement
 ---------
 
-The lock bench runs the model through the transistors' search: the same calibration of the source, the step at f0, the tones at 60 and 40 MHz, and the same bisection of each lock edge at 2 and 1 mV with a 0.39 MHz step. It prints lock_range_model_mhz, lock_range_error_pct (absolute, judged at most 15 % by the model_lock_range row) and lock_range_signed_error_pct.
-
-After these, and so without changing them, the bench steps the transistors to f0 plus and minus 4 and 8 MHz at 2 mV (lag_above_4mhz_deg and the like), runs the model's search at 0.5, 0.7, 1.5, 3 and 4 mV, and steps the model from f0 - 15 to f0 + 15 MHz in 1 MHz steps. It writes lock_curves.csv (each level's sides and smaller side, model and transistors) and adler.csv (the phase between ring and copy against the tone, for both) into its run folder.
+The lock bench runs the model through the transistors' search: the same calibration of the source, the step at f0, the tones at 60 and 40 MHz, and the same bisection of each lock edge at 2 and 1 mV with a 0.39 MHz step. It prints each edge and the phase between the paths at 60 MHz, at 40 MHz and at f0 for both circuits. The project's own rows hold each edge within 15% (model_upper_edge and model_lower_edge) and each angle within 5 deg (model_angle_60 and model_angle_40) at every corner, and model_lock_range holds the smaller sides within 15%. In the CI run of commit a1e746c:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Transistors, lower and upper side
-     - Model, lower and upper side
-     - Smaller side, error
-     - Run
+     - Transistors, lower and upper edge
+     - Model, lower and upper edge
+     - Edge errors
+     - Transistors at 60 and 40 MHz and f0
+     - Model at 60 and 40 MHz and f0
+     - Angle errors
    * - tt
      - 14.38, 20.23 MHz
-     - 15.16, 14.38 MHz
-     - 0 %
-     - build/model/curves_tt
+     - 14.38, 18.28 MHz
+     - 0.0, 9.7 %
+     - 32.2, -40.3, -10.2 deg
+     - 30.5, -32.8, -1.8 deg
+     - 1.7, 7.5 deg
    * - ss_cold
-     - 15.94, 20.23 MHz
-     - 17.11, 15.94 MHz
-     - 0 %
-     - build/model/curves_ss_cold
+     - 13.98, 20.23 MHz
+     - 14.77, 18.67 MHz
+     - 5.6, 7.7 %
+     - 30.1, -40.7, -10.7 deg
+     - 30.2, -30.8, -1.9 deg
+     - 0.1, 9.8 deg
    * - ff_hot
-     - 13.98, 17.50 MHz
-     - 13.98, 12.81 MHz
-     - -8.4 %
-     - build/model/curves_ff_hot
+     - 13.59, 17.50 MHz
+     - 13.20, 15.94 MHz
+     - 2.9, 8.9 %
+     - 40.0, -41.6, -10.9 deg
+     - 36.7, -37.5, -2.7 deg
+     - 3.3, 4.0 deg
 
-The smaller sides agree, but the model does not reproduce the shape of the transistors' range. The transistors' upper side is 25 to 41 % wider than their lower side, and at tt the two edges (35.8 and 70.4 MHz) lie nearly symmetric about f0 on a log scale, as a ring of four first-order stages gives when the injection must make up the loop phase 4 (arctan(f / f0) - pi / 4). Adler's equation has no such term, so the model's two sides differ only by the preamplifier's roll-off and the remaining ripple, and its upper side is the smaller one. The Adler angles differ for the same reason: 41 and -29 deg at 60 and 40 MHz at tt against 27 and -40 deg for the transistors, and the phase at f0 is 2.7 deg against -9.9 deg.
+Both edges are met at every corner, the upper one 8 to 10% short. The angle at 60 MHz is within 3.3 deg. At 40 MHz the model reads 4.0 to 9.8 deg less than the transistors, and at f0 it reads about 8 deg more. Over the transistors' seven tones at tt the model's phase stays 7 to 9 deg above theirs from f0 - 10 MHz to f0, 3 deg at f0 + 4 MHz, and meets it above f0 + 8 MHz (adler.csv of the same run). No block run has shown a term that would do this, so model_angle_40 stands in signoff/pending.
 
-The ring's loop phase was tried in a scratch variant of ring_model, which maps the averaged push onto the frequency through that arctangent. It gave 11.6 and 16.7 MHz at tt (push pole at 10 MHz), further from the transistors' smaller side, because the kicks give an injection strength about 10 % below the one that the transistors' edges imply for that law. The variant was not kept.
+Three models were recorded against the angle at 40 MHz, each at tt:
 
-At 1 mV, which no row judges, the model's smaller side is 12.03, 12.81 and 10.47 MHz against 13.20, 15.16 and 12.42 MHz for the transistors at tt, ss_cold and ff_hot (-9, -16 and -16 %).
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Run
+     - Lower and upper edge
+     - At 60 and 40 MHz
+     - Angle errors
+   * - Adler push through a 20 MHz pole (the landed model)
+     - CI run of commit 8fc7da3
+     - 14.77, 14.38 MHz
+     - 43.7, -29.2 deg
+     - 12.3, 12.4 deg
+   * - the same push on the stage lag law, pole at f0 (at 20 MHz: 12.81 and 16.72 MHz, 6.2 and 6.7 deg)
+     - scratch search on the block parameters of that run
+     - 13.20, 16.72 MHz
+     - 38.7, -33.0 deg
+     - 7.2, 8.6 deg
+   * - asin of the projection on the stage lag law, pole at f0, copy moved by the paths' delay (this model)
+     - CI run of commit a1e746c
+     - 14.38, 18.28 MHz
+     - 30.5, -32.8 deg
+     - 1.7, 7.5 deg
+
+The transistors gave 13.98 and 20.23 MHz and 31.5 and -41.6 deg in the first two runs. An earlier scratch variant with the stage lag law and the push pole at 10 MHz gave 11.6 and 16.7 MHz.
+
+After these, and so without changing them, the bench steps the transistors to f0 plus and minus 4 and 8 MHz at 2 mV (lag_above_4mhz_deg and the like), runs the model's search at 0.5, 0.7, 1.5, 3 and 4 mV, and steps the model from f0 - 15 to f0 + 15 MHz in 1 MHz steps. It writes lock_curves.csv (each level's sides and smaller side, model and transistors) and adler.csv (the phase between ring and copy against the tone, for both) into its run folder.
+
+At 1 mV, which no row judges, the model's smaller side is 13.98, 14.38 and 12.42 MHz against 13.59, 13.59 and 13.20 MHz for the transistors at tt, ss_cold and ff_hot.
 
 Fault
 -----
 
-tests/faults/inj_tail_half.patch draws the injection pair's tail at half its width, and the injection_strength row catches it. That row reads the injection bench, which runs the model's block runs at the trimmed code and prints isf1 I1 / (4 pi), the one-sided range of Adler's equation above for the fitted injector's fundamental at the 2 mV tone at f0. In a scratch copy of the project with the patch applied it gave 7.09 MHz at tt, against 14.78 MHz without the patch, in about 2.5 minutes a corner.
+tests/faults/inj_tail_half.patch draws the injection pair's tail at half its width, and the injection_strength row catches it. That row reads the injection bench, which runs the model's block runs at the trimmed code and prints isf1 I1 / (4 pi), the one-sided range of Adler's equation above for the fitted injector's fundamental at the 2 mV tone at f0. In a scratch copy of the project with the patch applied it gave 7.09 MHz at tt, against 14.78 MHz without the patch. In the CI run of commit a1e746c the patched bench gave 7.08, 7.07 and 6.66 MHz at tt, ss_cold and ff_hot against 14.76, 14.95 and 13.53 MHz without it, in 105 to 109 s a corner, and the pair's current at 1 mV fell from 11.4, 11.1 and 11.5 uA to 5.5, 5.3 and 5.7 uA.
 
 The model takes its injection strength from the same cell, so its range moves with the transistors'. Before the fault was aimed at the injection bench the lock_range row caught it. In a scratch copy of the project with the patch applied, the lock bench at tt (run build/model/fault_final_tt of that copy) gave:
 

@@ -84,7 +84,7 @@ The record ran as ``signoff sim signoff/fumir.toml model_ber --corner tt --out b
    * - record_cpu_seconds, cpu_seconds
      - 138.7, 232.0
 
-The whole command took 3 min 53 s of wall time on one core. Earlier runs of commits f3d500a and 1b85d8a into build/ber/record gave the same bits, margins and noise figures, and CPU figures within 14 s. After the repairs of the review of the signed-off receiver (saturated dummy tails, the unit trim DAC, the preamplifier's own second stage and the comparator's pre-amplifier), the model_ber run of the CI run of commit 007568a gave 0 errors in 10,000 bits, a least decision signal of 159.7 mV (mean 229.5 mV, standard deviation 40.1 mV), a noise density of 8.02 nV/sqrt(Hz), 4.77% of the noise from 44 poly resistors, trim code 13, and 162 s of CPU for the record (292 s in all); its parameters come from the repaired blocks, so the figures above describe commit 6a5cec5 only.
+The whole command took 3 min 53 s of wall time on one core. Earlier runs of commits f3d500a and 1b85d8a into build/ber/record gave the same bits, margins and noise figures, and CPU figures within 14 s. After the repairs of the review of the signed-off receiver (saturated dummy tails, the unit trim DAC, the preamplifier's own second stage and the comparator's pre-amplifier), the model_ber run of the CI run of commit 007568a gave 0 errors in 10,000 bits, a least decision signal of 159.7 mV (mean 229.5 mV, standard deviation 40.1 mV), a noise density of 8.02 nV/sqrt(Hz), 4.77% of the noise from 44 poly resistors, trim code 13, and 162 s of CPU for the record (292 s in all); its parameters come from the repaired blocks, so the figures above describe commit 6a5cec5 only. With the model's ring repaired on both lock edges (Model, Agreement), the model_ber run of the CI run of commit a1e746c gave 0 errors in 10,000 bits, a least decision signal of 137.5 mV (mean 195.5 mV, standard deviation 19.5 mV), the same noise density and resistor share, trim code 13, and 199 s of CPU for the record (329 s in all). The model's angles at 60 and 40 MHz are now 30.5 and -32.8 deg at tt, nearer each other in size than 43.7 and -29.2 deg before, which fits the lower mean and the narrower spread.
 
 Checks
 ------
@@ -182,3 +182,52 @@ Level curve
      - 143.8
 
 The mean signal grows from 206 mV at 1.0 mV to between 350 and 370 mV at 0.5 mV and below, because the weaker injection moves the Adler angle towards the edge of the lock range. At 0.5 mV the record without noise (``python3 -m fumir.model_ber --level-mv 0.5 --no-noise``, rerun on the files of build/ber_curve/spec/model_ber/tt_level_mv_0.5 into build/ber/checks/no_noise_0p5) gave 0 errors with a least margin of 13.5 mV, so the ring there is close to losing lock at the weaker tone and the noise makes the 18 errors. The limiting transfer of the injector is fitted from drives down to the limiter's input at 0.5 mV at the pins, so at 0.3 and 0.4 mV it is extrapolated.
+
+On commit a1e746c, with the model repaired on both lock edges (Model, Agreement), ``make ber-curve JOBS=5`` gave the table below, five runs at a time. Its run at 0.7 mV gave the same figures as the model_ber run of the CI run of that commit. The model's smaller lock side at 0.5 mV is now 11.25 MHz at tt (lock bench of that CI run), and the errors there fell from 18 to 4. A record without noise was not run on this commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (mV peak)
+     - ber
+     - Errors
+     - decision_margin_mv
+     - decision_mean_mv
+     - decision_sigma_mv
+     - record_cpu_seconds
+   * - 0.3
+     - 0.0561
+     - 561
+     - -946.8
+     - 317.6
+     - 178.8
+     - 214.7
+   * - 0.4
+     - 0.0076
+     - 76
+     - -441.9
+     - 306.3
+     - 94.3
+     - 198.2
+   * - 0.5
+     - 0.0004
+     - 4
+     - -271.7
+     - 248.0
+     - 28.0
+     - 199.9
+   * - 0.7
+     - 0
+     - 0
+     - 137.5
+     - 195.5
+     - 19.5
+     - 204.8
+   * - 1
+     - 0
+     - 0
+     - 129.7
+     - 170.4
+     - 17.0
+     - 218.8
+

@@ -17,7 +17,7 @@ C marks an AC coupling. The copy path and the ring's tap buffers carry the same 
 
 ## Results
 
-Each figure is from the CI run of `.ci/run` on a clean clone of commit 007568a, on 2026-12-23, which took 48 min 15 s and ran `signoff run signoff/fumir.toml` (SIGNOFF PASS, with all three of its planted faults caught), `signoff run signoff/preamp.toml` (SIGNOFF PASS, its planted fault caught), `signoff run signoff/gain_crossing.toml` (SIGNOFF PASS) and `signoff run signoff/startup_crossing.toml` (SIGNOFF PASS). A second CI run on a clean clone of commit 8fc7da3, which changed only the benches' code and the docs, gave every row the same figure, SIGNOFF PASS in all four configurations, and took 47 min 11 s. The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
+Each figure is from the CI run of `.ci/run` on a clean clone of commit a1e746c, on 2026-12-24, which took 29 min 6 s (ci seconds 1746) on eight cores with nothing else running. `signoff run signoff/fumir.toml` ended in SIGNOFF OPEN: every row of the specification was met at every corner, all three of its planted faults were caught, and two of the project's own rows are missed and stand in `signoff/pending` (injection_level and model_angle_40). `signoff run signoff/preamp.toml` (its planted fault caught), `signoff run signoff/gain_crossing.toml` and `signoff run signoff/startup_crossing.toml` ended in SIGNOFF PASS. The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -31,15 +31,21 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit 007568a, 
 | phase margin, replica loop, worse of codes 0 and 31 | at least 55 deg | 79.6 | 55.6 | 89.0 | schematic | met |
 | loops settled after the supply ramp | at most 2000 ns | 1499 | 1731 | 1523 | extracted preamplifier | met |
 | ring running after the supply ramp | at most 2000 ns | 1446 | 1764 | 1153 | extracted preamplifier | met |
-| one-sided lock range at 2 mV, smaller side | at least 10 MHz | 14.0 | 14.0 | 13.6 | extracted preamplifier | met |
+| one-sided lock range at 2 mV, smaller side | at least 10 MHz | 14.38 | 13.98 | 13.59 | extracted preamplifier | met |
 | power | at most 3.6 mW | 2.54 mW | 2.28 mW | 3.03 mW | extracted preamplifier | met at tt |
 | common-mode error of the preamplifier (the project's own row) | at most 150 mV | 47.6 | 105.8 | 20.3 | extracted | met |
 | least Vds - Vdsat of every tail and bias device, trimmed code and codes 0 and 31 (the project's own row) | at least 50 mV | 201.8 | 137.3 | 243.5 | extracted preamplifier | met |
 | trim DAC's worst DNL over the 32 codes (the project's own row) | at most 0.5 LSB | 0.004 | 0.042 | 0.002 | schematic | met |
-| largest move of fp or fn within 5 ns of a clk edge, kick, filter ripple and supply step together (the project's own row) | at most 50 mV | 13.3 | 10.9 | 15.3 | extracted preamplifier | met |
+| largest move of fp or fn within 5 ns of a clk edge, kick, filter ripple and supply step together (the project's own row) | at most 50 mV | 13.3 | 11.1 | 15.3 | extracted preamplifier | met |
+| least peak at the injection pair's gates, 1 mV tones at 40 and 60 MHz (the project's own row) | at least 200 mV | 166.0 | 164.3 | 181.7 | extracted preamplifier | missed, pending |
+| Adler half range isf1 I1 / (4 pi) from the model's block runs (the project's own row) | at least 10 MHz | 14.76 | 14.95 | 13.53 | model, extracted preamplifier | met |
 | preamplifier gain at 60 MHz at ff, 1.62 V, 85 C, low passives (the project's own row) | at least 31.5 dB | | | | extracted | met, 32.0 dB |
 | start-up at ss, 1.62 V, 0 C, low passives, trim code 0 (the project's own rows) | at most 2000 ns | | | | extracted preamplifier | met |
-| model's one-sided lock range at 2 mV against the transistors' | at most 15% | 2.8% | 2.8% | 2.9% | model | met |
+| model's one-sided lock range at 2 mV against the transistors' | at most 15% | 0.0% | 5.6% | 2.9% | model | met |
+| model's upper lock edge against the transistors' (the project's own row) | at most 15% | 9.7% | 7.7% | 8.9% | model | met |
+| model's lower lock edge against the transistors' (the project's own row) | at most 15% | 0.0% | 5.6% | 2.9% | model | met |
+| model's phase between the paths at 60 MHz against the transistors' (the project's own row) | at most 5 deg | 1.7 | 0.1 | 3.3 | model | met |
+| model's phase between the paths at 40 MHz against the transistors' (the project's own row) | at most 5 deg | 7.5 | 9.8 | 4.0 | model | missed at tt and ss_cold, pending |
 | bit error rate over 10,000 bits at 0.7 mV, noise from .noise (stretch) | at most 1e-3 | 0 | | | model | met |
 | trim search's bench around the ring model | 0 failures | 0 | | | logic and model | met |
 | outputs unknown after reset in Icarus | 0 | 0 | | | logic | met |
@@ -47,9 +53,9 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit 007568a, 
 | setup and hold slack, slow corner, 5% derate | at least 0 ns | 3.42, 0.39 ns | | | sky130hd | met |
 | setup and hold slack, fast corner, 5% derate | at least 0 ns | 4.54, 0.14 ns | | | sky130hd | met |
 
-The start-up rows ran in signoff/startup_crossing.toml and gave 1433.4 ns for the ring and 1482.2 ns for the loops, and the gain row at ff_low_hot in signoff/gain_crossing.toml. Other figures from the same run: decision margins at 2 mV with ripple of 114, 81 and 171 mV at tt, ss_cold and ff_hot, and 108, 93, 115, 125 and 90 mV in mismatch samples 1 to 5; 123 mV at 1 mV and tt. The comparator kick was 12.4 to 13.9 mV in the five mismatch samples. That figure also holds the filter's own carrier ripple and the step of the supply ripple, which the bench lands 0.5 ns ahead of each clk edge, so it bounds the kick from above: without ripple (rx_1mv) it was 8.9, 8.5 and 13.8 mV at tt, ss_cold and ff_hot. Trim codes 13, 19 and 10 with residuals of 0.13, 0.21 and 0.37 MHz. Adler angles of 31.5 and minus 41.6 degrees at 60 and 40 MHz at tt, minus 10.3 degrees between the paths with injection at the trimmed free-running frequency, a one-sided lock range at 1 mV of 13.6 MHz at tt, and a bisection step of 0.39 MHz. The duty of ref and fb over the frame is 55.0 and 54.7% at tt. Supply rejection ranged from 35.7 to 49.3 dB over the ten samples. The loops bench, now biased from the bias block as the receiver is, gave vbp at code 0 of 1.015, 0.733 and 1.338 V and at code 31 of 0.872, 0.610 and 1.140 V at tt, ss_cold and ff_hot; the replica loop's 55.6 degrees at ss_cold is at code 0, where its loop gain crosses 0 dB at 21.1 MHz, against 88.5 degrees in the CI run of 740023f, whose deck fed the DAC from a bench diode (Design failures, Loops deck biased apart from the receiver). The trim DAC's steps were 2.16 to 2.17, 2.06 to 2.17 and 2.16 to 2.17% of the tail current at code 16. The tail headroom's least was at code 31 at every corner. The model's smaller lock side at 2 mV was 14.38, 14.38 and 13.20 MHz at tt, ss_cold and ff_hot against the transistors' 13.98, 13.98 and 13.59 MHz; its upper side is the smaller one, the transistors' lower (Model, Agreement). The error-rate record gave 0 errors in 10,000 bits with a least decision signal of 159.7 mV and an input noise estimate of 8.0 nV/sqrt(Hz). The trim search found the nearest code in 10 of 11 d_cosim cases and 44 of 45 Icarus cases, the other one in each being the listed miss msb_dip, whose code 16 runs slower than code 15 (Design failures, Trim search on a table that falls at one code), and it reached done 47.1 us after reset at the latest.
+The start-up rows ran in signoff/startup_crossing.toml and gave 1433.5 ns for the ring and 1482.2 ns for the loops, and the gain row at ff_low_hot in signoff/gain_crossing.toml. Other figures from the same run: decision margins at 2 mV with ripple of 114, 81 and 172 mV at tt, ss_cold and ff_hot, and 108, 91, 115, 124 and 89 mV in mismatch samples 1 to 5; 124 mV at 1 mV and tt. The comparator kick was 12.6 to 13.9 mV in the five mismatch samples. That figure also holds the filter's own carrier ripple and the step of the supply ripple, which the bench lands 0.5 ns ahead of each clk edge, so it bounds the kick from above: without ripple (rx_1mv) it was 9.0, 8.3 and 13.9 mV at tt, ss_cold and ff_hot. Trim codes 13, 19 and 10 with residuals of 0.09, 0.28 and 0.37 MHz, each search in five windows. The transistors' lock edges at 2 mV were 14.38 and 20.23 MHz below and above f0 at tt, 13.98 and 20.23 MHz at ss_cold and 13.59 and 17.50 MHz at ff_hot, and the model's 14.38 and 18.28, 14.77 and 18.67, and 13.20 and 15.94 MHz. The phase between the paths was 32.2 and minus 40.3 degrees at 60 and 40 MHz at tt and minus 10.2 degrees at the trimmed free-running frequency, against 30.5, minus 32.8 and minus 1.8 degrees for the model (Model, Agreement). The one-sided lock range at 1 mV was 13.6 MHz at tt, on a bisection step of 0.39 MHz. At the injection pair's gates 1 mV gave at least 166.0, 164.3 and 181.7 mV at tt, ss_cold and ff_hot, each least at 60 MHz, where the limiter's input is only 53, 59 and 42 mV, and the pair's current fundamental was 11.4, 11.1 and 11.5 uA, the pair still fully switched (Design failures, Signal at the injection pair below its budget). The duty of ref and fb over the frame is 54.9 and 54.7% at tt. Supply rejection ranged from 35.7 to 49.3 dB over the ten samples. The loops bench, biased from the bias block as the receiver is, gave vbp at code 0 of 1.015, 0.733 and 1.338 V and at code 31 of 0.872, 0.610 and 1.140 V at tt, ss_cold and ff_hot; the replica loop's 55.6 degrees at ss_cold is at code 0, where its loop gain crosses 0 dB at 21.1 MHz. The trim DAC's steps were 2.16 to 2.17, 2.06 to 2.17 and 2.16 to 2.17% of the tail current at code 16. The error-rate record gave 0 errors in 10,000 bits with a least decision signal of 137.5 mV and an input noise estimate of 8.0 nV/sqrt(Hz). The trim search found the nearest code in 10 of 11 d_cosim cases and 44 of 45 Icarus cases, the other one in each being the listed miss msb_dip, whose code 16 runs slower than code 15 (Design failures, Trim search on a table that falls at one code), and it reached done 47.1 us after reset at the latest.
 
-The datasheet is doc/datasheet.rst. `signoff/pending`, which CI prints, lists what is still open. The sweep records Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock are from commits before the repairs of the last review (dummy tails, unit trim DAC, the preamplifier's second stage and the comparator's pre-amplifier) and were not rerun on this circuit. `make crossings` on commit 007568a met every row at all eight crossings of sweeps/crossings.toml, as recorded in Crossings of the operating ranges: 0 errors at 2 mV with ripple (least decision margin 74.7 mV, at ss, 1.62 V, 85 C), the extracted preamplifier's gain at least 32.0 dB (ff, 1.62 V, 85 C, low passives), pm_cmfb2 at least 65.1 deg (ff, 1.98 V, 0 C), pm_replica at least 58.0 deg (ss, 1.98 V, 0 C), the tail headroom at least 67.2 mV (ss, 1.62 V, 0 C, low passives), the comparator kick at most 22.3 mV (ff, 1.98 V, 85 C, high passives), the lock range at least 13.6 MHz and the ring running after 1669 ns at the latest.
+The datasheet is doc/datasheet.rst. `signoff/pending`, which CI prints, lists what is still open. The sweep records Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock are from commits before the repairs of the last review (dummy tails, unit trim DAC, the preamplifier's second stage and the comparator's pre-amplifier) and were not rerun on this circuit. `make crossings` on commit 007568a, before the benches' trim was shortened and the lock bench took the receiver's wire estimates, met every row at all eight crossings of sweeps/crossings.toml, as recorded in Crossings of the operating ranges: 0 errors at 2 mV with ripple (least decision margin 74.7 mV, at ss, 1.62 V, 85 C), the extracted preamplifier's gain at least 32.0 dB (ff, 1.62 V, 85 C, low passives), pm_cmfb2 at least 65.1 deg (ff, 1.98 V, 0 C), pm_replica at least 58.0 deg (ss, 1.98 V, 0 C), the tail headroom at least 67.2 mV (ss, 1.62 V, 0 C, low passives), the comparator kick at most 22.3 mV (ff, 1.98 V, 85 C, high passives), the lock range at least 13.6 MHz and the ring running after 1669 ns at the latest.
 
 ## Ports
 
@@ -134,7 +140,7 @@ The preamplifier with both common-mode loops, cm_ref, the coupling capacitors an
 
 ## Trim
 
-The benches trim as the on-chip search will: successive approximation from code 16, MSB first, then the nearer of c and c + 1. The first window opens 0.4 us after the operating point, each lasts 0.3 us, and the last seven ring periods of a window, after at least 0.1 us, are timed from interpolated crossings of ring_clk. The search measures five codes, and code 0 as a sixth where every trial is refused, so injection rises six windows after the first, at 2.2 us. Codes are applied with `alter` on the pin sources inside the one transient, so the mismatch sample is kept. The bench fails on a residual over 0.7 MHz or on a code pinned at 0 or 31.
+The benches trim as the on-chip search will: successive approximation from code 16, MSB first, then the nearer of c and c + 1. The first window opens 0.4 us after the operating point, each lasts 0.3 us, and the last seven ring periods of a window, after at least 0.1 us, are timed from interpolated crossings of ring_clk. The search measures five codes, and code 0 as a sixth where every trial is refused. The benches raise inj_en after the fifth window, at 1.9 us, or at the end of a sixth, which then runs into the unscored preamble of the receiver bench. Codes are applied with `alter` on the pin sources inside the one transient, so the mismatch sample is kept. The bench fails on a residual over 0.7 MHz or on a code pinned at 0 or 31.
 
 The ring runs with a stage gain at code 0 of 2.0 at tt and 1.7 at the coldest, slowest crossing (operating points of the start-up deck), close to its small-signal limit, so its frequency follows the conductance of its loads, which falls when hot. The vbp-gated half of each load is as wide as its diode, because at twice that width the gain at code 0 fell to 1.46 at ss, 1.62 V, 0 C with low passives and the ring did not start there. The tail current therefore comes from a reference that rises with temperature, with the poly and MIM corner and at the fast corner, and each code is 2.2% of the tail current at code 16 at every corner.
 
@@ -179,16 +185,19 @@ The SDC holds every path between the two clocks, and from reset_n, to 5 ns with 
 
 ## CPU
 
-Measured in the same CI run, which took 48 min 15 s on eight cores with nothing else running, over the 30 minutes aimed at. The rows took 26 min 46 s and the three planted faults of signoff/fumir.toml 19 min 49 s, since each reruns its row at every corner; the inj_tail_half fault's lock run at ff_hot alone ended about 17 minutes after the faults began.
+Measured in the same CI run, which took 29 min 6 s on eight cores with nothing else running. The rows of signoff/fumir.toml took 23 min 43 s and its three planted faults 3 min 38 s; the other three configurations and the setup took the rest. The receiver runs set the time: eleven of them share eight cores, so three run after the first eight, and each fault's runs share about two cores, so the injection-tail fault's three corners run in two turns. The seconds below are the benches' own wall-clock figures for single-threaded runs with about eight sharing the machine; a scratch receiver run alone took 43 to 46 s a simulated us over its first 0.4 us.
 
 | Bench | Circuit | Simulated us a run | CPU seconds a run | Runs in CI |
 |---|---|---|---|---|
-| rx_1mv, rx_2mv_ripple | whole receiver | 11.7 (1 start-up, 3.5 trim, 7.2 frame) | 740 to 800 (transient alone) | 11 |
-| lock | preamplifier to both d2s, then the model's block runs and search | about 26 | 459 to 478 transistor search, 69 block runs, 29 model | 3, and 3 for a fault |
-| headroom | whole receiver, trim then codes 0 and 31 | | | 3 |
-| startup | whole receiver | 3 | | 3, and 1 in startup_crossing |
-| model_ber | .noise, trim and block runs, then the model over 2001 us | 2001 on the model | 292 (162 for the record) | 1 |
-| trim_logic | Icarus over 45 tables, then 11 d_cosim runs | | 56 | 1, and 1 for a fault |
-| trim_flow | stock OpenROAD flow on 2 cores, then two timing sessions | | 245 | 1 |
+| rx_1mv, rx_2mv_ripple | whole receiver | 9.0 (0.4 start-up, 1.5 trim, 0.1 to the frame, 7.0 frame) | 600 to 697 for the transient, 67 to 78 a us | 11 |
+| lock | preamplifier to both d2s, then the model's block runs and searches | 23.8 | 504 to 519 transistor search, 104 to 109 block runs, 34 to 40 model | 3 |
+| injection | preamplifier, limiter and ring, then the model's block runs | 2.9, then the block runs | 40 to 46 transistors, 74 to 82 block runs | 3, and 3 for a fault (105 to 109 s each) |
+| headroom | whole receiver, trim then codes 0 and 31 | | 49 to 53 | 3 |
+| startup | whole receiver | 3 | 90 to 104 | 3, and 1 in startup_crossing |
+| model_ber | .noise, trim and block runs, then the model over 2001 us | 2001 on the model | 329 (199 for the record) | 1 |
+| trim_logic | Icarus over 45 tables, then 11 d_cosim runs | | 71 | 1, and 1 for a fault (79 s) |
+| trim_flow | stock OpenROAD flow, then two timing sessions | | 277 | 1 |
 | trim_reset | Icarus | | about 1 | 1 |
-| loops, preamp_ac, preamp_psrr, trim_dac | AC and DC decks | | | 3, 3 and 1 at ff_low_hot, 10 samples, 3 |
+| loops, preamp_ac, preamp_psrr, trim_dac | AC and DC decks | | 1 to 6 | 3, 3 and 1 at ff_low_hot, 10 samples, 3 |
+
+Against the run of commit 007568a (48 min 15 s), the injection-tail fault moved from the lock bench, about 10 minutes a corner, to the injection bench (Design review, DR24). The transistor benches now trim in six 0.3 us windows from 0.4 us, scheduled for the five that the search takes except at code 0 or 1, and time seven periods a window, where they had trimmed in seven 0.5 us windows from 1 us, and the frame starts 0.1 us after inj_en instead of 0.2 us: a receiver run simulates 9.0 us instead of 11.7 us. The decks use KLU, which took 6% off the first 0.4 us of a receiver transient in that scratch run.
