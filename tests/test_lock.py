@@ -60,3 +60,10 @@ def test_curve_rows_put_each_circuit_in_its_columns():
 def test_angle_rows_leave_an_unlocked_lag_empty():
     rows = lock.angle_rows(50e6, "model", [(60e6, True, 41.25), (70e6, False, None)])
     assert rows == [("model", "60.0000", "10.0000", "1", "41.250"), ("model", "70.0000", "20.0000", "0", "")]
+
+
+def test_edge_error_is_absolute_against_the_transistors():
+    assert lock.edge_error(18e6, 20e6) == pytest.approx(10)
+    assert lock.edge_error(22e6, 20e6) == pytest.approx(10)
+    with pytest.raises(lock.BenchError):
+        lock.edge_error(18e6, 0.0)

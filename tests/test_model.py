@@ -182,3 +182,30 @@ def test_ring_locks_at_the_adler_angle(ring_osdi, tmp_path):
 def test_ring_slips_outside_the_lock_range(ring_osdi, tmp_path):
     frequency, _ = run_ring(ring_osdi, tmp_path, 50, 50.9e6, 1e-3)
     assert abs(frequency - 50.9e6) > 0.05e6
+
+
+def test_strong_injection_reaches_further_up_than_down(ring_osdi, tmp_path):
+    # 15 uA at 1e13 rad/C is an Adler range of 11.9 MHz each way; the stage lag law takes the upper edge
+    # to about 64.4 MHz and the lower to about 38.9 MHz
+    frequency, _ = run_ring(ring_osdi, tmp_path, 50, 63e6, 15e-3)
+    assert frequency == pytest.approx(63e6, rel=1e-5)
+    frequency, _ = run_ring(ring_osdi, tmp_path, 50, 37e6, 15e-3)
+    assert abs(frequency - 37e6) > 0.05e6
+
+
+def test_tap_delay_from_node_to_output():
+    time = np.linspace(0, 200e-9, 20001)
+    node = np.sin(2 * np.pi * 50e6 * time)
+    output = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 50e6 * (time - 6e-9)))
+    assert model.tap_delay(time, node, output, 0.9, 20e-9, 180e-9) == pytest.approx(6e-9, abs=0.02e-9)
+    with pytest.raises(BenchError):
+        model.tap_delay(time, node, output, 0.9, 20e-9, 50e-9)
+
+
+def test_shifted_copy_moves_crossings_earlier():
+    time = np.linspace(0, 100e-9, 10001)
+    copy = np.sin(2 * np.pi * 50e6 * (time - 5e-9))
+    shifted = model.shifted_copy(time, copy, 0.3e-9)
+    before = timing.crossings(time, copy, 0.0)
+    after = timing.crossings(time, shifted, 0.0)
+    assert after[1] - before[1] == pytest.approx(-0.3e-9, abs=0.01e-9)
