@@ -319,10 +319,10 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      - mV
      - extracted preamplifier
    * - Injection pair's current, fundamental
-     - 1 mV tones at 40 and 60 MHz
-     - 11.1
-     - 11.4
-     - 11.5
+     - 1 mV tones at 40 and 60 MHz; a rerun of the injection bench after the CI run, with the held pair biased as the ring's
+     - 10.1
+     - 10.1
+     - 11.0
      - uA
      - extracted preamplifier
    * - Bias loops settled after the supply ramp

@@ -339,7 +339,7 @@ The injection bench's first deck left out the receiver's estimated wire capacito
 Signal at the injection pair below its budget
 ---------------------------------------------
 
-The injection bench gave 165.7, 163.9 and 181.7 mV as the least peak at the injection pair's gates for 1 mV tones at tt, ss_cold and ff_hot, against the 200 mV budget of the architecture, each at 60 MHz, where the preamplifier gives the limiter only 53, 59 and 42 mV. The budget was read before in a scratch deck on the first-cut limiter, which gave 277 mV at tt from 80 mV. The pair still switches fully, with 11.1 to 11.5 uA of current fundamental against 11.5 uA at full switching, and the lock rows hold. The limiter has not been changed, and injection_level stands in signoff/pending.
+The injection bench gave 165.7, 163.9 and 181.7 mV as the least peak at the injection pair's gates for 1 mV tones at tt, ss_cold and ff_hot, against the 200 mV budget of the architecture, each at 60 MHz, where the preamplifier gives the limiter only 53, 59 and 42 mV. The budget was read before in a scratch deck on the first-cut limiter, which gave 277 mV at tt from 80 mV. At 60 MHz and 1 mV the pair's current fundamental is 10.1, 10.6 and 11.0 uA (build/chk/inj3, after the held pair moved to vbn), 85 to 90% of its fully switched value at each corner, so the pair is not quite fully switched; the lock range at 1 mV is 13.6 MHz at tt against 14.4 MHz at 2 mV, and the lock rows hold. The limiter has not been changed, and injection_level stands in signoff/pending.
 
 Trim search's fault ended the bench instead of failing its cases
 ------------------------------------------------------------------
@@ -350,3 +350,8 @@ CI over 30 minutes after the fault moved
 ----------------------------------------
 
 With the injection-tail fault on the injection bench, CI took 1912 and 1947 s on clean clones of commits 4dd23d7 and d6bfe8f. The receiver runs set the time: eleven share eight cores, so three run after the first eight, and the stretch row's two runs start only when the start-up runs free their cores, about 1.5 minutes later. Each fault's runs also share about two cores, so the injection-tail fault's three corners ran in two turns of about 130 s. The receiver run was cut from 11.7 to 9.0 simulated us by trimming in 0.3 us windows of seven periods from 0.4 us, scheduling for the usual five windows and starting the frame 0.1 us after inj_en, the decks moved to KLU, and the injection bench's block runs left out the d2s that only the paths' delays need. CI then took 1746 s on a clean clone of commit a1e746c.
+
+Injection bench's held pair on the wrong bias line
+--------------------------------------------------
+
+The injection bench's held-drain pair, which stands in for the copy cell's injection pair and carries the current that the bench prints, had its tail on the trim DAC's vbi, a fixed 10 uA diode line, because the cell's port is named vbi. The ring and the copy path bias their injection pairs from vbn, which follows the trim code. The current read 11.4, 11.1 and 11.5 uA at tt, ss_cold and ff_hot (CI run of commit a1e746c), and 10.1, 10.6 and 11.0 uA with the tail on vbn (build/chk/inj3). No row reads that figure, and the signal at the gates moved by less than 0.1 mV; the injection strength comes from the model's block runs, whose pair was on vbn already.

@@ -150,7 +150,7 @@ At 1 mV, which no row judges, the model's smaller side is 13.98, 14.38 and 12.42
 Fault
 -----
 
-tests/faults/inj_tail_half.patch draws the injection pair's tail at half its width, and the injection_strength row catches it. That row reads the injection bench, which runs the model's block runs at the trimmed code and prints isf1 I1 / (4 pi), the one-sided range of Adler's equation above for the fitted injector's fundamental at the 2 mV tone at f0. In a scratch copy of the project with the patch applied it gave 7.09 MHz at tt, against 14.78 MHz without the patch. In the CI run of commit a1e746c the patched bench gave 7.08, 7.07 and 6.66 MHz at tt, ss_cold and ff_hot against 14.76, 14.95 and 13.53 MHz without it, in 105 to 109 s a corner, and the pair's current at 1 mV fell from 11.4, 11.1 and 11.5 uA to 5.5, 5.3 and 5.7 uA.
+tests/faults/inj_tail_half.patch draws the injection pair's tail at half its width, and the injection_strength row catches it. That row reads the injection bench, which runs the model's block runs at the trimmed code and prints isf1 I1 / (4 pi), the one-sided range of Adler's equation above for the fitted injector's fundamental at the 2 mV tone at f0. In a scratch copy of the project with the patch applied it gave 7.09 MHz at tt, against 14.78 MHz without the patch. In the CI run of commit a1e746c the patched bench gave 7.08, 7.07 and 6.66 MHz at tt, ss_cold and ff_hot against 14.76, 14.95 and 13.53 MHz without it, in 105 to 109 s a corner.
 
 The model takes its injection strength from the same cell, so its range moves with the transistors'. Before the fault was aimed at the injection bench the lock_range row caught it. In a scratch copy of the project with the patch applied, the lock bench at tt (run build/model/fault_final_tt of that copy) gave:
 

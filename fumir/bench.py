@@ -244,6 +244,17 @@ def clock(vdd, first_bit_start):
             "rclk clk_drive clk 50")
 
 
+def d2s_pair():
+    """Both d2s with the receiver's loads on ring_clk, fb, ref and copy_aux."""
+    return """xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
+xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd 0 d2s
+xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
+xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
+xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
+xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
+"""
+
+
 def wire_estimates(nets, path=RECEIVER, names=None):
     """fumir_rx's estimated wire capacitors on the given nets, each to ground; names maps a receiver net to the
     bench's own name for it."""

@@ -46,13 +46,14 @@ xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 
 * held-drain pair in the copy cell's place
-* the same devices as the copy cell's injection pair load the limiter, and the tail is on vbi as in the
-* ring's pair; the drains are held at stage 1's common mode, as the model's block run holds them at the copy
-* node's, so the sensing sources carry the injected current without the ring's swing on the drains
+* the same devices as the copy cell's injection pair load the limiter, and the tail is on vbn, as the ring
+* and the copy path bias their pairs; the drains are held at stage 1's common mode, as the model's block run
+* holds them at the copy node's, so the sensing sources carry the injected current without the ring's swing
+* on the drains
 bhold hold 0 v = (v(xring.s1p) + v(xring.s1n)) / 2
 vsense_p hold pair_p dc 0
 vsense_n hold pair_n dc 0
-xpair inj_p inj_n pair_p pair_n vbi 0 inj_pair
+xpair inj_p inj_n pair_p pair_n vbn 0 inj_pair
 
 * estimated wire load, as in fumir_rx
 {bench.wire_estimates(WIRED_NETS)}
@@ -90,9 +91,8 @@ def adler_half_range(isf1, current):
 
 def injected_current(parameters, frequency, level):
     """Fundamental of the fitted injector's current for a tone of `level` peak at the pins."""
-    preamp, injector = parameters.preamp, parameters.injector
-    drive = level * abs(model.preamp_response(frequency, preamp["gain"], preamp["highpass"], preamp["pole1"],
-                                              preamp["pole2"]))
+    injector = parameters.injector
+    drive = model.limiter_drive(parameters.preamp, frequency, level)
     current = model.injector_fundamental(frequency, drive, injector["current"], injector["transconductance"],
                                          injector["bandwidth"])
     return float(drive), float(np.squeeze(current))

@@ -42,13 +42,7 @@ xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
 xreplica vbn vbi vbp vdd 0 replica_bias
 xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
 xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
-xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
-xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd 0 d2s
-xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
-xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
-xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
-xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
-
+{bench.d2s_pair()}
 * estimated wire load, as in fumir_rx
 {bench.wire_estimates(WIRED_NETS)}
 
@@ -94,15 +88,9 @@ def write_csv(path, rows):
     path.write_text("".join(",".join(row) + "\n" for row in rows))
 
 
-def edge_error(model_side, transistor_side):
-    """Absolute error of one side of the model's lock range against the transistors', in percent."""
-    if not transistor_side > 0:
-        raise BenchError(f"transistor lock side {transistor_side / 1e6:.3f} MHz leaves no error to judge")
-    return 100 * abs(model_side - transistor_side) / transistor_side
-
-
 def lock_range_errors(model_range, transistor_range):
-    """Absolute and signed error of the model's one-sided lock range against the transistors', in percent."""
+    """Absolute and signed error of the model's one-sided lock range, or of one of its sides, against the
+    transistors', in percent."""
     if not transistor_range > 0:
         raise BenchError(f"transistor lock range {transistor_range / 1e6:.3f} MHz leaves no error to judge")
     signed = 100 * (model_range - transistor_range) / transistor_range
@@ -189,8 +177,8 @@ def run():
     report("model_upper_mhz", (upper - f0) / 1e6)
     report("model_lower_mhz", (f0 - lower) / 1e6)
     transistor_lower, transistor_upper = ranges[LEVELS[0]]
-    report("model_upper_error_pct", edge_error(upper - f0, transistor_upper - f0))
-    report("model_lower_error_pct", edge_error(f0 - lower, f0 - transistor_lower))
+    report("model_upper_error_pct", lock_range_errors(upper - f0, transistor_upper - f0)[0])
+    report("model_lower_error_pct", lock_range_errors(f0 - lower, f0 - transistor_lower)[0])
     lower, upper = model_ranges[LEVELS[1]]
     report("model_range_1mv_mhz", smaller_side(f0, lower, upper) / 1e6)
     report("model_phase_offset_deg", steps["offset"])

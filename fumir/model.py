@@ -7,7 +7,7 @@ import time as clock
 import numpy as np
 
 from . import locking, timing
-from .bench import (ELECTRODE_RESISTANCE, ROOT, SOLVER, BenchError, PinDriver, ac_electrode, wire_estimates,
+from .bench import (ELECTRODE_RESISTANCE, ROOT, SOLVER, BenchError, PinDriver, ac_electrode, d2s_pair, wire_estimates,
                     electrode, pin, trim_pins)
 
 MODELS = ("preamp", "injector", "ring", "copy")
@@ -231,6 +231,11 @@ def injector_fundamental(frequency, amplitude, current, transconductance, bandwi
     return limited / np.sqrt(1 + (np.asarray(frequency) / bandwidth) ** 2)
 
 
+def limiter_drive(preamp, frequency, level=LEVEL):
+    """Differential amplitude at the limiter's input that the fitted preamplifier gives for a tone of level at the pins."""
+    return level * abs(preamp_response(frequency, preamp["gain"], preamp["highpass"], preamp["pole1"], preamp["pole2"]))
+
+
 def fit_injector(frequency, amplitude, current_amplitude):
     """Limiting level, small-signal transconductance and edge bandwidth from fundamentals at several drives."""
     frequency = np.asarray(frequency, dtype=float)
@@ -365,13 +370,7 @@ def d2s_loads():
     """Both d2s with their loads and wire estimates, as in the receiver, for the paths' delays."""
     return f"""
 * both d2s with their loads, as in the receiver
-xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
-xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd 0 d2s
-xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
-xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
-xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
-xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
-{wire_estimates(PATH_WIRED_NETS)}
+{d2s_pair()}{wire_estimates(PATH_WIRED_NETS)}
 .save v(fb) v(ref)
 """
 
@@ -530,9 +529,8 @@ def extract(session, env, code, tune, log=print, paths=True):
     ring, spread, ring_frequency = measure_isf(session, log)
     ring_delay = ring_path_delay(session, env.vdd) if paths else 0.0
 
-    def at_limiter(frequency, level=LEVEL):
-        return level * abs(preamp_response(frequency, preamp["gain"], preamp["highpass"], preamp["pole1"],
-                                           preamp["pole2"]))
+    def at_limiter(frequency):
+        return limiter_drive(preamp, frequency)
 
     drives = [(tune, scale * at_limiter(tune)) for scale in DRIVE_LEVELS]
     drives += [(tune + offset, at_limiter(tune + offset)) for offset in DRIVE_OFFSETS]

@@ -12,7 +12,7 @@ from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, clock 
                     pin, report, supply, trim_pins, trim_then_run)
 from .spice import Session, SpiceError
 
-# once inj_en rises the lead-in tone pulls the ring in about 1 / (2 pi fL), some 10 ns, and the preamble is not scored
+# the lead-in tone locks the ring in about 1 / (2 pi fL), some 10 ns, after inj_en rises; the preamble is not scored
 FRAME_START = TRIM_END + 0.1e-6
 SUPPLY_RESISTANCE = 0.2
 # largest time step. The detector's reset loop lasts about 0.3 ns at ff, and at 0.25 ns ngspice stepped

@@ -62,8 +62,8 @@ def test_angle_rows_leave_an_unlocked_lag_empty():
     assert rows == [("model", "60.0000", "10.0000", "1", "41.250"), ("model", "70.0000", "20.0000", "0", "")]
 
 
-def test_edge_error_is_absolute_against_the_transistors():
-    assert lock.edge_error(18e6, 20e6) == pytest.approx(10)
-    assert lock.edge_error(22e6, 20e6) == pytest.approx(10)
+def test_side_error_is_absolute_against_the_transistors():
+    assert lock.lock_range_errors(18e6, 20e6)[0] == pytest.approx(10)
+    assert lock.lock_range_errors(22e6, 20e6)[0] == pytest.approx(10)
     with pytest.raises(lock.BenchError):
-        lock.edge_error(18e6, 0.0)
+        lock.lock_range_errors(18e6, 0.0)

@@ -53,7 +53,7 @@ Each figure is from the CI run of `.ci/run` on a clean clone of commit a1e746c, 
 | setup and hold slack, slow corner, 5% derate | at least 0 ns | 3.42, 0.39 ns | | | sky130hd | met |
 | setup and hold slack, fast corner, 5% derate | at least 0 ns | 4.54, 0.14 ns | | | sky130hd | met |
 
-The start-up rows ran in signoff/startup_crossing.toml and gave 1433.5 ns for the ring and 1482.2 ns for the loops, and the gain row at ff_low_hot in signoff/gain_crossing.toml. Other figures from the same run: decision margins at 2 mV with ripple of 114, 81 and 172 mV at tt, ss_cold and ff_hot, and 108, 91, 115, 124 and 89 mV in mismatch samples 1 to 5; 124 mV at 1 mV and tt. The comparator kick was 12.6 to 13.9 mV in the five mismatch samples. That figure also holds the filter's own carrier ripple and the step of the supply ripple, which the bench lands 0.5 ns ahead of each clk edge, so it bounds the kick from above: without ripple (rx_1mv) it was 9.0, 8.3 and 13.9 mV at tt, ss_cold and ff_hot. Trim codes 13, 19 and 10 with residuals of 0.09, 0.28 and 0.37 MHz, each search in five windows. The transistors' lock edges at 2 mV were 14.38 and 20.23 MHz below and above f0 at tt, 13.98 and 20.23 MHz at ss_cold and 13.59 and 17.50 MHz at ff_hot, and the model's 14.38 and 18.28, 14.77 and 18.67, and 13.20 and 15.94 MHz. The phase between the paths was 32.2 and minus 40.3 degrees at 60 and 40 MHz at tt and minus 10.2 degrees at the trimmed free-running frequency, against 30.5, minus 32.8 and minus 1.8 degrees for the model (Model, Agreement). The one-sided lock range at 1 mV was 13.6 MHz at tt, on a bisection step of 0.39 MHz. At the injection pair's gates 1 mV gave at least 166.0, 164.3 and 181.7 mV at tt, ss_cold and ff_hot, each least at 60 MHz, where the limiter's input is only 53, 59 and 42 mV, and the pair's current fundamental was 11.4, 11.1 and 11.5 uA, the pair still fully switched (Design failures, Signal at the injection pair below its budget). The duty of ref and fb over the frame is 54.9 and 54.7% at tt. Supply rejection ranged from 35.7 to 49.3 dB over the ten samples. The loops bench, biased from the bias block as the receiver is, gave vbp at code 0 of 1.015, 0.733 and 1.338 V and at code 31 of 0.872, 0.610 and 1.140 V at tt, ss_cold and ff_hot; the replica loop's 55.6 degrees at ss_cold is at code 0, where its loop gain crosses 0 dB at 21.1 MHz. The trim DAC's steps were 2.16 to 2.17, 2.06 to 2.17 and 2.16 to 2.17% of the tail current at code 16. The error-rate record gave 0 errors in 10,000 bits with a least decision signal of 137.5 mV and an input noise estimate of 8.0 nV/sqrt(Hz). The trim search found the nearest code in 10 of 11 d_cosim cases and 44 of 45 Icarus cases, the other one in each being the listed miss msb_dip, whose code 16 runs slower than code 15 (Design failures, Trim search on a table that falls at one code), and it reached done 47.1 us after reset at the latest.
+The start-up rows ran in signoff/startup_crossing.toml and gave 1433.5 ns for the ring and 1482.2 ns for the loops, and the gain row at ff_low_hot in signoff/gain_crossing.toml. Other figures from the same run: decision margins at 2 mV with ripple of 114, 81 and 172 mV at tt, ss_cold and ff_hot, and 108, 91, 115, 124 and 89 mV in mismatch samples 1 to 5; 124 mV at 1 mV and tt. The comparator kick was 12.6 to 13.9 mV in the five mismatch samples. That figure also holds the filter's own carrier ripple and the step of the supply ripple, which the bench lands 0.5 ns ahead of each clk edge, so it bounds the kick from above: without ripple (rx_1mv) it was 9.0, 8.3 and 13.9 mV at tt, ss_cold and ff_hot. Trim codes 13, 19 and 10 with residuals of 0.09, 0.28 and 0.37 MHz, each search in five windows. The transistors' lock edges at 2 mV were 14.38 and 20.23 MHz below and above f0 at tt, 13.98 and 20.23 MHz at ss_cold and 13.59 and 17.50 MHz at ff_hot, and the model's 14.38 and 18.28, 14.77 and 18.67, and 13.20 and 15.94 MHz. The phase between the paths was 32.2 and minus 40.3 degrees at 60 and 40 MHz at tt and minus 10.2 degrees at the trimmed free-running frequency, against 30.5, minus 32.8 and minus 1.8 degrees for the model (Model, Agreement). The one-sided lock range at 1 mV was 13.6 MHz at tt, on a bisection step of 0.39 MHz. At the injection pair's gates 1 mV gave at least 166.0, 164.3 and 181.7 mV at tt, ss_cold and ff_hot, each least at 60 MHz, where the limiter's input is only 53, 59 and 42 mV, so the injection pair is not quite fully switched there (Design failures, Signal at the injection pair below its budget). The duty of ref and fb over the frame is 54.9 and 54.7% at tt. Supply rejection ranged from 35.7 to 49.3 dB over the ten samples. The loops bench, biased from the bias block as the receiver is, gave vbp at code 0 of 1.015, 0.733 and 1.338 V and at code 31 of 0.872, 0.610 and 1.140 V at tt, ss_cold and ff_hot; the replica loop's 55.6 degrees at ss_cold is at code 0, where its loop gain crosses 0 dB at 21.1 MHz. The trim DAC's steps were 2.16 to 2.17, 2.06 to 2.17 and 2.16 to 2.17% of the tail current at code 16. The error-rate record gave 0 errors in 10,000 bits with a least decision signal of 137.5 mV and an input noise estimate of 8.0 nV/sqrt(Hz). The trim search found the nearest code in 10 of 11 d_cosim cases and 44 of 45 Icarus cases, the other one in each being the listed miss msb_dip, whose code 16 runs slower than code 15 (Design failures, Trim search on a table that falls at one code), and it reached done 47.1 us after reset at the latest.
 
 The datasheet is doc/datasheet.rst. `signoff/pending`, which CI prints, lists what is still open. The sweep records Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock are from commits before the repairs of the last review (dummy tails, unit trim DAC, the preamplifier's second stage and the comparator's pre-amplifier) and were not rerun on this circuit. `make crossings` on commit 007568a, before the benches' trim was shortened and the lock bench took the receiver's wire estimates, met every row at all eight crossings of sweeps/crossings.toml, as recorded in Crossings of the operating ranges: 0 errors at 2 mV with ripple (least decision margin 74.7 mV, at ss, 1.62 V, 85 C), the extracted preamplifier's gain at least 32.0 dB (ff, 1.62 V, 85 C, low passives), pm_cmfb2 at least 65.1 deg (ff, 1.98 V, 0 C), pm_replica at least 58.0 deg (ss, 1.98 V, 0 C), the tail headroom at least 67.2 mV (ss, 1.62 V, 0 C, low passives), the comparator kick at most 22.3 mV (ff, 1.98 V, 85 C, high passives), the lock range at least 13.6 MHz and the ring running after 1669 ns at the latest.
 
