@@ -280,4 +280,5 @@ model and the benches.
        never uses and 0.6 us of start-up after the ring already ran, and time seven periods a window.
      - .ci/run prints its time in seconds, and the CPU table of the README is measured in the same run. The CI run of commit a1e746c took 29 min 6 s
        (1746 s), 3 min 38 s of it in the faults, where the patched injection bench gave 7.08, 7.07 and 6.66 MHz of
-       injection strength at tt, ss_cold and ff_hot against 14.76, 14.95 and 13.53 MHz.
+       injection strength at tt, ss_cold and ff_hot against 14.76, 14.95 and 13.53 MHz. Later runs took 1727 and 1833 s
+       with the same work, so the aim is met only while the machine runs at its faster speed (signoff/pending).

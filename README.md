@@ -17,7 +17,7 @@ C marks an AC coupling. The copy path and the ring's tap buffers carry the same 
 
 ## Results
 
-Each figure is from the CI run of `.ci/run` on a clean clone of commit a1e746c, on 2026-12-24, which took 29 min 6 s (ci seconds 1746) on eight cores with nothing else running. `signoff run signoff/fumir.toml` ended in SIGNOFF OPEN: every row of the specification was met at every corner, all three of its planted faults were caught, and two of the project's own rows are missed and stand in `signoff/pending` (injection_level and model_angle_40). `signoff run signoff/preamp.toml` (its planted fault caught), `signoff run signoff/gain_crossing.toml` and `signoff run signoff/startup_crossing.toml` ended in SIGNOFF PASS. A second CI run on a clean clone of commit b1acc2b, which changed only the docs, the curves and the unit tests, gave every row the same figure and the same verdicts, and took 28 min 47 s (ci seconds 1727). The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
+Each figure is from the CI run of `.ci/run` on a clean clone of commit a1e746c, on 2026-12-24, which took 29 min 6 s (ci seconds 1746) on eight cores with nothing else running. `signoff run signoff/fumir.toml` ended in SIGNOFF OPEN: every row of the specification was met at every corner, all three of its planted faults were caught, and two of the project's own rows are missed and stand in `signoff/pending` (injection_level and model_angle_40). `signoff run signoff/preamp.toml` (its planted fault caught), `signoff run signoff/gain_crossing.toml` and `signoff run signoff/startup_crossing.toml` ended in SIGNOFF PASS. A second CI run on a clean clone of commit b1acc2b, which changed only the docs, the curves and the unit tests, gave every row the same figure and the same verdicts, and took 28 min 47 s (ci seconds 1727). A third, on commit 02be375, which moved the injection bench's held pair to the ring's bias line and shared bench code, gave the same figures in every other row and the same verdicts, but took 30 min 33 s (ci seconds 1833): its receiver transients took 622 to 727 s against 572 to 709 s for the same runs before, so the 30-minute aim holds only while the machine runs at its faster speed, and it stands in `signoff/pending`. The preamplifier is the C-only extraction of its drawn layout in every bench that includes it, and every other block is schematic with estimated wire loads. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
