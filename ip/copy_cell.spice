@@ -23,11 +23,4 @@ xm11 tailp vbn vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=1 ad=2.35 as=2.35 pd=16.7
 xm8 injection vbi vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xm9 outn inp injection vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm10 outp inn injection vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire load
-c1 outp vss 4f
-c2 outn vss 4f
-c3 tailn vss 1f
-c5 tailp vss 1f
-c4 injection vss 2f
 .ends copy_cell

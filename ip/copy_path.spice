@@ -44,21 +44,4 @@ xr9 b2p cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr10 b2n cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr11 cm3 outp vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr12 cm3 outn vss sky130_fd_pr__res_high_po w=0.35 l=110
-
-* estimated wire load
-c1 cp vss 5f
-c2 cn vss 5f
-c3 dp vss 3f
-c4 dn vss 3f
-c5 b1p vss 3f
-c6 b1n vss 3f
-c7 g1p vss 3f
-c8 g1n vss 3f
-c9 g2p vss 3f
-c10 g2n vss 3f
-c11 cm1 vss 2f
-c12 cm2 vss 2f
-c13 b2p vss 3f
-c14 b2n vss 3f
-c15 cm3 vss 2f
 .ends copy_path

@@ -28,11 +28,4 @@ xm11 out sharp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * same as the output inverter
 xm12 aux sharp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm13 aux sharp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire load
-c1 tail vss 2f
-c2 fold vss 2f
-c3 mirror vss 2f
-c4 edge vss 2f
-c5 sharp vss 3f
 .ends

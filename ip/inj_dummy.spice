@@ -12,8 +12,4 @@ xm2 tailp vbi vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.39 as=1.39 pd=10.18
 * drains stay apart, and each adds about the drain capacitance of the injection pair device
 xm3 outn vdd tailn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 outp vdd tailp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire load
-c1 tailn vss 1f
-c2 tailp vss 1f
 .ends inj_dummy

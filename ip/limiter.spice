@@ -44,16 +44,4 @@ xm24 dummy2p vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.39 as=1.39 pd=10
 * two switches in series attenuate far more than one across the output alone
 xm21 middlep inj_en middlen vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm22 outp inj_en outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire load
-c1 gatep vss 5f
-c2 gaten vss 5f
-c3 tail1 vss 3f
-c4 middlep vss 5f
-c5 middlen vss 5f
-c6 tail2 vss 2f
-c7 dummy1n vss 1f
-c8 dummy2n vss 1f
-c9 dummy1p vss 1f
-c10 dummy2p vss 1f
 .ends limiter

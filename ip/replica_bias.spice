@@ -28,13 +28,8 @@ xm9 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xm10 vbp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
-* about 9 pf to vdd, the dominant pole, and it holds vbp to vdd under ripple
-xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=67 l=67
-
-* estimated wire load
-c1 tail vss 3f
-c2 replica vss 5f
-c3 amp_tail vss 3f
-c4 mirror vss 3f
-c5 reference vss 5f
+* about 9 pf to vdd, the dominant pole, and it holds vbp to vdd under ripple; two halves, so the
+* layout places them as a mirrored pair
+xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
+xc2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
 .ends replica_bias

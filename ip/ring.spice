@@ -38,25 +38,4 @@ xr9 b2p cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr10 b2n cm3 vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr11 cm3 tapp vss sky130_fd_pr__res_high_po w=0.35 l=110
 xr12 cm3 tapn vss sky130_fd_pr__res_high_po w=0.35 l=110
-
-* estimated wire load
-c1 s1p vss 5f
-c2 s1n vss 5f
-c3 s2p vss 3f
-c4 s2n vss 3f
-c5 s3p vss 3f
-c6 s3n vss 3f
-c7 s4p vss 5f
-c8 s4n vss 5f
-c9 b1p vss 3f
-c10 b1n vss 3f
-c11 g1p vss 3f
-c12 g1n vss 3f
-c13 g2p vss 3f
-c14 g2n vss 3f
-c15 b2p vss 3f
-c16 b2n vss 3f
-c17 cm1 vss 2f
-c18 cm2 vss 2f
-c19 cm3 vss 2f
 .ends ring

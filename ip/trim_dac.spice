@@ -141,18 +141,4 @@ xm23 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 * about 1.8 pf on each bias line, against coupling from the switching tails
 xc1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 vbi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* estimated wire load
-c1 pref vss 10f
-c2 s0 vss 3f
-c3 s1 vss 5f
-c4 s2 vss 10f
-c5 s3 vss 15f
-c6 s4 vss 25f
-c7 gate vss 5f
-c8 source vss 3f
-c9 pcomp vss 30f
-c10 fixed1 vss 1f
-c11 fixed2 vss 1f
-c12 fixed3 vss 1f
 .ends trim_dac

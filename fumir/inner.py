@@ -1,0 +1,125 @@
+"""Inner nets of the drawn core for the benches that reach inside it.
+
+The extracted core is one flat subcircuit whose nets carry the schematic's names, an instance path joined by
+underscores (xring_s1p is s1p of xring). A bench takes a copy of it under another name, with inner nets
+brought out as extra ports, or with chosen device terminals moved onto nets of their own, so that a probe,
+a held voltage or an ammeter can be attached from the bench deck. Devices are picked by the nets on their
+terminals, because the extraction renumbers them.
+"""
+
+import dataclasses
+import pathlib
+
+from .netlist import NetlistError, logical_lines
+
+CELL = "core"
+TERMINALS = {"mos": ("d", "g", "s", "b"), "res": ("a", "b", "body"), "cap": ("top", "bottom")}
+# the extraction may name either end of a channel or of a resistor first
+SWAPS = {"mos": ({}, {"d": "s", "s": "d"}), "res": ({}, {"a": "b", "b": "a"}), "cap": ({},)}
+
+
+@dataclasses.dataclass(frozen=True)
+class Move:
+    """Every device whose terminals hold `where` (terminal name to net) and whose model holds `kind` gets its
+    `terminal` moved onto `net`, a new port of the copy; count, where given, is how many must match."""
+
+    where: dict
+    terminal: str
+    net: str
+    kind: str = "fet"
+    count: int = 0
+
+
+def kind_of(model):
+    if "fet" in model:
+        return "mos"
+    if "res" in model:
+        return "res"
+    if "cap" in model:
+        return "cap"
+    return None
+
+
+def split(line):
+    """A device line as (name, nets, model, parameters); None for a line that is no kit device."""
+    words = line.split()
+    if not words[0].lower().startswith("x"):
+        return None
+    values = [word for word in words[1:] if "=" not in word]
+    parameters = [word for word in words[1:] if "=" in word]
+    model = values[-1].lower()
+    if kind_of(model) is None:
+        return None
+    return words[0], values[:-1], model, parameters
+
+
+def body(text, cell=CELL):
+    """Ports and logical lines of a subcircuit."""
+    ports = None
+    lines = []
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1].lower() == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+        elif ports is not None and head == ".ends":
+            return ports, lines
+        elif ports is not None:
+            lines.append(line)
+    raise NetlistError(f"no subcircuit {cell}")
+
+
+def nets(text, cell=CELL):
+    """Every net of a subcircuit, ports included."""
+    ports, lines = body(text, cell)
+    found = set(ports)
+    for line in lines:
+        device = split(line)
+        if device:
+            found.update(device[1])
+        elif line[0].lower() == "c":
+            found.update(line.split()[1:3])
+    return found
+
+
+def variant(text, name, expose=(), moves=(), cell=CELL):
+    """The subcircuit `cell` of a netlist copied as `name`, with the inner nets `expose` and the nets of
+    `moves` appended to its ports in that order."""
+    ports, lines = body(text, cell)
+    known = nets(text, cell)
+    missing = [net for net in expose if net not in known]
+    if missing:
+        raise NetlistError(f"{cell} has no net " + ", ".join(missing))
+    counts = [0] * len(moves)
+    out = []
+    for line in lines:
+        device = split(line)
+        if device is None:
+            out.append(line)
+            continue
+        label, terminals, model, parameters = device
+        roles = TERMINALS[kind_of(model)]
+        named = dict(zip(roles, terminals))
+        for index, move in enumerate(moves):
+            if move.kind not in model:
+                continue
+            for swap in SWAPS[kind_of(model)]:
+                if all(named.get(swap.get(role, role)) == net for role, net in move.where.items()):
+                    named[swap.get(move.terminal, move.terminal)] = move.net
+                    counts[index] += 1
+                    break
+        out.append(" ".join([label] + [named[role] for role in roles[:len(terminals)]] + [model] + parameters))
+    for move, count in zip(moves, counts):
+        if count == 0 or (move.count and count != move.count):
+            raise NetlistError(f"{cell}: {count} devices matched {move.where} ({move.kind}), "
+                               f"{move.count or 'at least 1'} expected")
+    added = list(expose) + list(dict.fromkeys(move.net for move in moves))
+    header = f".subckt {name} " + " ".join(ports + added)
+    return "\n".join([header] + out + [f".ends {name}"]) + "\n"
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path} is missing")
+    return path.read_text()
