@@ -53,20 +53,54 @@ def split(line):
     return words[0], values[:-1], model, parameters
 
 
-def body(text, cell=CELL):
-    """Ports and logical lines of a subcircuit."""
-    ports = None
-    lines = []
+def definitions(text):
+    """Ports and logical lines of every subcircuit, by lower-case name."""
+    found = {}
+    name = None
     for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt" and words[1].lower() == cell:
-            ports = [word for word in words[2:] if "=" not in word]
-        elif ports is not None and head == ".ends":
-            return ports, lines
-        elif ports is not None:
-            lines.append(line)
-    raise NetlistError(f"no subcircuit {cell}")
+        if head == ".subckt":
+            name = words[1].lower()
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(line)
+    return found
+
+
+def flatten(name, found, prefix="", mapping=None):
+    """Lines of a subcircuit with its own subcircuits' instances expanded, nets named by instance path."""
+    ports, lines = found[name]
+    mapping = mapping if mapping is not None else {port: port for port in ports}
+    out = []
+    for line in lines:
+        words = line.split()
+        values = [word for word in words[1:] if "=" not in word]
+        model = values[-1].lower() if values else ""
+        if words[0].lower().startswith("x") and model in found:
+            inner = {port: mapping.get(net, prefix + net) for port, net in zip(found[model][0], values[:-1])}
+            out += flatten(model, found, prefix + words[0].lower() + "_", inner)
+        elif words[0][0].lower() in "xcrvlmdq":
+            nodes = len(values) - (1 if words[0][0].lower() in "xmdq" else 0)
+            if words[0][0].lower() in "crlv":
+                nodes = 2
+            renamed = [mapping.get(net, prefix + net) for net in values[:nodes]]
+            out.append(" ".join([words[0] + ("_" + prefix.rstrip("_") if prefix else "")] + renamed
+                                + values[nodes:] + [word for word in words[1:] if "=" in word]))
+        else:
+            out.append(line)
+    return out
+
+
+def body(text, cell=CELL):
+    """Ports and logical lines of a subcircuit, flat: a schematic's own subcircuits are expanded, so the
+    schematic and the extracted layout are reached by the same names."""
+    found = definitions(text)
+    if cell not in found:
+        raise NetlistError(f"no subcircuit {cell}")
+    return found[cell][0], flatten(cell, found)
 
 
 def nets(text, cell=CELL):
