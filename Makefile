@@ -10,7 +10,7 @@ CROSSING_FIGURES = --require rx_2mv_ripple:bit_errors --require lock:lock_range_
 
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
-LAYOUT = build/layout/preamp.gds
+LAYOUT = build/layout/preamp.gds build/layout/core.gds
 MODELS = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
 .PHONY: setup model logic flow rx test bench signoff pending crossings mismatch mismatch-1.80 mismatch-1.62 mismatch-1.98 ripple-phase layout layout-png copy-offset ber-curve curves power
@@ -54,17 +54,18 @@ pending:
 # magic exits 0 after a script error, so the gds must be new
 # always redrawn, as CI does before sign-off
 layout:
-	rm -f $(LAYOUT)
+	rm -f $(LAYOUT) $(LAYOUT:.gds=.lef)
 	$(MAKE) $(LAYOUT)
 
-$(LAYOUT): layout/preamp.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/preamp.tcl > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
-	@test -s $(LAYOUT) || (cat build/layout.log; echo "error: layout/preamp.tcl wrote no $(LAYOUT)"; exit 1)
-	@grep "^preamp:" build/layout.log
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl > build/layout_$*.log 2>&1 || (cat build/layout_$*.log; exit 1)
+	@test -s $@ -a -s build/layout/$*.lef || (cat build/layout_$*.log; echo "error: layout/$*.tcl wrote no $@ or LEF"; exit 1)
+	@grep "^$*:" build/layout_$*.log
 
 layout-png: layout
-	$(PYTHON_EXE) layout/preamp_png.py
+	$(PYTHON_EXE) layout/png.py preamp
+	$(PYTHON_EXE) layout/png.py core
 
 # sweeps outside CI; a missed row is recorded, a run that printed nothing fails the record
 crossings: $(LAYOUT)

@@ -20,6 +20,6 @@ xm7 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16
 
 * node capacitors
 * about 450 ff to vdd, sets the stage delay near 2.5 ns; tied to vdd because the loads are
-xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 .ends delay_cell

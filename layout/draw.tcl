@@ -149,6 +149,14 @@ proc band {pins edge direction} {
                 via_at via1 $x $y
                 lappend ends $x
             }
+            # vias of one net closer than the m1 spacing allows are joined, as the stripes of a short device are
+            set previous {}
+            foreach x [lsort -real $ends] {
+                if {$previous ne {} && $x - $previous < 0.7} {
+                    paint_um metal1 $previous [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+                }
+                set previous $x
+            }
             if {$ends eq {}} { set ends $reach }
         }
         lappend tracks [list $net $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
@@ -166,6 +174,11 @@ proc band_depth {nets} {
 # the kit's ring paints its substrate type over the whole inside, so wells are kept to be painted again
 set wells {}
 set row_reach 0.0
+# a row can carry a substrate or well tap stripe under its devices, for rows whose bands put the
+# guard ring beyond the latch-up distance
+if {![info exists row_taps]} { set row_taps 0 }
+# trunks on one side a net rather than mirrored pairs, for long cells whose nets would carry twice the wire
+if {![info exists sided]} { set sided 0 }
 
 proc ring {x1 y1 x2 y2 net well} {
     global tracks wells layout_cell
@@ -193,7 +206,7 @@ proc ring {x1 y1 x2 y2 net well} {
 
 # a row of transistor units, each {type w_finger l nf drain gate source}, centred on x = 0; returns its top
 proc mos_row {y_start items} {
-    global made unit_gap ring_margin layout_cell row_reach
+    global made unit_gap ring_margin layout_cell row_reach row_taps
     set well psub
     set nets {}
     foreach item $items {
@@ -203,7 +216,8 @@ proc mos_row {y_start items} {
     }
     set pad [expr {$well eq "nwell" ? 0.9 : 0.3}]
     set ring_bottom [expr {$y_start + $pad}]
-    set y_base [expr {$ring_bottom + $ring_margin + [band_depth $nets]}]
+    set tap_gap [expr {$row_taps ? 1.6 : 0.0}]
+    set y_base [expr {$ring_bottom + $ring_margin + [band_depth $nets] + $tap_gap}]
 
     set widths [lmap item $items {
         lassign $item type w l nf
@@ -234,10 +248,17 @@ proc mos_row {y_start items} {
         set top [expr {max($top, $gate_y + 0.3)}]
         set x [expr {$x + $width + $unit_gap}]
     }
-    band $down $y_base -1
+    band $down [expr {$y_base - $tap_gap}] -1
     set top [band $up $top 1]
     set half [expr {$total / 2 + $ring_margin}]
     set row_reach [expr {max($row_reach, $half)}]
+    if {$row_taps} {
+        set kinds [expr {$well eq "nwell" ? {nsd nsc} : {psd psc}}]
+        load $layout_cell -silent
+        paint_um [lindex $kinds 0] -$half [expr {$y_base - 1.35}] $half [expr {$y_base - 0.65}]
+        paint_um [lindex $kinds 1] [expr {-$half + 0.5}] [expr {$y_base - 1.09}] [expr {$half - 0.5}] [expr {$y_base - 0.91}]
+        paint_um locali -$half [expr {$y_base - 1.17}] $half [expr {$y_base - 0.83}]
+    }
     set net [expr {$well eq "nwell" ? "vdd" : "vss"}]
     set ring_top [expr {$top + $ring_margin}]
     ring -$half $ring_bottom $half $ring_top $net $well
@@ -311,9 +332,10 @@ proc with_dummies {items} {
     return [list $left {*}$items $right]
 }
 
-proc fits {x1 x2 y1 y2} {
+proc fits {x1 x2 y1 y2 args} {
     global placed trunk_space
-    foreach trunk $placed {
+    set taken [expr {[llength $args] ? [lindex $args 0] : $placed}]
+    foreach trunk $taken {
         lassign $trunk a1 a2 b1 b2
         if {$x1 < $a2 + $trunk_space && $x2 > $a1 - $trunk_space && $y1 < $b2 + 1.0 && $y2 > $b1 - 1.0} {
             return 0
@@ -331,20 +353,98 @@ proc pack {width y1 y2} {
     }
 }
 
-# trunks, capacitor columns, the outer guard ring and the port labels; columns are {cell p_top p_bottom
-# n_top n_bottom} from the top down, cap_places their centres
-proc finish {columns cap_places bottom top ports} {
-    global made jumpers tracks net_pairs net_singles supply_trunk signal_trunk trunk_space track_width
-    global placed wells row_reach layout_cell
-    # m4 jumpers of the left column; the right column is its mirror image
-    foreach column $columns center $cap_places {
-        lassign $column cell p_top p_bottom n_top n_bottom
-        lassign $made($cell) plate strap metal3
-        lappend jumpers [list $p_top $n_top [expr {$center + [lindex $metal3 3] + 1.0}] $cell $center top]
-        lappend jumpers [list $p_bottom $n_bottom $center $cell $center bottom]
+# the first distance from the axis where a trunk group fits on every side that it takes
+proc pack_sides {sides width y1 y2} {
+    global taken_sides trunk_space
+    set candidates [list 0.5]
+    foreach side $sides {
+        foreach trunk [dict get $taken_sides $side] { lappend candidates [expr {[lindex $trunk 1] + $trunk_space}] }
+    }
+    foreach x1 [lsort -real $candidates] {
+        set free 1
+        foreach side $sides {
+            if {![fits $x1 [expr {$x1 + $width}] $y1 $y2 [dict get $taken_sides $side]]} { set free 0 }
+        }
+        if {$free} {
+            foreach side $sides { dict lappend taken_sides $side [list $x1 [expr {$x1 + $width}] $y1 $y2] }
+            return $x1
+        }
+    }
+}
+
+# one side a net: the p net of a pair left, the n net right, another net on the side of its pins, the
+# supplies and any net that capacitors on both sides reach on both; trunk_at gets {x width y1 y2} with x signed
+proc sided_trunks {} {
+    global tracks jumpers net_pairs net_singles supply_trunk signal_trunk trunk_space taken_sides
+    set taken_sides [dict create -1 {} 1 {}]
+    set sides [dict create]
+    set centres [dict create]
+    foreach track $tracks {
+        lassign $track net y x1 x2
+        dict lappend centres $net [expr {($x1 + $x2) / 2.0}]
+    }
+    foreach pair $net_pairs {
+        dict set sides [lindex $pair 0] -1
+        dict set sides [lindex $pair 1] 1
+    }
+    foreach net {vdd vss} { dict set sides $net {-1 1} }
+    dict for {net xs} $centres {
+        if {[dict exists $sides $net]} continue
+        dict set sides $net [expr {[tcl::mathop::+ {*}$xs] > 0 ? 1 : -1}]
+    }
+    foreach jumper $jumpers {
+        lassign $jumper p n
+        dict lappend sides $p -1
+        dict lappend sides $n 1
+    }
+    set spans [dict create]
+    foreach track $tracks {
+        lassign $track net y
+        dict lappend spans $net $y
+    }
+    foreach jumper $jumpers {
+        lassign $jumper p n y
+        dict lappend spans $p $y
+        dict lappend spans $n $y
     }
 
-    # trunks: two mirror-image m3 columns a net, packed outward from the axis
+    set trunk_at [dict create]
+    set shields {}
+    foreach group [concat $net_pairs [lmap net $net_singles { list $net }]] {
+        set ys {}
+        foreach net $group { if {[dict exists $spans $net]} { lappend ys {*}[dict get $spans $net] } }
+        if {$ys eq {}} continue
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+        set width [expr {[lsearch {vdd vss} [lindex $group 0]] >= 0 ? $supply_trunk : $signal_trunk}]
+        if {[llength $group] == 2} {
+            # each net of a pair between two vss shields, the pair mirrored about the axis
+            set whole [expr {3 * $width + 2 * $trunk_space}]
+            set x1 [pack_sides {-1 1} $whole $y1 $y2]
+            foreach net $group side {-1 1} {
+                foreach lane {0 1 2} {
+                    set x [expr {$side * ($x1 + $width / 2 + $lane * ($width + $trunk_space))}]
+                    if {$lane == 1} {
+                        dict lappend trunk_at $net [list $x $width $y1 $y2]
+                    } else {
+                        lappend shields [list $x $width $y1 $y2]
+                    }
+                }
+            }
+        } else {
+            set net [lindex $group 0]
+            foreach side [lsort -unique [dict get $sides $net]] {
+                set x1 [pack_sides [list $side] $width $y1 $y2]
+                dict lappend trunk_at $net [list [expr {$side * ($x1 + $width / 2)}] $width $y1 $y2]
+            }
+        }
+    }
+    return [list $trunk_at $shields]
+}
+
+# two mirror-image m3 columns a net, packed outward from the axis
+proc mirrored_trunks {} {
+    global jumpers tracks net_pairs net_singles supply_trunk signal_trunk trunk_space placed
     set spans {}
     foreach track $tracks {
         lassign $track net y
@@ -388,33 +488,77 @@ proc finish {columns cap_places bottom top ports} {
         if {![dict exists $trunk_x $net]} { error "net $net has no trunk order" }
     }
 
-    load $layout_cell -silent
-    foreach trunk [concat [dict values $trunk_x] $shields] {
-        lassign $trunk x width y1 y2
-        foreach side {-1 1} {
-            paint_um metal3 [expr {$side * $x - $width / 2}] $y1 [expr {$side * $x + $width / 2}] $y2
+    # a net that no row track joins across keeps only the trunks that its capacitors reach, so no trunk floats
+    set tracked [lsort -unique [lmap track $tracks { lindex $track 0 }]]
+    set sides [dict create]
+    foreach net [dict keys $trunk_x] {
+        dict set sides $net [expr {$net in $tracked ? {-1 1} : {}}]
+    }
+    foreach jumper $jumpers {
+        lassign $jumper p n
+        if {$p ni $tracked} { dict lappend sides $p -1 }
+        if {$n ni $tracked} { dict lappend sides $n 1 }
+    }
+    set trunk_at [dict create]
+    foreach net [dict keys $trunk_x] {
+        lassign [dict get $trunk_x $net] x width y1 y2
+        foreach side [lsort -unique [dict get $sides $net]] {
+            dict lappend trunk_at $net [list [expr {$side * $x}] $width $y1 $y2]
         }
     }
+    set both {}
+    foreach trunk $shields {
+        lassign $trunk x width y1 y2
+        lappend both [list [expr {-$x}] $width $y1 $y2] [list $x $width $y1 $y2]
+    }
+    return [list $trunk_at $both]
+}
 
-    # tracks reach both trunks of their net
+# trunks, capacitor columns, the outer guard ring and the port labels; columns are {cell p_top p_bottom
+# n_top n_bottom} from the top down, cap_places their centres
+proc finish {columns cap_places bottom top ports} {
+    global made jumpers tracks net_pairs net_singles supply_trunk signal_trunk trunk_space track_width
+    global placed wells row_reach layout_cell sided
+    # m4 jumpers of the left column; the right column is its mirror image
+    foreach column $columns center $cap_places {
+        lassign $column cell p_top p_bottom n_top n_bottom
+        lassign $made($cell) plate strap metal3
+        lappend jumpers [list $p_top $n_top [expr {$center + [lindex $metal3 3] + 1.0}] $cell $center top]
+        lappend jumpers [list $p_bottom $n_bottom $center $cell $center bottom]
+    }
+
+    if {$sided} {
+        lassign [sided_trunks] trunk_at shields
+    } else {
+        lassign [mirrored_trunks] trunk_at shields
+    }
+
+    load $layout_cell -silent
+    foreach trunk [concat {*}[dict values $trunk_at] $shields] {
+        lassign $trunk x width y1 y2
+        paint_um metal3 [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+    }
+
+    # tracks reach every trunk of their net, and vss tracks the shields that they cross
     foreach track $tracks {
         lassign $track net y x1 x2
-        set x [lindex [dict get $trunk_x $net] 0]
-        paint_um metal2 [expr {min($x1, -$x - 0.2)}] [expr {$y - $track_width / 2}] [expr {max($x2, $x + 0.2)}] [expr {$y + $track_width / 2}]
-        via_at via2 -$x $y
-        via_at via2 $x $y
-        if {$net ne "vss"} continue
-        foreach shield $shields {
-            lassign $shield x width y1 y2
-            if {$y > $y1 + 0.2 && $y < $y2 - 0.2} {
-                via_at via2 -$x $y
-                via_at via2 $x $y
+        set xs [lmap trunk [dict get $trunk_at $net] { lindex $trunk 0 }]
+        set stops $xs
+        if {$net eq "vss"} {
+            foreach shield $shields {
+                lassign $shield x width y1 y2
+                if {$y > $y1 + 0.2 && $y < $y2 - 0.2} { lappend stops $x }
             }
         }
+        set reach [expr {$sided ? $stops : $xs}]
+        paint_um metal2 [expr {min($x1, [tcl::mathfunc::min {*}$reach] - 0.2)}] [expr {$y - $track_width / 2}] \
+            [expr {max($x2, [tcl::mathfunc::max {*}$reach] + 0.2)}] [expr {$y + $track_width / 2}]
+        foreach x $stops { via_at via2 $x $y }
     }
 
     # capacitors and their jumpers
-    set reach [tcl::mathfunc::max 20.0 [expr {$row_reach + 2.0}] {*}[lmap {net trunk} $trunk_x { expr {[lindex $trunk 0] + [lindex $trunk 1]} }]]
+    set reach [tcl::mathfunc::max 20.0 [expr {$row_reach + 2.0}] \
+        {*}[lmap trunk [concat {*}[dict values $trunk_at]] { expr {abs([lindex $trunk 0]) + [lindex $trunk 1]} }]]
     set cap_x {}
     foreach column $columns center $cap_places {
         lassign $column cell
@@ -430,7 +574,9 @@ proc finish {columns cap_places bottom top ports} {
         lassign $made($cell) plate strap metal3
         set x [dict get $cap_x $cell]
         foreach side {-1 1} net [list $p $n] {
-            set trunk [expr {$side * [lindex [dict get $trunk_x $net] 0]}]
+            foreach entry [dict get $trunk_at $net] {
+                if {[lindex $entry 0] * $side > 0} { set trunk [lindex $entry 0] }
+            }
             if {$end eq "top"} {
                 set start [expr {$x + ([lindex $plate 0] + [lindex $plate 2]) / 2}]
                 set plate_top [expr {$center + [lindex $plate 3]}]
@@ -454,20 +600,20 @@ proc finish {columns cap_places bottom top ports} {
     foreach area $wells {
         paint_um nwell {*}$area
     }
-    set x [lindex [dict get $trunk_x vss] 0]
     foreach track $tracks {
         lassign $track net y x1 x2
         paint_um metal2 $x1 [expr {$y - $track_width / 2}] $x2 [expr {$y + $track_width / 2}]
-        foreach side {-1 1} {
-            paint_um metal3 [expr {$side * $x - 0.8}] [expr {min($y, $bottom)}] [expr {$side * $x + 0.8}] [expr {max($y, $top)}]
-            via_at via2 [expr {$side * $x}] $y
+        foreach trunk [dict get $trunk_at vss] {
+            set x [lindex $trunk 0]
+            paint_um metal3 [expr {$x - 0.8}] [expr {min($y, $bottom)}] [expr {$x + 0.8}] [expr {max($y, $top)}]
+            via_at via2 $x $y
         }
     }
 
-    # port labels on the left trunks
+    # port labels on the left trunks, or on the right one where only that is drawn
     foreach port $ports {
-        lassign [dict get $trunk_x $port] x width y1 y2
-        box_um [expr {-$x - 0.15}] [expr {$y2 - 0.45}] [expr {-$x + 0.15}] [expr {$y2 - 0.15}]
+        lassign [lindex [lsort -real -index 0 [dict get $trunk_at $port]] 0] x width y1 y2
+        box_um [expr {$x - 0.15}] [expr {$y2 - 0.45}] [expr {$x + 0.15}] [expr {$y2 - 0.15}]
         label $port center metal3
         port make
     }

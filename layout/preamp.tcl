@@ -195,4 +195,5 @@ file mkdir $out_dir
 select top cell
 puts "preamp: [expr {[box width] * 0.005}] um by [expr {[box height] * 0.005}] um"
 gds write $out_dir/preamp.gds
+lef write $out_dir/preamp.lef -hide
 quit -noprompt
