@@ -67,6 +67,21 @@ class Environment:
         return "\n".join(lines)
 
 
+def circuit_deck(env, circuit, core):
+    """Write into the run folder the bench's copy of the core, `core` of the netlist's text, and the deck of a
+    circuit file of benches/ around it; returns the deck's path."""
+    try:
+        copy = core(env.netlist.read_text())
+    except netlist.NetlistError as error:
+        raise BenchError(f"{env.netlist}: {error}") from error
+    core_path = env.folder / "core_copy.spice"
+    core_path.write_text(copy)
+    lines = circuit.read_text().replace("$ROOT", str(ROOT)).replace("{vdd}", f"{env.vdd:g}").splitlines()
+    path = env.folder / circuit.name
+    path.write_text("\n".join([lines[0], env.includes(()), f".include {core_path}"] + lines[1:]) + "\n")
+    return path
+
+
 def report(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 

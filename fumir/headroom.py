@@ -8,16 +8,20 @@ printed at the bottom of their node's swing, where they carry the full current a
 samples within BOTTOM of the largest |Vds| in the window, the least |Vds| - |Vdsat| among them. The vbp-gated
 device works in triode there by design, so the loads are not part of the headroom figure.
 
+The extraction renumbers the devices and may draw one as several units, so each device is found in the core
+by the nets on its schematic drain, gate and source, every unit is probed and the worst unit is judged.
+
 Run by signoff as a command bench.
 """
 
+import dataclasses
+
 import numpy as np
 
-from . import bench, netlist, timing
+from . import bench, inner, netlist, timing
 from .bench import SOLVER, BenchError, Environment, PinDriver, pin, report, search_trim, trim_pins
 from .spice import Session
 
-ROOT_CELLS = ("ring", "copy_path")
 TONE = 50e6
 TONE_PEAK = 0.1
 SETTLE = 0.8e-6
@@ -43,16 +47,15 @@ JUDGED = ("tail", "device")
 LOADS = ("diode", "vbp_load")
 
 INSTANCES = (
-    [(f"xring.xstage{n}", "delay_cell", DELAY_CELL) for n in range(1, 5)]
-    + [(f"xring.xbuffer{n}", "delay_cell", DELAY_CELL) for n in (1, 2)]
-    + [("xring.xinj1", "inj_pair", INJECTION)]
-    + [(f"xring.xinj{n}", "inj_dummy", DUMMY_INJECTION) for n in range(2, 5)]
-    + [(f"xring.xinjb{n}", "inj_dummy", DUMMY_INJECTION) for n in (1, 2)]
-    + [("xcopy.xcopy", "copy_cell", COPY_CELL), ("xcopy.xdummy", "delay_cell", DELAY_CELL),
-       ("xcopy.xinjd", "inj_dummy", DUMMY_INJECTION)]
-    + [(f"xcopy.xbuffer{n}", "delay_cell", DELAY_CELL) for n in (1, 2)]
-    + [(f"xcopy.xinjb{n}", "inj_dummy", DUMMY_INJECTION) for n in (1, 2)]
-    + [("xlimiter", "limiter", LIMITER), ("xreplica", "replica_bias", REPLICA)]
+    [(f"xring.xstage{n}", DELAY_CELL) for n in range(1, 5)]
+    + [(f"xring.xbuffer{n}", DELAY_CELL) for n in (1, 2)]
+    + [("xring.xinj1", INJECTION)]
+    + [(f"xring.xinj{n}", DUMMY_INJECTION) for n in range(2, 5)]
+    + [(f"xring.xinjb{n}", DUMMY_INJECTION) for n in (1, 2)]
+    + [("xcopy.xcopy", COPY_CELL), ("xcopy.xdummy", DELAY_CELL), ("xcopy.xinjd", DUMMY_INJECTION)]
+    + [(f"xcopy.xbuffer{n}", DELAY_CELL) for n in (1, 2)]
+    + [(f"xcopy.xinjb{n}", DUMMY_INJECTION) for n in (1, 2)]
+    + [("xlimiter", LIMITER), ("xreplica", REPLICA)]
 )
 
 # the load devices of each delay-cell pattern, whose sum is iss + iinj
@@ -65,31 +68,52 @@ LOAD_GROUPS = (
 )
 REPLICA_LOADS = ("xm4", "xm5")
 
-
-def device_models(body):
-    """Kit model of each MOS instance in a subcircuit body of netlist.subcircuits, by lower-case instance name."""
-    models = {}
-    for words in body:
-        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
-        if words[0].startswith("x") and model and "fet" in model:
-            models[words[0]] = model
-    return models
+# core nets that the bench reads, by their flat names, brought out as ports of the bench's copy of the core
+WATCHED = ("vbp", "xring_s1p", "xring_s1n", "xcopy_cp", "xcopy_cn")
+VARIANT = "headroom_core"
+# summed width of a device's units against the schematic's: lvs allows 1%
+WIDTH_TOLERANCE = 0.02
 
 
-def devices(bodies):
-    """(label, role, ngspice device) of every judged MOS; bodies holds each cell's body by lower-case name."""
+@dataclasses.dataclass(frozen=True)
+class Judged:
+    label: str
+    role: str
+    units: tuple
+
+
+def probe(device, instance="xcore"):
+    return f"@m.{instance}.{device.label.lower()}.m{device.model}"
+
+
+def flat_name(label):
+    """The flat core's name of a schematic device: xring.xstage1.xm1 is xm1_xring_xstage1."""
+    path, _, device = label.rpartition(".")
+    return f"{device}_{path.replace('.', '_')}"
+
+
+def resolve(schematic, drawn):
+    """Each device of INSTANCES with the ngspice names of its units in `drawn`, the core of the netlist
+    (inner.devices), found by the nets on its schematic drain, gate and source; `schematic` is the schematic
+    core's inner.devices. The units must add up to the width of the schematic devices on those nets."""
+    by_label = {device.label.lower(): device for device in schematic}
     found = []
-    models = {}
-    for path, cell, roles in INSTANCES:
-        if cell not in models:
-            if cell not in bodies:
-                raise BenchError(f"the netlist holds no subcircuit {cell}")
-            models[cell] = device_models(bodies[cell])
+    for path, roles in INSTANCES:
         for instance, role in roles.items():
-            if instance not in models[cell]:
-                raise BenchError(f"{instance} of {cell} is not a MOS in its netlist")
-            model = models[cell][instance]
-            found.append((f"{path}.{instance}", role, f"@m.{path}.{instance}.m{model}"))
+            label = f"{path}.{instance}"
+            device = by_label.get(flat_name(label))
+            if device is None or inner.kind_of(device.model) != "mos":
+                raise BenchError(f"{label} is not a MOS of the core's schematic")
+            where = {terminal: device.terminals[terminal] for terminal in ("d", "g", "s")}
+            units = inner.find(drawn, where, device.model)
+            if not units:
+                raise BenchError(f"{label}: no {device.model} in the core netlist on {where}")
+            width = sum(unit.width() for unit in units)
+            expected = sum(twin.width() for twin in inner.find(schematic, where, device.model))
+            if abs(width / expected - 1) > WIDTH_TOLERANCE:
+                raise BenchError(f"{label}: {len(units)} units of {width:g} um in all on {where}, "
+                                 f"against {expected:g} um in the schematic")
+            found.append(Judged(label, role, tuple(probe(unit) for unit in units)))
     return found
 
 
@@ -127,9 +151,11 @@ def current_error(groups, replica):
     return name, errors[name]
 
 
-def headroom_deck(env):
+def headroom_deck(env, core):
+    """The deck around `core`, the bench's copy of the core with WATCHED as its last ports."""
     return f"""* fumir headroom bench
-{env.includes(ROOT_CELLS)}
+{env.includes(())}
+.include {core}
 
 vdd vdd 0 dc {env.vdd}
 vref vref 0 dc {env.vdd}
@@ -144,14 +170,11 @@ rtonep tonep pre_p 1k
 rtonen tonen pre_n 1k
 
 xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
-xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
-xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
-xreplica vbn vbi vbp vdd 0 replica_bias
-xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
-xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
-xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
+xcore pre_p pre_n inj_en nb_trim trim4 trim3 trim2 trim1 trim0 nb_d2s_ring nb_d2s_copy fb ring_clk ref copy_aux
++ vdd 0 {" ".join(WATCHED)} {VARIANT}
 xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
+xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
 
 {SOLVER}
 .tran 0.1n 20u 0 0.25n
@@ -160,12 +183,13 @@ xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 
 
 def saves(found):
-    names = ["v(ring_clk)", "v(vbp)", "v(xring.s1p)", "v(xring.s1n)", "v(xcopy.cp)", "v(xcopy.cn)"]
-    for _, role, device in found:
-        names += [f"{device}[vds]", f"{device}[vdsat]"]
-        if role in LOADS:
-            names.append(f"{device}[id]")
-    return names
+    names = ["v(ring_clk)"] + [f"v({net})" for net in WATCHED]
+    for device in found:
+        for unit in device.units:
+            names += [f"{unit}[vds]", f"{unit}[vdsat]"]
+            if device.role in LOADS:
+                names.append(f"{unit}[id]")
+    return list(dict.fromkeys(names))
 
 
 class Window:
@@ -187,18 +211,26 @@ class Window:
         return values[self.keep]
 
 
+def unit_margin(device, window):
+    """Least margin over a device's units."""
+    return min(margin(device.role, window(f"{unit}[vds]"), window(f"{unit}[vdsat]")) for unit in device.units)
+
+
+def load_current(found, labels, window):
+    """Mean current of the devices of `labels`, each unit counted once where two share their nets."""
+    units = dict.fromkeys(unit for device in found if device.label in labels for unit in device.units)
+    return sum(float(np.mean(np.abs(window(f"{unit}[id]")))) for unit in units)
+
+
 def judge(window, found):
-    margins = {label: margin(role, window(f"{device}[vds]"), window(f"{device}[vdsat]"))
-               for label, role, device in found}
-    current = {label: float(np.mean(np.abs(window(f"{device}[id]")))) for label, role, device in found
-               if role in LOADS}
-    replica = sum(current[f"xreplica.{name}"] for name in REPLICA_LOADS)
+    margins = {device.label: unit_margin(device, window) for device in found}
+    replica = load_current(found, [f"xreplica.{name}" for name in REPLICA_LOADS], window)
     groups = {}
     for path, loads in LOAD_GROUPS:
         prefix = path.replace(".first", "").replace(".second", "")
-        groups[path] = sum(current[f"{prefix}.{name}"] for name in loads)
-    ring_cm = np.mean((window("v(xring.s1p)") + window("v(xring.s1n)")) / 2)
-    copy_cm = np.mean((window("v(xcopy.cp)") + window("v(xcopy.cn)")) / 2)
+        groups[path] = load_current(found, [f"{prefix}.{name}" for name in loads], window)
+    ring_cm = np.mean((window("v(xring_s1p)") + window("v(xring_s1n)")) / 2)
+    copy_cm = np.mean((window("v(xcopy_cp)") + window("v(xcopy_cn)")) / 2)
     return margins, groups, replica, float(copy_cm - ring_cm)
 
 
@@ -206,12 +238,16 @@ def run():
     env = Environment()
     session = Session(env.folder / "ngspice.log")
     try:
-        found = devices(netlist.subcircuits(env.netlist.read_text()))
+        text = env.netlist.read_text()
+        found = resolve(inner.devices(inner.schematic()), inner.devices(text))
+        core = env.folder / f"{VARIANT}.spice"
+        core.write_text(inner.variant(text, VARIANT, expose=WATCHED))
     except netlist.NetlistError as error:
         raise BenchError(f"{env.netlist}: {error}") from error
-    roles = {label: role for label, role, _ in found}
+    roles = {device.label: device.role for device in found}
+    print(f"{sum(len(device.units) for device in found)} units probed for {len(found)} devices", flush=True)
     path = env.folder / "headroom.sp"
-    path.write_text(headroom_deck(env))
+    path.write_text(headroom_deck(env, core))
     session.source(path)
     # device parameters are saved for a transient by the save command only, not by .save
     result, windows = search_trim(session, env.vdd, "v(ring_clk)", saves=saves(found))

@@ -9,9 +9,11 @@ terminals, because the extraction renumbers them.
 
 import dataclasses
 import pathlib
+import tomllib
 
-from .netlist import NetlistError, logical_lines
+from .netlist import NetlistError, logical_lines, value
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = "core"
 TERMINALS = {"mos": ("d", "g", "s", "b"), "res": ("a", "b", "body"), "cap": ("top", "bottom")}
 # the extraction may name either end of a channel or of a resistor first
@@ -116,6 +118,16 @@ def nets(text, cell=CELL):
     return found
 
 
+def matching(named, model, where, kind):
+    """The swap of terminal names under which a device holds `where`, or None; named maps its terminals to nets."""
+    if kind not in model:
+        return None
+    for swap in SWAPS[kind_of(model)]:
+        if all(named.get(swap.get(role, role)) == net for role, net in where.items()):
+            return swap
+    return None
+
+
 def variant(text, name, expose=(), moves=(), cell=CELL):
     """The subcircuit `cell` of a netlist copied as `name`, with the inner nets `expose` and the nets of
     `moves` appended to its ports in that order."""
@@ -135,13 +147,10 @@ def variant(text, name, expose=(), moves=(), cell=CELL):
         roles = TERMINALS[kind_of(model)]
         named = dict(zip(roles, terminals))
         for index, move in enumerate(moves):
-            if move.kind not in model:
-                continue
-            for swap in SWAPS[kind_of(model)]:
-                if all(named.get(swap.get(role, role)) == net for role, net in move.where.items()):
-                    named[swap.get(move.terminal, move.terminal)] = move.net
-                    counts[index] += 1
-                    break
+            swap = matching(named, model, move.where, move.kind)
+            if swap is not None:
+                named[swap.get(move.terminal, move.terminal)] = move.net
+                counts[index] += 1
         out.append(" ".join([label] + [named[role] for role in roles[:len(terminals)]] + [model] + parameters))
     for move, count in zip(moves, counts):
         if count == 0 or (move.count and count != move.count):
@@ -157,3 +166,45 @@ def read(path):
     if not path.is_file():
         raise NetlistError(f"{path} is missing")
     return path.read_text()
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    label: str
+    terminals: dict
+    model: str
+    parameters: tuple
+
+    def width(self):
+        """Width with its multiplier, in the netlist's unit."""
+        values = dict(parameter.lower().split("=", 1) for parameter in self.parameters)
+        if "w" not in values:
+            raise NetlistError(f"{self.label} has no width")
+        return value(values["w"]) * value(values.get("m", "1")) * value(values.get("mult", "1"))
+
+
+def devices(text, cell=CELL):
+    """Every kit device of a subcircuit, flat, with its terminals named (d g s b, a b body, top bottom)."""
+    found = []
+    for line in body(text, cell)[1]:
+        device = split(line)
+        if device:
+            label, terminals, model, parameters = device
+            found.append(Device(label, dict(zip(TERMINALS[kind_of(model)], terminals)), model, tuple(parameters)))
+    return found
+
+
+def find(found, where, model):
+    """The devices of a list from devices() whose model is `model` and whose terminals hold `where`, drain and
+    source in either order."""
+    return [device for device in found
+            if device.model == model and matching(device.terminals, device.model, where, model) is not None]
+
+
+def schematic(cell=CELL):
+    """The schematic files of a cell of ip/cells.toml as one netlist text."""
+    with open(ROOT / "ip" / "cells.toml", "rb") as handle:
+        cells = {entry["name"]: entry for entry in tomllib.load(handle).get("cell", [])}
+    if cell not in cells:
+        raise NetlistError(f"ip/cells.toml lists no cell {cell}")
+    return "".join((ROOT / path).read_text() for path in cells[cell]["schematic"])

@@ -1,5 +1,10 @@
 import pathlib
 
+import pytest
+
+from fumir import loops, netlist, trim_dac
+from flatten import core_schematic
+
 ROOT = pathlib.Path(__file__).parent.parent
 
 
@@ -31,12 +36,15 @@ def check_copy(name, prefix, nets):
         assert copy[0] == expected, f"{instance} of {name} is wired differently in the loops bench"
 
 
-def test_replica_copy_matches_the_block():
-    nets = {"vss": "0", "tail": "r_tail", "replica": "r_replica", "reference": "r_reference",
-            "amp_tail": "r_amp_tail", "mirror": "r_mirror", ("xm5", "vbp"): "r_gate"}
-    check_copy("replica_bias", "xr_", nets)
-
-
 def test_preamp_copy_matches_the_block():
     nets = {"vss": "0", "vcmfb1": "load1", "vcmfb2": "load2", ("xcmfb1", "vcmfb1"): "amp1", ("xcmfb2", "vcmfb2"): "amp2"}
     check_copy("preamp", None, nets)
+
+
+@pytest.mark.parametrize("deck, module", [("loops", loops), ("trim_dac", trim_dac)])
+def test_core_instance_fits_the_variant(deck, module):
+    lines = netlist.logical_lines((ROOT / "benches" / f"{deck}.sp").read_text())
+    instance = [line.split() for line in lines if line.startswith("xcore ")]
+    header = module.core_variant(core_schematic()).splitlines()[0].split()
+    assert len(instance) == 1 and instance[0][-1] == module.VARIANT == header[1]
+    assert len(instance[0]) == len(header)

@@ -1,51 +1,65 @@
-import pathlib
-
 import numpy as np
 import pytest
 
-from fumir import headroom, netlist
+from fumir import headroom, inner
 from fumir.bench import BenchError
+from flatten import core_schematic
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "headroom_cells.spice"
-
-
-def case_bodies():
-    return netlist.subcircuits(CASE.read_text())
+NFET = "sky130_fd_pr__nfet_01v8"
 
 
-def ip_bodies():
-    return netlist.subcircuits("\n".join(path.read_text() for path in sorted((ROOT / "ip").glob("*.spice"))))
+def schematic():
+    return inner.devices(core_schematic())
 
 
-def test_models_of_mos_instances_only():
-    models = headroom.device_models(case_bodies()["half_cell"])
-    assert models == {"xm1": "sky130_fd_pr__nfet_01v8", "xm2": "sky130_fd_pr__pfet_01v8_lvt"}
+def test_every_listed_device_resolves_to_itself_in_the_schematic():
+    found = headroom.resolve(schematic(), schematic())
+    labels = [device.label for device in found]
+    assert len(labels) == len(set(labels)) == sum(len(roles) for _, roles in headroom.INSTANCES)
+    by_label = {device.label: device for device in found}
+    assert by_label["xring.xinj2.xm1"] == headroom.Judged(
+        "xring.xinj2.xm1", "tail", ("@m.xcore.xm1_xring_xinj2.msky130_fd_pr__nfet_01v8",))
+    assert by_label["xcopy.xcopy.xm11"].units == ("@m.xcore.xm11_xcopy_xcopy.msky130_fd_pr__nfet_01v8",)
+    # the replica's two tail devices share their nets, so each is judged on both
+    assert by_label["xreplica.xm1"].units == by_label["xreplica.xm2"].units
+    assert len(by_label["xreplica.xm1"].units) == 2
+    assert {device.role for device in found} == set(headroom.JUDGED) | set(headroom.LOADS)
 
 
-def test_models_of_a_cell_alone():
-    assert headroom.device_models(case_bodies()["half_cell_twin"]) == {"xm1": "sky130_fd_pr__nfet_01v8"}
+def split_tail(devices, width=8):
+    """The first stage's tail drawn as two units, the second with drain and source swapped."""
+    out = []
+    for device in devices:
+        if device.label == "xm1_xring_xstage1":
+            terminals = device.terminals
+            out.append(inner.Device("X7", terminals, NFET, (f"w={width}", "l=1")))
+            swapped = dict(terminals, d=terminals["s"], s=terminals["d"])
+            out.append(inner.Device("X8", swapped, NFET, ("w=8", "l=1")))
+        else:
+            out.append(device)
+    return out
 
 
-def test_missing_subcircuit_fails():
-    with pytest.raises(BenchError):
-        headroom.devices(case_bodies())
+def test_units_are_found_by_their_nets():
+    found = {device.label: device for device in headroom.resolve(schematic(), split_tail(schematic()))}
+    assert found["xring.xstage1.xm1"].units == ("@m.xcore.x7.msky130_fd_pr__nfet_01v8",
+                                                "@m.xcore.x8.msky130_fd_pr__nfet_01v8")
 
 
-def test_every_listed_device_is_a_mos_of_its_cell():
-    found = headroom.devices(ip_bodies())
-    labels = [label for label, _, _ in found]
-    assert len(labels) == len(set(labels))
-    assert ("xring.xinj2.xm1", "tail", "@m.xring.xinj2.xm1.msky130_fd_pr__nfet_01v8") in found
-    assert ("xcopy.xcopy.xm11", "tail", "@m.xcopy.xcopy.xm11.msky130_fd_pr__nfet_01v8") in found
-    roles = {role for _, role, _ in found}
-    assert roles == set(headroom.JUDGED) | set(headroom.LOADS)
+def test_units_short_of_the_schematic_width_fail():
+    with pytest.raises(BenchError, match="xring.xstage1.xm1: 2 units of 12 um"):
+        headroom.resolve(schematic(), split_tail(schematic(), width=4))
 
 
-def test_a_listed_device_missing_from_its_cell_fails():
-    half_cell = case_bodies()["half_cell"]
-    with pytest.raises(BenchError):
-        headroom.devices({cell: half_cell for _, cell, _ in headroom.INSTANCES})
+def test_a_device_missing_from_the_netlist_fails():
+    drawn = [device for device in schematic() if device.label != "xm7_xcopy_xbuffer2"]
+    with pytest.raises(BenchError, match="xcopy.xbuffer2.xm7: no sky130_fd_pr__pfet_01v8_lvt"):
+        headroom.resolve(schematic(), drawn)
+
+
+def test_flat_names():
+    assert headroom.flat_name("xring.xstage1.xm1") == "xm1_xring_xstage1"
+    assert headroom.flat_name("xlimiter.xm23") == "xm23_xlimiter"
 
 
 def test_tail_is_judged_at_its_least_instant():
