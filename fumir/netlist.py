@@ -1,12 +1,17 @@
-"""Which preamplifier netlist a bench ran on: the extracted layout, or else the bench fails."""
+"""Which netlists of the drawn cells a bench ran on: the extracted layouts, or else the bench fails."""
 
 import os
 import pathlib
 import re
 import sys
 
-CELL = "preamp"
-SCHEMATIC_BLOCKS = ("pre_stage", "output_stage", "cmfb_amp", "cm_ref")
+# each drawn cell and the blocks that its schematic instances
+SCHEMATIC_BLOCKS = {
+    "preamp": ("pre_stage", "output_stage", "cmfb_amp", "cm_ref"),
+    "core": ("limiter", "trim_dac", "replica_bias", "ring", "copy_path", "delay_cell", "inj_pair", "inj_dummy",
+             "copy_cell", "d2s"),
+}
+CELLS = tuple(SCHEMATIC_BLOCKS)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
@@ -54,21 +59,21 @@ def subcircuits(text):
     return bodies
 
 
-def summary(path):
-    """Devices and parasitic capacitance of the extracted preamplifier in a netlist file."""
+def summary(path, cell="preamp"):
+    """Devices and parasitic capacitance of an extracted cell in a netlist file."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise NetlistError(f"{path} is missing")
     bodies = subcircuits(path.read_text())
-    if CELL not in bodies:
-        raise NetlistError(f"{path} holds no subcircuit {CELL}")
+    if cell not in bodies:
+        raise NetlistError(f"{path} holds no subcircuit {cell}")
     devices = 0
     capacitors = []
-    for words in bodies[CELL]:
+    for words in bodies[cell]:
         if words[0].startswith("x"):
             model = next((word for word in reversed(words) if "=" not in word), "")
-            if model in bodies or model in SCHEMATIC_BLOCKS:
-                raise NetlistError(f"{CELL} in {path} is the schematic: it instantiates {model}")
+            if model in bodies or model in SCHEMATIC_BLOCKS[cell]:
+                raise NetlistError(f"{cell} in {path} is the schematic: it instantiates {model}")
             if model.startswith("sky130_fd_pr__"):
                 devices += 1
         elif words[0].startswith("c"):
@@ -76,24 +81,26 @@ def summary(path):
                 raise NetlistError(f"capacitor {words[0]} in {path} has no value")
             capacitors.append(value(words[3]))
     if devices == 0:
-        raise NetlistError(f"{CELL} in {path} has no kit devices")
+        raise NetlistError(f"{cell} in {path} has no kit devices")
     if not capacitors or sum(capacitors) <= 0:
-        raise NetlistError(f"{CELL} in {path} has no parasitic capacitors, so it was not extracted")
+        raise NetlistError(f"{cell} in {path} has no parasitic capacitors, so it was not extracted")
     return {"devices": devices, "capacitors": len(capacitors), "wiring_ff": sum(capacitors) * 1e15}
 
 
-def announce(path, out=sys.stdout):
-    """Print which netlist ran; raises NetlistError unless it is the extracted layout."""
-    found = summary(path)
-    print(f"preamp netlist: extracted layout in {path}, {found['devices']} devices, "
-          f"{found['capacitors']} parasitic capacitors", file=out, flush=True)
-    print("preamp_extracted = 1", file=out, flush=True)
-    print(f"preamp_wiring_ff = {found['wiring_ff']:.6g}", file=out, flush=True)
+def announce(path, cells=CELLS, out=sys.stdout):
+    """Print which netlist of each cell ran; raises NetlistError unless each is the extracted layout."""
+    found = {}
+    for cell in cells:
+        found[cell] = summary(path, cell)
+        print(f"{cell} netlist: extracted layout in {path}, {found[cell]['devices']} devices, "
+              f"{found[cell]['capacitors']} parasitic capacitors", file=out, flush=True)
+        print(f"{cell}_extracted = 1", file=out, flush=True)
+        print(f"{cell}_wiring_ff = {found[cell]['wiring_ff']:.6g}", file=out, flush=True)
     return found
 
 
 def main(argv=None):
-    """For a deck's post step: the cells that signoff wrote into the run folder."""
+    """For the post step of a preamplifier deck: the cells that signoff wrote into the run folder."""
     argv = sys.argv[1:] if argv is None else argv
     if argv:
         path = pathlib.Path(argv[0])
@@ -103,7 +110,7 @@ def main(argv=None):
         print("error: no netlist named and SIGNOFF_DIR unset", file=sys.stderr)
         return 1
     try:
-        announce(path)
+        announce(path, ("preamp",))
     except NetlistError as error:
         print("preamp_extracted = 0", flush=True)
         print(f"error: {error}", file=sys.stderr, flush=True)
