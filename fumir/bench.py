@@ -43,7 +43,7 @@ class BenchError(RuntimeError):
 class Environment:
     """What signoff hands a command bench."""
 
-    def __init__(self, environ=os.environ):
+    def __init__(self, environ=os.environ, cells=netlist.CELLS):
         missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not environ.get(key)]
         if missing:
             raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -57,7 +57,7 @@ class Environment:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         try:
-            netlist.announce(self.netlist)
+            netlist.announce(self.netlist, cells)
         except netlist.NetlistError as error:
             raise BenchError(str(error)) from None
 

@@ -439,7 +439,19 @@ proc sided_trunks {} {
             }
         }
     }
-    return [list $trunk_at $shields]
+    # a shield that no vss track crosses would float, so the pair runs without it there
+    set crossed {}
+    foreach shield $shields {
+        lassign $shield x width y1 y2
+        foreach track $tracks {
+            lassign $track net y
+            if {$net eq "vss" && $y > $y1 + 0.2 && $y < $y2 - 0.2} {
+                lappend crossed $shield
+                break
+            }
+        }
+    }
+    return [list $trunk_at $crossed]
 }
 
 # two mirror-image m3 columns a net, packed outward from the axis
