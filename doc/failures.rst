@@ -355,3 +355,33 @@ Injection bench's held pair on the wrong bias line
 --------------------------------------------------
 
 The injection bench's held-drain pair, which stands in for the copy cell's injection pair and carries the current that the bench prints, had its tail on the trim DAC's vbi, a fixed 10 uA diode line, because the cell's port is named vbi. The ring and the copy path bias their injection pairs from vbn, which follows the trim code. The current read 11.4, 11.1 and 11.5 uA at tt, ss_cold and ff_hot (CI run of commit a1e746c), and 10.1, 10.6 and 11.0 uA with the tail on vbn (build/chk/inj3). No row reads that figure, and the signal at the gates moved by less than 0.1 mV; the injection strength comes from the model's block runs, whose pair was on vbn already.
+
+First drawn core too slow to trim
+---------------------------------
+
+The first core.tcl routed every net as the preamplifier's script does, on two mirror-image m3 trunks joined by m2 tracks that crossed the whole trunk field. Its extraction held 16.4 pF of wiring, 294 fF of it on each side of stage 1 (54 fF from xring_s1p to xring_s1n), and a scratch free-run deck of the core and the bias block at tt gave 33.0 MHz at code 16, against 53.0 MHz for the schematic core, so the trim could not reach 50 MHz. Each net now has one trunk, the p net of a pair left of the axis and the n net right of it, each between vss shields, and any other net on the side of its pins. The rows that share nets are stacked together (the replica's half cell and amplifier beside each other, the resistors above the ring's loads), and each capacitor sits as near its nets' tracks as the column allows. That gave 9.5 pF of wiring, 164 fF on each side of stage 1 and 166 fF on the copy node, and 41.5 MHz with the 15 um node capacitors. The node capacitors of the delay cell and the copy cell are now 12.6 um, which gave 53.4 MHz at code 16 in the same deck, and trim codes 14, 21 and 9 at tt, ss_cold and ff_hot in the core's own bench (build/chk/core_phase).
+
+Replica loop margin on the extracted core
+-----------------------------------------
+
+With the core extracted, pm_replica was 51.7 deg at ss_cold and code 0 (build/chk/loops), against 55.6 deg on the schematic. Reruns of that run's command on copies of its netlist with some parasitic capacitors taken out gave 65.1 deg without those of the replica bias's inner nets, 64.2 deg without those of the replica node alone (about 40 fF there) and 53.3 to 53.8 deg without those of the reference or mirror node, so the replica node's wiring took about 12 deg. In the first drawn core, with the replica's devices spread over the height of the cell, that node carried 260 fF. The compensation capacitor is now about 15 pF in four quarters, where 9 pF was, which gave 62.8 deg at ss_cold in the same bench, and the replica's rows sit together.
+
+Latch-up distance in the core's rows
+------------------------------------
+
+Magic's full rules found diffusion more than 15 um from a tap (LU.2 and LU.3) in the core's wide rows, whose m2 bands, one track a net, put the guard ring far below the devices. Each row of the core now carries a tap stripe of its well's type just under its devices, joined to the guard ring at both ends.
+
+Vias of a short device's stripes
+--------------------------------
+
+A device of l = 0.15 um with both stripes on one net took two via1 pads 0.44 um apart on that net's track, which left 0.08 um of m1 between the pads (met1.2 in both decks). Pads of one net closer than 0.7 um are now joined in m1.
+
+Port on a trunk that nothing joined
+-----------------------------------
+
+pre_n reaches only a capacitor's top plate, so no m2 track joined its two mirror-image trunks, and LVS found the port on the left trunk without the capacitor. A net that no track joins now keeps only the trunks that its capacitors reach, and its label goes on one of those.
+
+Floating shields
+----------------
+
+The first run of the core's bench printed nets named like net_0_5_646_505_m3 in the operating point: pair shields that no vss track crossed, floating beside their pair. LVS had passed, as such metal joins no device. A shield that no vss track crosses is now left out.
