@@ -13,7 +13,7 @@ from .spice import SpiceError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # preamp is a leaf cell: signoff puts its extracted layout in SIGNOFF_NETLIST, and an include of the
 # schematic here would silently replace it
-PARENTS = ("edge_pair", "ring", "copy_path", "fumir_rx")
+PARENTS = ("edge_pair", "fumir_rx")
 RECEIVER = ROOT / "ip" / "fumir_rx.spice"
 PIN_EDGE = 0.5e-9
 PIN_RESISTANCE = 1e3

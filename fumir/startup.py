@@ -13,7 +13,7 @@ RAMP = 100e-9
 STOP = 3e-6
 TOLERANCE = 20e-3
 AVERAGE = 20e-9
-LOOP_NODES = ("v(xrx.vbp)", "v(xrx.xpreamp.vcmfb1)", "v(xrx.xpreamp.vcmfb2)")
+LOOP_NODES = ("v(xrx.xcore.vbp)", "v(xrx.xpreamp.vcmfb1)", "v(xrx.xpreamp.vcmfb2)")
 CM_NODES = ("v(xrx.xpreamp.cm1)", "v(xrx.xpreamp.cm2)")
 VCM_NODE = "v(xrx.xpreamp.vcm)"
 
@@ -92,7 +92,7 @@ def run():
     report("bias_settle_ns", latest * 1e9)
     print(f"last to settle: {worst}", flush=True)
     report("ring_start_ns", start * 1e9)
-    report("vbp_v", float(session.vector("v(xrx.vbp)")[-1]))
+    report("vbp_v", float(session.vector("v(xrx.xcore.vbp)")[-1]))
     report("vcm_v", float(vcm))
     session.close()
 
