@@ -29,14 +29,11 @@ cpn inn 0 1p
 vpreamp vdd vdd_preamp dc 0
 xdut inp inn outp outn nb vdd_preamp 0 preamp
 
-* limiter at trim code 16, with the receiver's wire estimates
-xlimiter outp outn inj_p inj_n vbp vbn inj_en vdd 0 limiter
-xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
-xreplica vbn vbi vbp vdd 0 replica_bias
+* core at trim code 16, with the receiver's wire estimates on its inputs
+xcore outp outn inj_en nb_trim trim4 trim3 trim2 trim1 trim0 nb_d2s_ring nb_d2s_copy fb ring_clk ref copy_aux
++ vdd 0 core
 cw1 outp 0 10f
 cw2 outn 0 10f
-cw3 inj_p 0 20f
-cw4 inj_n 0 20f
 
 * klu breaks .noise
 .options sparse
