@@ -157,3 +157,29 @@ def read(path):
     if not path.is_file():
         raise NetlistError(f"{path} is missing")
     return path.read_text()
+
+
+def supplies(text, name, owner, blocks, supply="vdd", cell=CELL):
+    """The subcircuit `cell` copied as `name`, with every device terminal on `supply` moved onto a port of
+    its block, SUPPLY_BLOCK, appended in the order of `blocks`. owner(model, nets) names a device's block,
+    or None to leave it on `supply`; every block must get a device."""
+    ports, lines = body(text, cell)
+    used = set()
+    out = []
+    for line in lines:
+        device = split(line)
+        block = owner(device[2], device[1]) if device and supply in device[1] else None
+        if block is None:
+            out.append(line)
+            continue
+        if block not in blocks:
+            raise NetlistError(f"{cell}: {device[0]} given to {block}, which is not a block")
+        used.add(block)
+        label, terminals, model, parameters = device
+        moved = [f"{supply}_{block}" if net == supply else net for net in terminals]
+        out.append(" ".join([label] + moved + [model] + parameters))
+    empty = [block for block in blocks if block not in used]
+    if empty:
+        raise NetlistError(f"{cell}: no device on {supply} given to " + ", ".join(empty))
+    header = f".subckt {name} " + " ".join(ports + [f"{supply}_{block}" for block in blocks])
+    return "\n".join([header] + out + [f".ends {name}"]) + "\n"

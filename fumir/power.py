@@ -1,15 +1,17 @@
 """Power bench: supply current of each block of the receiver, after trim, over bits at 2 mV.
 
 Run by signoff as a command bench. The top level of fumir_rx is repeated with one supply branch a block, each
-through a 0 V source, so that every block's current is read on its own.
+through a 0 V source, so that every block's current is read on its own. The core's blocks are reached in a copy
+of the core whose devices take their supply from their own block's port.
 """
 
 
 import numpy as np
 
-from . import bench, source
+from . import bench, inner, source
 from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, clock as clock_source, electrode, pin, report,
-                    trim_pins, trim_then_run)
+                    trim_pins, trim_then_run, wire_estimates)
+from .netlist import NetlistError
 from .spice import Session
 
 LEVEL = 2e-3
@@ -17,12 +19,44 @@ PATTERN = (1, 0, 1, 1, 0, 0, 1, 0, 1, 0)
 WINDOW_START = TRIM_END + 0.2e-6
 MAX_STEP = 0.15e-9
 REFERENCE = 10e-6
-BLOCKS = ("bias", "preamp", "limiter", "trim_dac", "replica", "ring", "copy_path", "d2s", "detector", "comparator")
+CORE_BLOCKS = ("limiter", "trim_dac", "replica", "ring", "copy_path", "d2s")
+BLOCKS = ("bias", "preamp") + CORE_BLOCKS + ("detector", "comparator")
+# instance prefixes of the core's nets, the longer first
+PREFIXES = (("xd2s_ring_", "d2s"), ("xd2s_copy_", "d2s"), ("xlimiter_", "limiter"), ("xtrim_", "trim_dac"),
+            ("xreplica_", "replica"), ("xring_", "ring"), ("xcopy_", "copy_path"))
+WIRES = ("pre_p", "pre_n", "ref", "fb", "up_rise", "dn_rise", "up_fall", "dn_fall", "copy_aux")
+
+
+def owner(model, nets):
+    """The core's block that a device with a terminal on vdd belongs to, from the instance prefix of its other
+    nets; None keeps it on the main vdd."""
+    if "cap" in model:
+        return None
+    found = {block for net in nets for prefix, block in PREFIXES if net.startswith(prefix)}
+    if len(found) > 1:
+        raise BenchError(f"a device on {' '.join(nets)} joins " + " and ".join(sorted(found)))
+    if found:
+        return found.pop()
+    # shorted dummies pass no current
+    if set(nets) <= {"vdd", "vss"}:
+        return None
+    # the limiter's second cell drives inj_p and inj_n, and its loads and enable switch have no inner net
+    if {"inj_p", "inj_n"} & set(nets):
+        return "limiter"
+    raise BenchError(f"no block for a device on {' '.join(nets)}")
+
+
+def core_variant(env):
+    try:
+        return inner.supplies(inner.read(env.netlist), "core_power", owner, CORE_BLOCKS)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 def power_deck(env, phase, amplitude, stop):
     return f"""* fumir power bench
-{env.includes()}
+{env.includes(("edge_pair",))}
+.include {env.folder / "core_power.spice"}
 
 vsupply vdd 0 dc {env.vdd}
 vref vdd vref_drive dc 0
@@ -39,13 +73,9 @@ vamplitude amplitude 0 {source.pwl(amplitude)}
 
 xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd_bias 0 bias
 xpreamp inp inn pre_p pre_n nb_preamp vdd_preamp 0 preamp
-xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd_limiter 0 limiter
-xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd_trim_dac 0 trim_dac
-xreplica vbn vbi vbp vdd_replica 0 replica_bias
-xring inj_p inj_n tapp tapn vbp vbn vbi vdd_ring 0 ring
-xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd_copy_path 0 copy_path
-xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd_d2s 0 d2s
-xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd_d2s 0 d2s
+* the core's capacitors to vdd, its parasitics and its shorted dummies stay on the main vdd
+xcore pre_p pre_n inj_en nb_trim trim4 trim3 trim2 trim1 trim0 nb_d2s_ring nb_d2s_copy fb ring_clk ref copy_aux
++ vdd 0 {" ".join(f"vdd_{block}" for block in CORE_BLOCKS)} core_power
 xedges ref fb up_rise dn_rise up_fall dn_fall vdd_detector 0 edge_pair
 xfilter up_rise up_fall dn_rise dn_fall fp fn vdd_detector 0 det_filter
 xcomparator fp fn clk data vdd_comparator 0 comparator
@@ -53,23 +83,9 @@ xload_data data 0 0 vdd vdd data_load sky130_fd_sc_hd__inv_1
 xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 
 * estimated wire load, as in fumir_rx
-cw1 pre_p 0 10f
-cw2 pre_n 0 10f
-cw3 inj_p 0 20f
-cw4 inj_n 0 20f
-cw5 tapp 0 10f
-cw6 tapn 0 10f
-cw7 copyp 0 10f
-cw8 copyn 0 10f
-cw9 ref 0 10f
-cw10 fb 0 10f
-cw11 up_rise 0 5f
-cw12 dn_rise 0 5f
-cw14 up_fall 0 5f
-cw15 dn_fall 0 5f
-cw13 copy_aux 0 5f
+{wire_estimates(WIRES)}
 
-.save v(ring_clk) v(data) {" ".join(f"i(v{block})" for block in BLOCKS)} i(vref)
+.save v(ring_clk) v(data) {" ".join(f"i(v{block})" for block in BLOCKS)} i(vref) i(vsupply)
 {SOLVER}
 .tran 0.1n {stop:.6e} 0 {MAX_STEP:g}
 .end
@@ -93,6 +109,7 @@ def run():
     phase = source.phase_points(PATTERN, WINDOW_START, lead_in=source.TONES[1])
     amplitude = source.amplitude_points(PATTERN, WINDOW_START, amplitudes, amplitudes[1])
 
+    (env.folder / "core_power.spice").write_text(core_variant(env))
     path = env.folder / "power.sp"
     path.write_text(power_deck(env, phase, amplitude, stop))
     result, _, elapsed = trim_then_run(session, path, env.vdd, stop)
@@ -105,7 +122,9 @@ def run():
         if not current > 0:
             raise BenchError(f"{block} draws {current * 1e6:.3g} uA from vdd")
         report(f"{block}_ua", current * 1e6)
-    total = sum(currents.values())
+    # as in the receiver bench, the total is all that the supply gives, the two load inverters included
+    total = -average(time, session.vector("i(vsupply)"), WINDOW_START, stop)
+    report("other_ua", (total - sum(currents.values())) * 1e6)
     report("total_ua", total * 1e6)
     report("power_mw", total * env.vdd * 1e3)
     report("trim_code", result.code)
