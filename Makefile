@@ -61,6 +61,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl > build/layout_$*.log 2>&1 || (cat build/layout_$*.log; exit 1)
 	@test -s $@ -a -s build/layout/$*.lef || (cat build/layout_$*.log; echo "error: layout/$*.tcl wrote no $@ or LEF"; exit 1)
+	@! grep -i "must be at least\|^error" build/layout_$*.log || (echo "error: layout/$*.tcl left a device or via out"; exit 1)
 	@grep "^$*:" build/layout_$*.log
 
 layout-png: layout

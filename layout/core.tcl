@@ -281,13 +281,14 @@ set capacitors [subst {
     {30 vbn vss vbi vss}
 }]
 
-# routing order: the phase-carrying pairs first, each between vss shields
+# routing order: the phase-carrying pairs first, each between vss shields; the last pair is the two injection
+# pairs' common sources, which routed apart carried 56 and 36 ff
 set net_pairs {
     {xring_s1p xring_s1n} {xcopy_cp xcopy_cn} {copyp copyn} {tapp tapn} {inj_p inj_n} {xring_s2p xring_s2n}
     {xring_s3p xring_s3n} {xring_s4p xring_s4n} {xring_g1p xring_g1n} {xcopy_g1p xcopy_g1n} {xring_b1p xring_b1n}
     {xcopy_b1p xcopy_b1n} {xring_g2p xring_g2n} {xcopy_g2p xcopy_g2n} {xring_b2p xring_b2n}
     {xcopy_b2p xcopy_b2n} {xcopy_dp xcopy_dn} {pre_p pre_n} {xlimiter_gatep xlimiter_gaten}
-    {xlimiter_middlep xlimiter_middlen}
+    {xlimiter_middlep xlimiter_middlen} {xring_xinj1_tail xcopy_xcopy_injection}
 }
 set named [concat {*}$net_pairs]
 set singles {}

@@ -15,8 +15,11 @@ proc paint_um {layer x1 y1 x2 y2} {
 }
 
 proc via_at {kind x y} {
-    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]
-    box_um [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    # the centre is snapped first, so an off-grid centre can't round the cut below its minimum
+    set half [units [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]]
+    set cx [units $x]
+    set cy [units $y]
+    box values [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
     sky130::${kind}_draw
 }
 
