@@ -11,7 +11,7 @@ set row_gap 1.6
 set ring_margin 0.9
 
 # mim sizes (um)
-set node_cap 12.6
+set node_cap 14
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 set ports {pre_p pre_n inj_en nb_trim trim4 trim3 trim2 trim1 trim0 nb_d2s_ring nb_d2s_copy fb ring_clk ref copy_aux
@@ -22,11 +22,12 @@ set row_taps 1
 set sided 1
 source [file join [file dirname [info script]] draw.tcl]
 
-# devices, {type finger_width l fingers drain gate source}; w is the schematic's total width
-proc n {w l nf d g s} { list nfet_01v8 [expr {$w / double($nf)}] $l $nf $d $g $s }
-proc nl {w l nf d g s} { list nfet_01v8_lvt [expr {$w / double($nf)}] $l $nf $d $g $s }
-proc p {w l nf d g s} { list pfet_01v8 [expr {$w / double($nf)}] $l $nf $d $g $s }
-proc pl {w l nf d g s} { list pfet_01v8_lvt [expr {$w / double($nf)}] $l $nf $d $g $s }
+# devices, {type width l fingers drain gate source}, each one finger as in the schematic: split in fingers,
+# each finger falls in another width bin of the models, and the ring ran 18% slower
+proc n {w l d g s} { list nfet_01v8 $w $l 1 $d $g $s }
+proc nl {w l d g s} { list nfet_01v8_lvt $w $l 1 $d $g $s }
+proc p {w l d g s} { list pfet_01v8 $w $l 1 $d $g $s }
+proc pl {w l d g s} { list pfet_01v8_lvt $w $l 1 $d $g $s }
 
 # a row whose right half is its left half mirrored, the p and n sides exchanged
 proc mirrored {left {middle {}}} {
@@ -58,8 +59,8 @@ proc resolve {items} {
 }
 
 # one side of a delay cell: pair device, tail, and its two loads
-proc pair_device {cell in out} { n 24 0.3 4 $out $in ${cell}_tail }
-proc cell_loads {out} { list [pl 8 0.7 2 $out $out vdd] [pl 8 0.7 2 $out vbp vdd] }
+proc pair_device {cell in out} { n 24 0.3 $out $in ${cell}_tail }
+proc cell_loads {out} { list [pl 8 0.7 $out $out vdd] [pl 8 0.7 $out vbp vdd] }
 
 # ring and copy-path cells: prefix, input, output
 set stages {
@@ -84,15 +85,15 @@ set rows {}
 
 # trim reference, its fixed share and the vbi diode
 lappend rows [list mos [list \
-    [n 20 4 2 xtrim_fixed1 nb_trim xtrim_fixed2] [n 20 4 2 xtrim_pcomp nb_trim xtrim_fixed1] \
-    [n 20 4 2 xtrim_pref nb_trim vss] [n 5 1 1 vbi vbi vss] \
-    [n 20 4 2 xtrim_fixed3 nb_trim vss] [n 20 4 2 xtrim_fixed2 nb_trim xtrim_fixed3]]]
-lappend rows [list mos [list [nl 40 1 8 xtrim_pcomp xtrim_gate xtrim_source]]]
+    [n 20 4 xtrim_fixed1 nb_trim xtrim_fixed2] [n 20 4 xtrim_pcomp nb_trim xtrim_fixed1] \
+    [n 20 4 xtrim_pref nb_trim vss] [n 5 1 vbi vbi vss] \
+    [n 20 4 xtrim_fixed3 nb_trim vss] [n 20 4 xtrim_fixed2 nb_trim xtrim_fixed3]]]
+lappend rows [list mos [list [nl 40 1 xtrim_pcomp xtrim_gate xtrim_source]]]
 
 # bit switches
 lappend rows [list mos [list \
-    [n 4 0.15 1 xtrim_s4 trim4 vbn] [n 4 0.15 1 xtrim_s2 trim2 vbn] [n 4 0.15 1 xtrim_s0 trim0 vbn] \
-    [n 4 0.15 1 xtrim_s1 trim1 vbn] [n 4 0.15 1 xtrim_s3 trim3 vbn]]]
+    [n 4 0.15 xtrim_s4 trim4 vbn] [n 4 0.15 xtrim_s2 trim2 vbn] [n 4 0.15 xtrim_s0 trim0 vbn] \
+    [n 4 0.15 xtrim_s1 trim1 vbn] [n 4 0.15 xtrim_s3 trim3 vbn]]]
 
 # mirror array, five rows of 13 between end dummies, point-symmetric about the centre unit
 # (r diode, f fixed part, 0 to 4 bits, d dummy)
@@ -107,35 +108,35 @@ foreach pattern $array_rows {
     set items {}
     foreach unit $pattern {
         switch $unit {
-            d { lappend items [pl 2 2 1 vdd vdd vdd] }
-            f { lappend items [pl 2 2 1 vbn xtrim_pcomp vdd] }
-            r { lappend items [pl 2 2 1 xtrim_pcomp xtrim_pcomp vdd] }
-            default { lappend items [pl 2 2 1 xtrim_s$unit xtrim_pcomp vdd] }
+            d { lappend items [pl 2 2 vdd vdd vdd] }
+            f { lappend items [pl 2 2 vbn xtrim_pcomp vdd] }
+            r { lappend items [pl 2 2 xtrim_pcomp xtrim_pcomp vdd] }
+            default { lappend items [pl 2 2 xtrim_s$unit xtrim_pcomp vdd] }
         }
     }
     lappend rows [list mos $items]
 }
 lappend rows [list mos [list \
-    [pl 11.6 2 2 xtrim_pref xtrim_pref vdd] [pl 46.4 8 4 xtrim_gate xtrim_pref vdd] [pl 11.6 2 2 vbi xtrim_pref vdd]]]
+    [pl 11.6 2 xtrim_pref xtrim_pref vdd] [pl 46.4 8 xtrim_gate xtrim_pref vdd] [pl 11.6 2 vbi xtrim_pref vdd]]]
 
 # tail array on vbn: the vbn diode in the middle, the delay-cell tails about it
 lappend rows [list mos [concat [list \
-    [n 16 1 2 xlimiter_tail1 vbn vss] [n 16 1 2 xring_xbuffer1_tail vbn vss] [n 16 1 2 xring_xstage3_tail vbn vss] \
-    [n 16 1 2 xring_xstage1_tail vbn vss] [n 16 1 2 xcopy_xdummy_tail vbn vss] [n 16 1 2 xcopy_xbuffer1_tail vbn vss]] \
-    [list [n 16 1 2 vbn vbn vss]] [list \
-    [n 16 1 2 xreplica_tail vbn vss] [n 16 1 2 xcopy_xbuffer2_tail vbn vss] [n 16 1 2 xring_xstage2_tail vbn vss] \
-    [n 16 1 2 xring_xstage4_tail vbn vss] [n 16 1 2 xring_xbuffer2_tail vbn vss] [n 16 1 2 xlimiter_tail2 vbn vss]]]]
+    [n 16 1 xlimiter_tail1 vbn vss] [n 16 1 xring_xbuffer1_tail vbn vss] [n 16 1 xring_xstage3_tail vbn vss] \
+    [n 16 1 xring_xstage1_tail vbn vss] [n 16 1 xcopy_xdummy_tail vbn vss] [n 16 1 xcopy_xbuffer1_tail vbn vss]] \
+    [list [n 16 1 vbn vbn vss]] [list \
+    [n 16 1 xreplica_tail vbn vss] [n 16 1 xcopy_xbuffer2_tail vbn vss] [n 16 1 xring_xstage2_tail vbn vss] \
+    [n 16 1 xring_xstage4_tail vbn vss] [n 16 1 xring_xbuffer2_tail vbn vss] [n 16 1 xlimiter_tail2 vbn vss]]]]
 
 # injection tails and the dummies' half tails
 set half_tails {}
 foreach cell {xring_xinj2 xring_xinj3 xring_xinj4 xring_xinjb1 xring_xinjb2 xcopy_xinjd xcopy_xinjb1 xcopy_xinjb2} {
-    lappend half_tails [n 4.8 1 1 p@${cell}_tail vbn vss]
+    lappend half_tails [n 4.8 1 p@${cell}_tail vbn vss]
 }
-lappend half_tails [n 4.8 1 1 p@xlimiter_dummy1 vbn vss] [n 4.8 1 1 p@xlimiter_dummy2 vbn vss]
-lappend half_tails [n 8.1 1 1 p@xcopy_xcopy_tail vbn vss] [n 9 1 1 xring_xinj1_tail vbn vss]
+lappend half_tails [n 4.8 1 p@xlimiter_dummy1 vbn vss] [n 4.8 1 p@xlimiter_dummy2 vbn vss]
+lappend half_tails [n 8.1 1 p@xcopy_xcopy_tail vbn vss] [n 9 1 xring_xinj1_tail vbn vss]
 # the copy cell's injection tail mirrors the ring's
-set items [resolve [mirrored $half_tails [list [n 9 1 1 xreplica_tail vbn vss]]]]
-lset items [expr {[llength $half_tails] + 1}] [n 9 1 1 xcopy_xcopy_injection vbn vss]
+set items [resolve [mirrored $half_tails [list [n 9 1 xreplica_tail vbn vss]]]]
+lset items [expr {[llength $half_tails] + 1}] [n 9 1 xcopy_xcopy_injection vbn vss]
 lappend rows [list mos $items]
 
 # pairs: stage 1 beside the copy cell's balanced dummy, each in the same orientation
@@ -144,7 +145,7 @@ foreach stage [lreverse $stages] {
     lassign $stage cell in out
     lappend left [pair_device $cell [flip $in] $out]
 }
-lappend left [n 24 0.3 4 p@xcopy_c vdd p@xcopy_xcopy_tail]
+lappend left [n 24 0.3 p@xcopy_c vdd p@xcopy_xcopy_tail]
 lappend rows [list mos [resolve [mirrored $left]]]
 
 set left {}
@@ -163,9 +164,9 @@ foreach cell {xlimiter_dummy1 xlimiter_dummy2 xcopy_xinjb2 xcopy_xinjb1 xcopy_xi
         xcopy_xinjd xcopy_d xring_xinjb2 xring_b2 xring_xinjb1 xring_b1 xring_xinj4 xring_s4 xring_xinj3 xring_s3
         xring_xinj2 xring_s2} $cell]
     set tail [expr {[string match xlimiter* $cell] ? "n@$cell" : "n@${cell}_tail"}]
-    lappend left [n 4 0.15 1 n@$out vdd $tail]
+    lappend left [n 4 0.15 n@$out vdd $tail]
 }
-lappend left [n 4 0.15 1 n@xring_s1 p@inj xring_xinj1_tail] [n 4 0.15 1 n@xcopy_c p@inj xcopy_xcopy_injection]
+lappend left [n 4 0.15 n@xring_s1 p@inj xring_xinj1_tail] [n 4 0.15 n@xcopy_c p@inj xcopy_xcopy_injection]
 lappend rows [list mos [resolve [mirrored $left]]]
 
 # loads: stage 1 beside the copy cell, then the buffers, then the limiter and the replica
@@ -202,24 +203,24 @@ set resistors [lmap item [concat $left $middle $right] {
 }]
 lappend rows [list resistors $resistors]
 
-lappend rows [list mos [concat [list [pl 4 1 1 xreplica_mirror xreplica_mirror vdd]] \
+lappend rows [list mos [concat [list [pl 4 1 xreplica_mirror xreplica_mirror vdd]] \
     [resolve [mirrored [concat [cell_loads p@inj] [cell_loads p@xlimiter_middle]] \
-        [list [pl 8 0.7 2 xreplica_replica xreplica_replica vdd] [pl 8 0.7 2 xreplica_replica vbp vdd]]]] \
-    [list [pl 4 1 1 vbp xreplica_mirror vdd]]]]
+        [list [pl 8 0.7 xreplica_replica xreplica_replica vdd] [pl 8 0.7 xreplica_replica vbp vdd]]]] \
+    [list [pl 4 1 vbp xreplica_mirror vdd]]]]
 
 # the limiter's pairs about the replica's pair device, the replica amplifier's pair and its vbi devices at
 # the ends, beside their loads
-lappend rows [list mos [concat [list [n 5 1 1 xreplica_reference vbi vss] \
-    [n 4 0.5 1 xreplica_mirror xreplica_replica xreplica_amp_tail]] \
-    [resolve [mirrored [list [n 24 0.3 4 p@inj n@xlimiter_middle xlimiter_tail2] \
-        [n 24 0.3 4 p@xlimiter_middle n@xlimiter_gate xlimiter_tail1]] \
-        [list [n 24 0.3 4 xreplica_replica vdd xreplica_tail]]]] \
-    [list [n 4 0.5 1 vbp xreplica_reference xreplica_amp_tail] [n 5 1 1 xreplica_amp_tail vbi vss]]]]
+lappend rows [list mos [concat [list [n 5 1 xreplica_reference vbi vss] \
+    [n 4 0.5 xreplica_mirror xreplica_replica xreplica_amp_tail]] \
+    [resolve [mirrored [list [n 24 0.3 p@inj n@xlimiter_middle xlimiter_tail2] \
+        [n 24 0.3 p@xlimiter_middle n@xlimiter_gate xlimiter_tail1]] \
+        [list [n 24 0.3 xreplica_replica vdd xreplica_tail]]]] \
+    [list [n 4 0.5 vbp xreplica_reference xreplica_amp_tail] [n 5 1 xreplica_amp_tail vbi vss]]]]
 
 # injection enable and the d2s inverters' pfets, the ring's d2s left and the copy path's right
 proc d2s_left {cell} {
-    list [p 2 0.15 1 ${cell}_aux ${cell}_sharp vdd] [p 2 0.15 1 ${cell}_out ${cell}_sharp vdd] \
-        [p 1.68 0.15 1 ${cell}_sharp ${cell}_edge vdd]
+    list [p 2 0.15 ${cell}_aux ${cell}_sharp vdd] [p 2 0.15 ${cell}_out ${cell}_sharp vdd] \
+        [p 1.68 0.15 ${cell}_sharp ${cell}_edge vdd]
 }
 proc d2s_nets {items cell} {
     set map [dict get {
@@ -238,21 +239,21 @@ proc d2s_row {maker} {
     return [list $left $right]
 }
 lassign [d2s_row d2s_left] left right
-lappend rows [list mos [concat $left [list [p 4 0.15 1 xlimiter_middlep inj_en xlimiter_middlen] \
-    [p 4 0.15 1 inj_p inj_en inj_n]] $right]]
+lappend rows [list mos [concat $left [list [p 4 0.15 xlimiter_middlep inj_en xlimiter_middlen] \
+    [p 4 0.15 inj_p inj_en inj_n]] $right]]
 
 proc d2s_load {cell} {
-    list [pl 12 0.35 2 ${cell}_edge ${cell}_fold vdd] [pl 6 0.35 2 ${cell}_fold ${cell}_mirror vdd] \
-        [pl 6 0.35 2 ${cell}_mirror ${cell}_mirror vdd]
+    list [pl 12 0.35 ${cell}_edge ${cell}_fold vdd] [pl 6 0.35 ${cell}_fold ${cell}_mirror vdd] \
+        [pl 6 0.35 ${cell}_mirror ${cell}_mirror vdd]
 }
 lassign [d2s_row d2s_load] left right
 lappend rows [list mos [concat $left $right]]
 
 proc d2s_bottom {cell} {
-    list [n 1 0.15 1 ${cell}_aux ${cell}_sharp vss] [n 1 0.15 1 ${cell}_out ${cell}_sharp vss] \
-        [n 0.84 0.15 1 ${cell}_sharp ${cell}_edge vss] [n 10 1 2 ${cell}_edge ${cell}_nb vss] \
-        [n 10 1 2 ${cell}_tail ${cell}_nb vss] [n 9 0.3 2 ${cell}_fold ${cell}_inp ${cell}_tail] \
-        [n 9 0.3 2 ${cell}_mirror ${cell}_inn ${cell}_tail]
+    list [n 1 0.15 ${cell}_aux ${cell}_sharp vss] [n 1 0.15 ${cell}_out ${cell}_sharp vss] \
+        [n 0.84 0.15 ${cell}_sharp ${cell}_edge vss] [n 10 1 ${cell}_edge ${cell}_nb vss] \
+        [n 10 1 ${cell}_tail ${cell}_nb vss] [n 9 0.3 ${cell}_fold ${cell}_inp ${cell}_tail] \
+        [n 9 0.3 ${cell}_mirror ${cell}_inn ${cell}_tail]
 }
 lassign [d2s_row d2s_bottom] left right
 lappend rows [list mos [concat $left $right]]
