@@ -28,11 +28,11 @@ xm9 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xm10 vbp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
-* about 15 pf to vdd, the dominant pole, and it holds vbp to vdd under ripple; in four quarters, so the layout
-* places them as two mirrored pairs. 9 pf left 51.7 deg at ss_cold, code 0, on the extracted core, where about
-* 40 ff of wiring on the replica node took 12 deg
-xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xc2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xc3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* about 22 pf to vdd, the dominant pole, and it holds vbp to vdd under ripple; in four quarters, so the layout
+* places them as two mirrored pairs. on the extracted core the replica node's 46 ff of wiring takes about 12 deg,
+* and 9 pf left 51.7 deg at ss_cold, code 0, 15 pf 55.4 deg
+xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xc2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xc3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 .ends replica_bias

@@ -277,8 +277,8 @@ set capacitors [subst {
     {$node_cap xcopy_dp vdd xcopy_dn vdd}
     {22 xring_b2p tapp xring_b2n tapn}
     {22 xcopy_b2p copyp xcopy_b2n copyn}
-    {44 vbp vdd vbp vdd}
-    {44 vbp vdd vbp vdd}
+    {52 vbp vdd vbp vdd}
+    {52 vbp vdd vbp vdd}
     {30 vbn vss vbi vss}
 }]
 
