@@ -359,12 +359,12 @@ The injection bench's held-drain pair, which stands in for the copy cell's injec
 First drawn core too slow to trim
 ---------------------------------
 
-The first core.tcl routed every net as the preamplifier's script does, on two mirror-image m3 trunks joined by m2 tracks that crossed the whole trunk field. Its extraction held 16.4 pF of wiring, 294 fF of it on each side of stage 1 (54 fF from xring_s1p to xring_s1n), and a scratch free-run deck of the core and the bias block at tt gave 33.0 MHz at code 16, against 53.0 MHz for the schematic core, so the trim could not reach 50 MHz. Each net now has one trunk, the p net of a pair left of the axis and the n net right of it, each between vss shields, and any other net on the side of its pins. The rows that share nets are stacked together (the replica's half cell and amplifier beside each other, the resistors above the ring's loads), and each capacitor sits as near its nets' tracks as the column allows. That gave 9.5 pF of wiring, 164 fF on each side of stage 1 and 166 fF on the copy node, and 41.5 MHz with the 15 um node capacitors. The node capacitors of the delay cell and the copy cell are now 12.6 um, which gave 53.4 MHz at code 16 in the same deck, and trim codes 14, 21 and 9 at tt, ss_cold and ff_hot in the core's own bench (build/chk/core_phase).
+The first core.tcl routed every net as the preamplifier's script does, on two mirror-image m3 trunks joined by m2 tracks that crossed the whole trunk field, and drew the larger devices in fingers of 3 to 6 um. Its extraction held 16.4 pF of wiring, 294 fF of it on each side of stage 1 (54 fF from xring_s1p to xring_s1n), and a scratch free-run deck of the core and the bias block at tt gave 33.0 MHz at code 16, against 53.0 MHz for the schematic core, so the trim could not reach 50 MHz. Each net now has one trunk, the p net of a pair left of the axis and the n net right of it, each between vss shields, and any other net on the side of its pins. The rows that share nets are stacked together (the replica's half cell and amplifier beside each other, the resistors above the ring's loads), and each capacitor sits as near its nets' tracks as the column allows. That gave about 10 pF of wiring, 164 fF on each side of stage 1 and 166 fF on the copy node, and 41.5 MHz. The same deck on a copy of that extraction with each device's parallel fingers merged into one ran at 64.9 MHz with 12.6 um node capacitors where the fingered netlist ran at 53.2 MHz: a finger falls in another width bin of the kit's models than the schematic's one-finger device, so the drawn ring was not the designed one. Every device of the core is now drawn as one finger, as in the schematic, and the node capacitors of the delay cell and the copy cell are 14 um instead of 15 um, which gave 51.7 MHz at code 16 in the same deck. The netlist holds 372 devices instead of 541.
 
 Replica loop margin on the extracted core
 -----------------------------------------
 
-With the core extracted, pm_replica was 51.7 deg at ss_cold and code 0 (build/chk/loops), against 55.6 deg on the schematic. Reruns of that run's command on copies of its netlist with some parasitic capacitors taken out gave 65.1 deg without those of the replica bias's inner nets, 64.2 deg without those of the replica node alone (about 40 fF there) and 53.3 to 53.8 deg without those of the reference or mirror node, so the replica node's wiring took about 12 deg. In the first drawn core, with the replica's devices spread over the height of the cell, that node carried 260 fF. The compensation capacitor is now about 15 pF in four quarters, where 9 pF was, which gave 62.8 deg at ss_cold in the same bench, and the replica's rows sit together.
+With the core extracted, pm_replica was 51.7 deg at ss_cold and code 0 (build/chk/loops), against 55.6 deg on the schematic. Reruns of that run's command on copies of its netlist with some parasitic capacitors taken out gave 65.1 deg without those of the replica bias's inner nets, 64.2 deg without those of the replica node alone (about 40 fF there) and 53.3 to 53.8 deg without those of the reference or mirror node, so the replica node's wiring took about 12 deg. In the first drawn core, with the replica's devices spread over the height of the cell, that node carried 260 fF. The replica's rows now sit together, and the compensation capacitor is about 22 pF in four quarters, where 9 pF was: 15 pF gave 62.8 deg with the fingered devices but 55.4 deg with the one-finger core, and 22 pF gave 63.0 deg at ss_cold (build/chk/loops on commit 36f8fe6). The loop then crosses 0 dB at 9.2 MHz at ss_cold and code 0, a time constant of about 17 ns, so a code step settles within the trim window's 0.1 us of settling.
 
 Latch-up distance in the core's rows
 ------------------------------------
