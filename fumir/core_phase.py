@@ -33,8 +33,10 @@ xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
 * tone, its phase and level set through alter
 vphase phase 0 pwl(0 0 1 0)
 {pin("amplitude", 0.0)}
-bsp pre_p 0 v = 0.9 + 0.5 * v(amplitude) * sin(2 * pi * v(phase))
-bsn pre_n 0 v = 0.9 - 0.5 * v(amplitude) * sin(2 * pi * v(phase))
+bsp tone_p 0 v = 0.9 + 0.5 * v(amplitude) * sin(2 * pi * v(phase))
+bsn tone_n 0 v = 0.9 - 0.5 * v(amplitude) * sin(2 * pi * v(phase))
+rtp tone_p pre_p 100
+rtn tone_n pre_n 100
 
 {trim_pins(env.vdd)}
 {pin("inj_en", 0.0)}

@@ -5,8 +5,8 @@ xm1 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=1
 xm2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm3 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 
 * balanced dummy of the ring pair
 * gates at vdd, each device over its own half tail: each load carries half of iss with the tail far above

@@ -19,8 +19,8 @@ xm6 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=1
 xm7 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * node capacitors
-* about 400 ff to vdd, with the drawn core's 100 to 170 ff of wiring a node sets the stage delay near 2.5 ns;
+* about 370 ff to vdd, with the drawn core's 100 to 170 ff of wiring a node sets the stage delay near 2.5 ns;
 * tied to vdd because the loads are
-xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc1 outp vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+xc2 outn vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 .ends delay_cell

@@ -28,11 +28,13 @@ xm9 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xm10 vbp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
-* about 22 pf to vdd, the dominant pole, and it holds vbp to vdd under ripple; in four quarters, so the layout
-* places them as two mirrored pairs. on the extracted core the replica node's 46 ff of wiring takes about 12 deg,
-* and 9 pf left 51.7 deg at ss_cold, code 0, 15 pf 55.4 deg
-xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-xc2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-xc3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-xc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+* about 9 pf to vdd, the dominant pole, and it holds vbp to vdd under ripple; in four quarters, so the layout
+* places them as two mirrored pairs. a larger capacitor slews vbp too slowly for the start-up limit
+xc1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
+xc2 zero vdd sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
+xc3 zero vdd sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
+xc4 zero vdd sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
+* about 1 kohm in series, a zero near 17 mhz against the replica node's pole, whose 46 ff of wiring on the
+* extracted core left 46 deg at ss_cold, code 0
+xr2 vbp zero vss sky130_fd_pr__res_high_po w=1.41 l=3.5
 .ends replica_bias

@@ -11,7 +11,7 @@ set row_gap 1.6
 set ring_margin 0.9
 
 # mim sizes (um)
-set node_cap 14
+set node_cap 13.5
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 set ports {pre_p pre_n inj_en nb_trim trim4 trim3 trim2 trim1 trim0 nb_d2s_ring nb_d2s_copy fb ring_clk ref copy_aux
@@ -195,7 +195,8 @@ foreach path {xcopy xring} first [list xcopy_c xring_s1] {
 set left [concat [list [list 0.35 110 p@xlimiter_gate vdd] \
     [list 0.35 110 p@tap xring_cm3] [list 0.35 110 p@xring_b2 xring_cm3] \
     [list 0.35 110 p@copy xcopy_cm3] [list 0.35 110 p@xcopy_b2 xcopy_cm3]] $left]
-set middle [list [list 0.35 40 xtrim_gate vss] [list 0.35 38 vdd xreplica_reference] [list 0.35 33 xtrim_source vss]]
+set middle [list [list 0.35 40 xtrim_gate vss] [list 0.35 38 vdd xreplica_reference] [list 1.41 3.5 vbp xreplica_zero] \
+    [list 0.35 33 xtrim_source vss]]
 set right [lmap item [lreverse $left] { string map {p@ n@} $item }]
 set resistors [lmap item [concat $left $middle $right] {
     lassign $item w l top bottom
@@ -277,8 +278,8 @@ set capacitors [subst {
     {$node_cap xcopy_dp vdd xcopy_dn vdd}
     {22 xring_b2p tapp xring_b2n tapn}
     {22 xcopy_b2p copyp xcopy_b2n copyn}
-    {52 vbp vdd vbp vdd}
-    {52 vbp vdd vbp vdd}
+    {33.5 xreplica_zero vdd xreplica_zero vdd}
+    {33.5 xreplica_zero vdd xreplica_zero vdd}
     {30 vbn vss vbi vss}
 }]
 
