@@ -7,7 +7,7 @@ import time as wallclock
 
 import numpy as np
 
-from . import netlist, source, timing, trim
+from . import inner, netlist, source, timing, trim
 from .spice import SpiceError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -118,6 +118,15 @@ def pin(name, level):
 
 def trim_pins(vdd, code=FIRST_CODE):
     return "\n".join(pin(f"trim{bit}", vdd * ((code >> bit) & 1)) for bit in range(5))
+
+
+def bias_pins(vdd, code=FIRST_CODE, inj_en=0.0):
+    """The bias block from its 10 uA reference, and the core's trim and inj_en pins."""
+    return f"""vref vref 0 dc {vdd}
+iref vref ibias 10u
+{trim_pins(vdd, code)}
+{pin("inj_en", inj_en)}
+xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias"""
 
 
 class PinDriver:
@@ -259,24 +268,46 @@ def clock(vdd, first_bit_start):
             "rclk clk_drive clk 50")
 
 
-def d2s_pair():
-    """Both d2s with the receiver's loads on ring_clk, fb, ref and copy_aux."""
-    return """xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
-xd2s_copy copyp copyn ref copy_aux nb_d2s_copy vdd 0 d2s
-xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
+CORE_PORTS = ("pre_p", "pre_n", "inj_en", "nb_trim", "trim4", "trim3", "trim2", "trim1", "trim0", "nb_d2s_ring",
+              "nb_d2s_copy", "fb", "ring_clk", "ref", "copy_aux", "vdd", "vss")
+OUTPUT_WIRES = ("ref", "fb", "copy_aux")
+
+
+def core(cell=inner.CELL, label="xcore", extra=(), nets=None):
+    """An instance of the core, or of a variant whose added ports are extra, on bench nets named as its ports and
+    vss on 0; nets maps a port onto another net."""
+    nets = {"vss": "0"} | (nets or {})
+    return " ".join([label] + [nets.get(port, port) for port in CORE_PORTS] + list(extra) + [cell])
+
+
+def core_variant(env, name, expose=(), moves=(), nets=None):
+    """The run's core copied as `name` with inner nets brought out (fumir.inner) and written to the run folder:
+    its include line and an instance of it, the added ports on bench nets of their own names."""
+    try:
+        text = inner.variant(inner.read(env.netlist), name, expose, moves)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    path = env.folder / f"{name}.spice"
+    path.write_text(text)
+    added = text.split("\n", 1)[0].split()[2 + len(CORE_PORTS):]
+    return f".include {path}\n" + core(name, extra=added, nets=nets)
+
+
+def core_loads(wired=OUTPUT_WIRES):
+    """The receiver's loads on the core's outputs and fumir_rx's wire estimates on the nets wired."""
+    return f"""xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
 xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
 xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
-"""
+{wire_estimates(wired)}"""
 
 
-def wire_estimates(nets, path=RECEIVER, names=None):
-    """fumir_rx's estimated wire capacitors on the given nets, each to ground; names maps a receiver net to the
-    bench's own name for it."""
+def wire_estimates(nets, path=RECEIVER):
+    """fumir_rx's estimated wire capacitors on the given nets, each to ground."""
     found = {}
     for words in netlist.subcircuits(path.read_text()).get("fumir_rx", []):
         if words[0].startswith("c") and words[2] == "vss" and words[1] in nets:
-            found[words[1]] = f"{words[0]} {(names or {}).get(words[1], words[1])} 0 {words[3]}"
+            found[words[1]] = f"{words[0]} {words[1]} 0 {words[3]}"
     missing = [net for net in nets if net not in found]
     if missing:
         raise BenchError(f"no wire estimate in {path} for " + ", ".join(missing))

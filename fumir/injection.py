@@ -3,9 +3,9 @@ import time as clock
 
 import numpy as np
 
-from . import bench, model
-from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, electrode, injection_on, pin, report,
-                    search_trim, trim_pins)
+from . import bench, inner, model
+from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, core_variant, electrode, injection_on,
+                    report, search_trim)
 from .locking import HORIZON, Tone
 from .spice import Session
 
@@ -13,50 +13,36 @@ LEVEL = 1e-3
 TONES = (40e6, 60e6)
 SETTLE = 0.15e-6
 WINDOW = 0.2e-6
-WIRED_NETS = ("pre_p", "pre_n", "inj_p", "inj_n", "tapp", "tapn", "fb")
+WIRED_NETS = ("pre_p", "pre_n", "ref", "fb", "copy_aux")
+# the copy cell's injection pair as (gate, drain, held drain)
+COPY_PAIR_DRAINS = (("inj_n", "xcopy_cp", "pair_p"), ("inj_p", "xcopy_cn", "pair_n"))
 
 
 def injection_deck(env):
+    moves = [inner.Move({"g": gate, "d": drain}, "d", held) for gate, drain, held in COPY_PAIR_DRAINS]
     return f"""* fumir injection bench
-{env.includes(("ring",))}
+{env.includes(())}
 
 vdd vdd 0 dc {env.vdd}
-vref vref 0 dc {env.vdd}
-iref vref ibias 10u
-{trim_pins(env.vdd)}
-{pin("inj_en", 0)}
+{bench.bias_pins(env.vdd)}
 
 vphase phase 0 pwl(0 0)
 vamplitude amplitude 0 pwl(0 0)
 {electrode()}
 
-* bias
-xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
-xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
-xreplica vbn vbi vbp vdd 0 replica_bias
-
-* pins to the injection pair
 xpreamp inp inn pre_p pre_n nb_preamp vdd 0 preamp
-xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
-xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
 
-* ring clock for the trim
-xd2s_ring tapp tapn fb ring_clk nb_d2s_ring vdd 0 d2s
-xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
-xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
-
-* held-drain pair in the copy cell's place
-* the same devices as the copy cell's injection pair load the limiter, and the tail is on vbn, as the ring
-* and the copy path bias their pairs; the drains are held at stage 1's common mode, as the model's block run
-* holds them at the copy node's, so the sensing sources carry the injected current without the ring's swing
-* on the drains
-bhold hold 0 v = (v(xring.s1p) + v(xring.s1n)) / 2
+* core with the copy cell's injection pair on held drains
+* that pair is the ring's twin on the same limiter output and tail bias; its drains are held at stage 1's
+* common mode, as the model's block run holds the ring's pair at the copy node's, so the sensing sources
+* carry the injected current without a swing on the drains
+{core_variant(env, "core_held", ("inj_p", "inj_n") + model.RING_NETS, moves)}
+bhold hold 0 v = (v(xring_s1p) + v(xring_s1n)) / 2
 vsense_p hold pair_p dc 0
 vsense_n hold pair_n dc 0
-xpair inj_p inj_n pair_p pair_n vbn 0 inj_pair
 
-* estimated wire load, as in fumir_rx
-{bench.wire_estimates(WIRED_NETS)}
+* receiver loads and estimated wire load, as in fumir_rx
+{bench.core_loads(WIRED_NETS)}
 
 .save v(ring_clk) v(pre_p) v(pre_n) v(inj_p) v(inj_n) v(phase) i(vsense_p) i(vsense_n)
 {SOLVER}

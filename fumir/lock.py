@@ -8,13 +8,13 @@ step while the carrier phase stays continuous.
 import time as clock
 
 from . import bench, model
-from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, electrode, injection_on, pin, report,
-                    search_trim, trim_pins)
+from .bench import (SOLVER, TRIM_END, BenchError, Environment, calibrate, electrode, injection_on, report,
+                    search_trim)
 from .locking import HORIZON, Steps, Tone, smaller_side
 from .spice import Session
 
 LEVELS = (2e-3, 1e-3)
-WIRED_NETS = ("pre_p", "pre_n", "inj_p", "inj_n", "tapp", "tapn", "copyp", "copyn", "ref", "fb", "copy_aux")
+WIRED_NETS = ("pre_p", "pre_n", "ref", "fb", "copy_aux")
 # datasheet curves: extra transistor tones at 2 mV, model levels and the model's phase sweep
 ANGLE_OFFSETS = (4e6, -4e6, 8e6, -8e6)
 CURVE_LEVELS = (0.5e-3, 0.7e-3, 1.5e-3, 3e-3, 4e-3)
@@ -23,28 +23,20 @@ SWEEP_OFFSETS = tuple(offset * 1e6 for offset in range(-15, 16))
 
 def lock_deck(env):
     return f"""* fumir lock bench
-{env.includes(("ring", "copy_path"))}
+{env.includes(())}
 
 vdd vdd 0 dc {env.vdd}
-vref vref 0 dc {env.vdd}
-iref vref ibias 10u
-{trim_pins(env.vdd)}
-{pin("inj_en", 0)}
+{bench.bias_pins(env.vdd)}
 
 vphase phase 0 pwl(0 0 {HORIZON:g} {60e6 * HORIZON:.9e})
 vamplitude amplitude 0 pwl(0 0)
 {electrode()}
 
-xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
 xpreamp inp inn pre_p pre_n nb_preamp vdd 0 preamp
-xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
-xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
-xreplica vbn vbi vbp vdd 0 replica_bias
-xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
-xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
-{bench.d2s_pair()}
-* estimated wire load, as in fumir_rx
-{bench.wire_estimates(WIRED_NETS)}
+{bench.core()}
+
+* receiver loads and estimated wire load, as in fumir_rx
+{bench.core_loads(WIRED_NETS)}
 
 .save v(ring_clk) v(fb) v(ref)
 {SOLVER}

@@ -6,9 +6,9 @@ import time as clock
 
 import numpy as np
 
-from . import locking, timing
-from .bench import (ELECTRODE_RESISTANCE, ROOT, SOLVER, BenchError, PinDriver, ac_electrode, d2s_pair, wire_estimates,
-                    electrode, pin, trim_pins)
+from . import inner, locking, timing
+from .bench import (ELECTRODE_RESISTANCE, ROOT, SOLVER, BenchError, PinDriver, ac_electrode, bias_pins, core, core_loads,
+                    core_variant, electrode, pin)
 
 MODELS = ("preamp", "injector", "ring", "copy")
 MODEL_FOLDER = ROOT / "build" / "model"
@@ -28,7 +28,9 @@ KICK_FLAT = 0.3e-9
 SETTLE_PERIODS = 3
 FIT_PERIODS = 3
 
-# limiter drive, as multiples of the 2 mV tone at the limiter input
+# limiter drive, as multiples of the 2 mV tone at the limiter input; the copy run's kicked ring swings fully
+# within 25 ns, and the drives start after COPY_START
+COPY_START = 0.05e-6
 DRIVE_LEVELS = (0.25, 0.5, 1.0, 2.0, 4.0)
 DRIVE_OFFSETS = (-15e6, 20e6)
 DRIVE_SETTLE = 50e-9
@@ -39,7 +41,10 @@ LEVEL = 2e-3
 PATH_SETTLE = 0.15e-6
 PATH_WINDOW = 0.15e-6
 
-PATH_WIRED_NETS = ("tapp", "tapn", "copyp", "copyn", "ref", "fb", "copy_aux")
+# inner nets of the core: stage 1, the copy node, and the ring's injection pair as (gate, drain, held drain)
+RING_NETS = ("xring_s1p", "xring_s1n")
+COPY_NETS = ("xcopy_cp", "xcopy_cn")
+INJECTION_DRAINS = (("inj_n", "xring_s1p", "pair_p"), ("inj_p", "xring_s1n", "pair_n"))
 
 # ring stages, each lagging pi / stages at the free-running frequency
 RING_STAGES = 4
@@ -280,18 +285,12 @@ def preamp_deck(env, code):
 {env.includes(())}
 
 vdd vdd 0 dc {env.vdd} ac 0
-vref vref 0 dc {env.vdd}
-iref vref ibias 10u
-{trim_pins(env.vdd, code)}
-{pin("inj_en", env.vdd)}
+{bias_pins(env.vdd, code, env.vdd)}
 
 {ac_electrode()}
 
-xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
 xpreamp inp inn pre_p pre_n nb_preamp vdd 0 preamp
-xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
-xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
-xreplica vbn vbi vbp vdd 0 replica_bias
+{core()}
 .end
 """
 
@@ -320,59 +319,63 @@ def measure_preamp(session, env, code):
     return preamp
 
 
-def ring_deck(env, code, paths=True):
-    middle = env.vdd / 2
-    loads = d2s_loads() if paths else ""
-    return f"""* fumir ring, copy node and injection pair for the model
-{env.includes(("ring", "copy_path"))}
+def ring_deck(env, code):
+    return f"""* fumir ring for the model
+{env.includes(())}
 
 vdd vdd 0 dc {env.vdd}
-vref vref 0 dc {env.vdd}
-iref vref ibias 10u
-{trim_pins(env.vdd, code)}
-{pin("inj_en", env.vdd)}
-vquiet quiet 0 dc {middle}
-vphase phase 0 pwl(0 0)
-vamplitude amplitude 0 pwl(0 0)
+{bias_pins(env.vdd, code, env.vdd)}
+vquiet quiet 0 dc {env.vdd / 2}
 
-xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
-xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
-xreplica vbn vbi vbp vdd 0 replica_bias
+* ring behind a quiet limiter, kicked on stage 1
+{core_variant(env, "core_ring", RING_NETS, nets={"pre_p": "quiet", "pre_n": "quiet"})}
+{start_kick()}
 
-* ring behind a quiet limiter
-xlimiter quiet quiet inj_p inj_n vbp vbn inj_en vdd 0 limiter
-xring inj_p inj_n tapp tapn vbp vbn vbi vdd 0 ring
-ikick xring.s1n xring.s1p pwl(0 0)
+* receiver loads and estimated wire load, as in fumir_rx
+{core_loads()}
 
-* driven limiter into the copy path and, in the ring's place, an injection pair with its drains held at the
-* copy node's level
-bdrivep drive_p 0 v = {middle} + 0.5 * v(amplitude) * sin(2 * pi * v(phase))
-bdriven drive_n 0 v = {middle} - 0.5 * v(amplitude) * sin(2 * pi * v(phase))
-xdriven drive_p drive_n driven_p driven_n vbp vbn inj_en vdd 0 limiter
-xcopy driven_p driven_n copyp copyn vbp vbn vbi vdd 0 copy_path
-icopy xcopy.cn xcopy.cp dc 0 ac 1
-bhold hold 0 v = (v(xcopy.cp) + v(xcopy.cn)) / 2
-vsense_p hold pair_p dc 0
-vsense_n hold pair_n dc 0
-xpair driven_p driven_n pair_p pair_n vbn 0 inj_pair
-
-* estimated wire load, as in fumir_rx, the limiter's on the driven one
-{wire_estimates(("inj_p", "inj_n"), names={"inj_p": "driven_p", "inj_n": "driven_n"})}
-{loads}
-.save v(xring.s1p) v(xring.s1n) v(xcopy.cp) v(xcopy.cn) v(phase) i(vsense_p) i(vsense_n)
+.save v(xring_s1p) v(xring_s1n) v(fb)
 {SOLVER}
 .tran 0.05n 1m 0 0.1n
 .end
 """
 
 
-def d2s_loads():
-    """Both d2s with their loads and wire estimates, as in the receiver, for the paths' delays."""
-    return f"""
-* both d2s with their loads, as in the receiver
-{d2s_pair()}{wire_estimates(PATH_WIRED_NETS)}
-.save v(fb) v(ref)
+def copy_deck(env, code):
+    middle = env.vdd / 2
+    moves = [inner.Move({"g": gate, "d": drain}, "d", held) for gate, drain, held in INJECTION_DRAINS]
+    return f"""* fumir copy node and injection pair for the model
+{env.includes(())}
+
+vdd vdd 0 dc {env.vdd}
+{bias_pins(env.vdd, code, env.vdd)}
+vphase phase 0 pwl(0 0)
+vamplitude amplitude 0 pwl(0 0)
+
+* limiter driven into the copy path and into the ring's injection pair, whose drains are held at the copy
+* node's level; the ring is kicked, so that it runs beside the copy path as in the receiver
+bdrivep drive_p 0 v = {middle} + 0.5 * v(amplitude) * sin(2 * pi * v(phase))
+bdriven drive_n 0 v = {middle} - 0.5 * v(amplitude) * sin(2 * pi * v(phase))
+{core_variant(env, "core_copy", COPY_NETS + RING_NETS, moves, {"pre_p": "drive_p", "pre_n": "drive_n"})}
+icopy xcopy_cn xcopy_cp dc 0 ac 1
+{start_kick()}
+bhold hold 0 v = (v(xcopy_cp) + v(xcopy_cn)) / 2
+vsense_p hold pair_p dc 0
+vsense_n hold pair_n dc 0
+
+* receiver loads and estimated wire load, as in fumir_rx
+{core_loads()}
+
+.save v(xcopy_cp) v(xcopy_cn) v(phase) i(vsense_p) i(vsense_n) v(ref)
+{SOLVER}
+.tran 0.05n 1m 0 0.1n
+.end
 """
+
+
+def start_kick():
+    """A charge on stage 1 at 1 ns, which starts the ring; the kick run moves this source's pulse later on."""
+    return f"ikick xring_s1n xring_s1p pwl({kick_points(1e-9, START_CHARGE / (KICK_FLAT + KICK_RAMP))})"
 
 
 def kick_points(center, current):
@@ -398,7 +401,7 @@ def crossing_delay(edges, reference, period, least=FIT_PERIODS):
 
 def ring_edges(session, start):
     time = session.vector("time")
-    value = session.vector("v(xring.s1p)") - session.vector("v(xring.s1n)")
+    value = session.vector("v(xring_s1p)") - session.vector("v(xring_s1n)")
     edges = timing.crossings(time, value, 0.0)
     return time, value, edges[edges > start]
 
@@ -406,7 +409,7 @@ def ring_edges(session, start):
 def measure_copy_node(session):
     session.command("ac dec 40 1e6 1e9")
     frequency = np.real(session.vector("frequency"))
-    impedance = session.vector("v(xcopy.cp)") - session.vector("v(xcopy.cn)")
+    impedance = session.vector("v(xcopy_cp)") - session.vector("v(xcopy_cn)")
     resistance, capacitance = fit_admittance(frequency, 1 / impedance, ADMITTANCE_BAND)
     return {"resistance": resistance, "capacitance": capacitance}
 
@@ -414,7 +417,6 @@ def measure_copy_node(session):
 def measure_isf(session, log=print):
     """Phase left by small charge kicks into stage 1 at KICK_PHASES phases of the free-running ring, both signs."""
     kick_current = KICK_CHARGE / (KICK_FLAT + KICK_RAMP)
-    session.command(f"alter @ikick[pwl] = [ {kick_points(1e-9, START_CHARGE / (KICK_FLAT + KICK_RAMP))} ]")
     session.stop_at(RING_START)
     session.command("run")
     time, value, edges = ring_edges(session, RING_START / 2)
@@ -470,7 +472,7 @@ def tap_delay(time, node, output, level, start, stop):
 def ring_path_delay(session, vdd):
     """Delay from stage 1 to the ring's d2s output in the free-running ring, before the first kick."""
     time = session.vector("time")
-    node = session.vector("v(xring.s1p)") - session.vector("v(xring.s1n)")
+    node = session.vector("v(xring_s1p)") - session.vector("v(xring_s1n)")
     return tap_delay(time, node, session.vector("v(fb)"), vdd / 2, RING_START / 2, RING_START)
 
 
@@ -482,7 +484,7 @@ def copy_path_delay(session, frequency, amplitude, vdd):
     session.stop_at(begin + PATH_SETTLE + PATH_WINDOW)
     session.command("resume")
     time = session.vector("time")
-    node = session.vector("v(xcopy.cp)") - session.vector("v(xcopy.cn)")
+    node = session.vector("v(xcopy_cp)") - session.vector("v(xcopy_cn)")
     return tap_delay(time, node, session.vector("v(ref)"), vdd / 2, begin + PATH_SETTLE, session.now())
 
 
@@ -517,17 +519,25 @@ def measure_injector(session, drives, log=print):
 def extract(session, env, code, tune, log=print, paths=True):
     """Every model parameter from block runs of this corner's netlist at trim code `code`.
 
-    Without paths the ring deck has no d2s, and the paths' delay difference is neither measured nor set.
+    The kicks need the ring behind a quiet limiter and the drives a driven one, and the core has one limiter
+    for both, so the ring and the copy path run in two decks. Without paths the paths' delay difference is
+    neither measured nor set.
     """
     started = clock.time()
     preamp = measure_preamp(session, env, code)
 
     path = env.folder / "model_ring.sp"
-    path.write_text(ring_deck(env, code, paths))
+    path.write_text(ring_deck(env, code))
     session.source(path)
-    copy = measure_copy_node(session)
     ring, spread, ring_frequency = measure_isf(session, log)
     ring_delay = ring_path_delay(session, env.vdd) if paths else 0.0
+
+    path = env.folder / "model_copy.sp"
+    path.write_text(copy_deck(env, code))
+    session.source(path)
+    copy = measure_copy_node(session)
+    session.stop_at(COPY_START)
+    session.command("run")
 
     def at_limiter(frequency):
         return limiter_drive(preamp, frequency)

@@ -10,13 +10,6 @@ from fumir.bench import BenchError
 ROOT = pathlib.Path(__file__).parent.parent
 
 
-class Environment:
-    vdd = 1.8
-
-    def includes(self, parents):
-        return ""
-
-
 class Parameters:
     def __init__(self, gain=50.0, transconductance=0.4e-3):
         self.preamp = {"gain": gain, "highpass": 1e3, "pole1": 1e12, "pole2": 1e13}
@@ -87,9 +80,3 @@ def test_wire_estimates_come_from_the_receiver(tmp_path):
     assert bench.wire_estimates(("b", "a"), receiver) == "cw3 b 0 20f\ncw1 a 0 10f"
     with pytest.raises(BenchError):
         bench.wire_estimates(("a", "c"), receiver)
-
-
-def test_deck_loads_every_wired_net():
-    deck = [line.split() for line in injection.injection_deck(Environment()).splitlines()]
-    loaded = {words[1] for words in deck if words and words[0].startswith("cw") and words[2] == "0"}
-    assert loaded == set(injection.WIRED_NETS)
