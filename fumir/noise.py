@@ -5,7 +5,7 @@ import re
 import numpy as np
 from scipy import signal
 
-from .bench import ac_electrode
+from .bench import ac_electrode, core
 
 # the band in which the density is averaged, around both tones and their lock ranges
 DENSITY_BAND = (30e6, 70e6)
@@ -21,7 +21,7 @@ class NoiseError(RuntimeError):
 
 
 def noise_deck(env):
-    """The preamplifier behind the electrode network, loaded by the limiter, as in the receiver."""
+    """The preamplifier behind the electrode network, loaded by the core, as in the receiver."""
     return f"""* fumir preamplifier input noise
 {env.includes(())}
 
@@ -39,9 +39,7 @@ xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
 {ac_electrode()}
 
 xpreamp inp inn outp outn nb_preamp vdd 0 preamp
-xlimiter outp outn inj_p inj_n vbp vbn inj_en vdd 0 limiter
-xtrim nb_trim trim4 trim3 trim2 trim1 trim0 vbn vbi vdd 0 trim_dac
-xreplica vbn vbi vbp vdd 0 replica_bias
+{core(nets={"pre_p": "outp", "pre_n": "outn"})}
 
 * klu breaks .noise
 .options sparse

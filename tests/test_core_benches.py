@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from fumir import bench, inner, injection, lock, model
+from fumir import bench, inner, injection, lock, model, noise
 from fumir.bench import BenchError
 
 from flatten import core_schematic
@@ -63,6 +63,11 @@ def test_lock_deck_runs_the_core_whole(env):
     deck = lock.lock_deck(env)
     assert instance(deck)[1:-1] == [net if net != "vss" else "0" for net in bench.CORE_PORTS]
     assert not list(env.folder.glob("*.spice"))
+
+
+def test_noise_deck_loads_the_preamplifier_with_the_core(env):
+    words = instance(noise.noise_deck(env))
+    assert words[1:3] == ["outp", "outn"] and words[-1] == "core"
 
 
 @pytest.mark.parametrize("make", [lock.lock_deck, injection.injection_deck,
