@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 
 def environment(tmp_path, core_text, monkeypatch):
     # the netlist check has tests of its own
-    monkeypatch.setattr(bench.netlist, "announce", lambda path: None)
+    monkeypatch.setattr(bench.netlist, "announce", lambda *args: None)
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
     netlist = tmp_path / "cells.spice"
