@@ -5,8 +5,6 @@ vdd vdd 0 {vdd}
 * bias at trim code 16
 ibias vdd ibias 10u
 xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
-xtrim nb_trim vdd 0 0 0 0 vbn vbi vdd 0 trim_dac
-xreplica vbn vbi vbp vdd 0 replica_bias
 
 * preamplifier output, 100 mv peak differential at 60 mhz through its output resistance
 vsp sp 0 dc {vdd / 2} sin({vdd / 2} 50m 60meg)
@@ -17,38 +15,33 @@ rsn sn pre_n 2k
 * injection held off in the operating point and the dc sweep, as during the trim
 vinj_en inj_en_drive 0 pwl(0 0 5n 0 5.5n {vdd})
 rinj_en inj_en_drive inj_en 1k
-xlimiter pre_p pre_n inj_p inj_n vbp vbn inj_en vdd 0 limiter
 
-* the ring's injection pair, as a copy cell of the same pair on the same load
-xring_load inj_p inj_n ring_p ring_n vbp vbn vbn vdd 0 copy_cell
-
-.include $ROOT/ip/copy_path.spice
-xcopy inj_p inj_n copyp copyn vbp vbn vbi vdd 0 copy_path
-
-* offset source, 0 v except in the dc sweep, which finds the differential input at which ref switches
-vtest d2s_p copyp dc 0
-xd2s d2s_p copyn ref copy_aux nb_d2s_copy vdd 0 d2s
+* the core: limiter, ring with its injection pair, copy path and both d2s
+xcore pre_p pre_n inj_en nb_trim vdd 0 0 0 0 nb_d2s_ring nb_d2s_copy fb ring_clk ref copy_aux vdd 0 core
 xload ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
 
-* estimated wire load
-cw1 inj_p 0 20f
-cw2 inj_n 0 20f
-cw3 copyp 0 10f
-cw4 copyn 0 10f
-cw5 ref 0 10f
-cw6 copy_aux 0 5f
+* offset source, 0 a except in the dc sweep, which finds the differential input at which ref switches; it
+* pulls copyp through the d2s coupling's bias resistor, and copyn stays on the midpoint
+itest 0 xcore.copyp dc 0
+
+* receiver's wire estimates outside the core
+cw1 ref 0 10f
+cw2 copy_aux 0 5f
 
 * measurement nodes
 * the fundamental by quadrature products averaged over whole periods, ref against mid-supply, ref duty
-bin in_phase 0 v = (v(d2s_p) - v(copyn)) * cos(2 * pi * 60e6 * time)
-bquadrature quadrature 0 v = (v(d2s_p) - v(copyn)) * sin(2 * pi * 60e6 * time)
+bin in_phase 0 v = (v(xcore.copyp) - v(xcore.copyn)) * cos(2 * pi * 60e6 * time)
+bquadrature quadrature 0 v = (v(xcore.copyp) - v(xcore.copyn)) * sin(2 * pi * 60e6 * time)
 bswitch switch 0 v = v(ref) - 0.5 * v(vdd)
 bduty duty 0 v = v(ref) / v(vdd)
-bdifference difference 0 v = v(d2s_p) - v(copyn)
+bdifference difference 0 v = v(xcore.copyp) - v(xcore.copyn)
+
+* every point of the dc sweep through the whole core takes gmin stepping, which klu runs in half the time
+.options klu
 
 .control
-dc vtest -0.12 0.12 1m
-meas dc trip when v(switch)=0 cross=1
+dc itest -1.2u 1.2u 10n
+meas dc trip find v(difference) when v(switch)=0 cross=1
 let offset_mv = -1e3 * trip
 
 * twelve periods, the amplitude settles within a few periods and the offset is read in the dc sweep
