@@ -11,8 +11,8 @@ from . import netlist, source, timing, trim
 from .spice import SpiceError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-# preamp is a leaf cell: signoff puts its extracted layout in SIGNOFF_NETLIST, and an include of the
-# schematic here would silently replace it
+# preamp and core are leaf cells: signoff puts their extracted layouts in SIGNOFF_NETLIST, and an include of
+# a schematic here would silently replace them
 PARENTS = ("edge_pair", "fumir_rx")
 RECEIVER = ROOT / "ip" / "fumir_rx.spice"
 PIN_EDGE = 0.5e-9
