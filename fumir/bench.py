@@ -43,7 +43,7 @@ class BenchError(RuntimeError):
 class Environment:
     """What signoff hands a command bench."""
 
-    def __init__(self, environ=os.environ):
+    def __init__(self, environ=os.environ, cells=netlist.CELLS):
         missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not environ.get(key)]
         if missing:
             raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -57,7 +57,7 @@ class Environment:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         try:
-            netlist.announce(self.netlist)
+            netlist.announce(self.netlist, cells)
         except netlist.NetlistError as error:
             raise BenchError(str(error)) from None
 
@@ -65,6 +65,21 @@ class Environment:
         lines = [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / 'ip' / (name + '.spice')}" for name in parents]
         return "\n".join(lines)
+
+
+def circuit_deck(env, circuit, core):
+    """Write into the run folder the bench's copy of the core, `core` of the netlist's text, and the deck of a
+    circuit file of benches/ around it; returns the deck's path."""
+    try:
+        copy = core(env.netlist.read_text())
+    except netlist.NetlistError as error:
+        raise BenchError(f"{env.netlist}: {error}") from error
+    core_path = env.folder / "core_copy.spice"
+    core_path.write_text(copy)
+    lines = circuit.read_text().replace("$ROOT", str(ROOT)).replace("{vdd}", f"{env.vdd:g}").splitlines()
+    path = env.folder / circuit.name
+    path.write_text("\n".join([lines[0], env.includes(()), f".include {core_path}"] + lines[1:]) + "\n")
+    return path
 
 
 def report(name, value, digits=6):
