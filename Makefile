@@ -45,7 +45,7 @@ bench: $(LAYOUT)
 signoff: $(LAYOUT)
 	signoff run $(CONFIG)
 
-copy-offset:
+copy-offset: $(LAYOUT)
 	signoff sim sweeps/copy_offset.toml copy_offset --samples 100 -j $(JOBS) --out build/copy_offset
 
 pending:
