@@ -389,4 +389,4 @@ The first run of the core's bench printed nets named like net_0_5_646_505_m3 in 
 Preamplifier gain at the crossing with the drawn core
 -----------------------------------------------------
 
-With the drawn core as its load, the preamplifier gave 31.30 dB at 60 MHz at ff, 1.62 V, 85 C with the passives low (signoff/gain_crossing.toml), against the 31.5 dB budget and 32.01 dB with the schematic limiter. Reruns of that run's deck with parasitic capacitors of the extracted core taken out gave 32.09 dB without any, 31.81 dB without the 37 fF from each of the limiter's input gates (xlimiter_gatep and xlimiter_gaten) to vss, which hold the input capacitors' bottom plates, and 31.50 dB without those of pre_p and pre_n. Two layouts were tried against it: the limiter's input nets routed without their vss shields, which took the gates' capacitance to vss from 37 to 26 fF but gave 31.32 dB, because the nets then coupled to their neighbours instead, and the input capacitors turned over, their bottom plates on pre_p and pre_n, which gave 31.28 dB. Neither was kept. The row stands in signoff/pending with 31.30 dB.
+With the drawn core as its load, the preamplifier gave 31.30 dB at 60 MHz at ff, 1.62 V, 85 C with the passives low (signoff/gain_crossing.toml), against the 31.5 dB budget and 32.01 dB with the schematic limiter. Reruns of that run's deck in ngspice gave 31.32 dB as it stood, and with parasitic capacitors of the extracted core taken out 32.09 dB without any, 31.81 dB without the 37 fF from each of the limiter's input gates (xlimiter_gatep and xlimiter_gaten) to vss, which hold the input capacitors' bottom plates, and 31.50 dB without those of pre_p and pre_n. Two layouts were tried against it: the limiter's input nets routed without their vss shields, which took the gates' capacitance to vss from 37 to 26 fF but gave 31.32 dB, because the nets then coupled to their neighbours instead, and the input capacitors turned over, their bottom plates on pre_p and pre_n, which gave 31.28 dB. Neither was kept. The row stands in signoff/pending with 31.30 dB.
