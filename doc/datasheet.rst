@@ -13,8 +13,8 @@ Block diagram
 
 .. code-block:: text
 
-            preamp (drawn)             limiter        ring, replica_bias, trim_dac
-   inp ──► stage 1 ─C─ stage 2 ──────► 2 cells ──┬──► inj_pair → stage 1 … 4 ─C─► 2 buffers ─C─► d2s ──┬──► ring_clk
+            preamp (drawn)             core (drawn): limiter, ring with replica_bias and trim_dac, copy path, both d2s
+   inp ──► stage 1 ─C─ stage 2 ──────► limiter ──┬──► inj_pair → stage 1 … 4 ─C─► 2 buffers ─C─► d2s ──┬──► ring_clk
    inn ──► cmfb_amp 1  cmfb_amp 2      (inj_en)  │                                                      │ fb
            cm_ref                                └──► copy_cell ─C─► 2 buffers ─C────────────────► d2s ──┤ ref
                                                                                                           ▼
@@ -22,7 +22,7 @@ Block diagram
                                               │
                                              data
 
-C marks an AC coupling. The on-chip trim search (module trim_search) sits beside the receiver, reads ring_clk and clk, and drives trim4 to trim0 and inj_en.
+C marks an AC coupling. The preamplifier and the frequency-to-phase core, from the limiter to both d2s, are drawn cells (Layout). The on-chip trim search (module trim_search) sits beside the receiver, reads ring_clk and clk, and drives trim4 to trim0 and inj_en.
 
 Pins
 ----
@@ -116,7 +116,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, and typ is tt. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high poly and MIM values, and ff_hot is ff at 1.98 V and 85 C with low ones. Every figure is from the CI run of ``.ci/run`` on a clean clone of commit a1e746c (``signoff run signoff/fumir.toml``, and ``signoff run signoff/gain_crossing.toml`` for the gain at ff, 1.62 V, 85 C). The netlist column says what each figure was simulated on: the preamplifier's C-only extraction of its drawn layout with every other block as schematic with estimated wire loads, the schematic alone, or the Verilog-A model with parameters from block runs at the same corner.
+Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, and typ is tt. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high poly and MIM values, and ff_hot is ff at 1.98 V and 85 C with low ones. Every figure is from the CI run of ``.ci/run`` on a clean clone of commit c708ad5 (``signoff run signoff/fumir.toml``, ``signoff run signoff/core.toml`` for the core alone, and ``signoff run signoff/gain_crossing.toml`` for the gain at ff, 1.62 V, 85 C). The netlist column says what each figure was simulated on: the C-only extractions of the drawn preamplifier and core with the bias block, the detector and the comparator as schematic with estimated wire loads, or the Verilog-A model with parameters from block runs at the same corner. The loops bench breaks the preamplifier's loops inside its leaf cells, with the extraction's net capacitances as wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -135,35 +135,35 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      - 0
      - 0
      - errors
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Bit errors, 31-bit PRBS5
      - 1 mV peak
      -
      - 0
      - 0
      - errors
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Bit errors, worst of 5 mismatch samples
      - 2 mV peak with ripple, tt
      -
      - 0
      - 0
      - errors
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Decision margin, least of the frame
      - 2 mV peak with ripple
-     - 81.4
-     - 113.8
-     - 172.2
+     - 86.2
+     - 112.6
+     - 164.5
      - mV
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Decision margin, least of the frame
      - 1 mV peak
-     - 88.4
-     - 124.3
-     - 188.1
+     - 96.4
+     - 127.5
+     - 203.9
      - mV
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Bit error rate, 10,000 bits of PRBS9
      - 0.7 mV peak, tt, noise from .noise
      -
@@ -172,94 +172,94 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
      -
      - model
    * - Preamplifier gain, pins to output
-     - 60 MHz
-     - 32.4
-     - 34.6
-     - 35.5
+     - 60 MHz, loaded by the core
+     - 31.7
+     - 33.8
+     - 34.7
      - dB
-     - extracted
+     - extracted preamplifier and core
    * - Preamplifier gain, pins to output
-     - 40 MHz
-     - 35.3
-     - 37.7
-     - 38.9
+     - 40 MHz, loaded by the core
+     - 34.8
+     - 37.2
+     - 38.3
      - dB
-     - extracted
+     - extracted preamplifier and core
    * - Input noise density at the pins
      - 50 MHz, estimate from .noise
      - 7.3
      - 8.0
      - 9.5
      - nV/sqrt(Hz)
-     - extracted
+     - extracted preamplifier and core
    * - Supply-to-differential rejection, worst of 10 mismatch samples
      - 50 MHz, tt
-     - 35.7
+     - 36.7
      -
      -
      - dB
-     - extracted
+     - extracted preamplifier
    * - Output common mode of either preamplifier stage against vcm
      -
      -
      - 47.6
      - 105.8
      - mV
-     - extracted
+     - extracted preamplifier and core
    * - Phase margin, first common-mode loop
      -
      - 101.2
      - 101.2
-     - 105.9
+     - 105.8
      - deg
-     - schematic
+     - preamplifier leaf cells, extracted wire loads
    * - Phase margin, second common-mode loop
      -
-     - 63.5
-     - 69.2
-     - 76.1
+     - 65.7
+     - 70.9
+     - 77.2
      - deg
-     - schematic
+     - preamplifier leaf cells, extracted wire loads
    * - Phase margin, replica-bias loop, worse of codes 0 and 31
      -
-     - 55.6
-     - 79.6
-     - 89.0
+     - 78.5
+     - 104.3
+     - 104.3
      - deg
-     - schematic
+     - extracted core
    * - Free-running frequency after trim
-     - trim codes 19, 13 and 10 at ss_cold, tt and ff_hot, 2 mV with ripple
-     - 49.63
-     - 49.91
-     - 49.91
+     - trim codes 21, 16 and 13 at ss_cold, tt and ff_hot, 2 mV with ripple
+     - 49.79
+     - 50.22
+     - 50.22
      - MHz
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Trim residual
      - 2 mV with ripple
-     - 0.09
-     - 0.09
-     - 0.37
+     - 0.02
+     - 0.22
+     - 0.22
      - MHz
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - One-sided lock range, smaller side
      - 2 mV peak
-     - 13.59
+     - 13.98
      - 14.38
      - 14.38
      - MHz
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - One-sided lock range, upper side
      - 2 mV peak
-     - 17.50
-     - 20.23
-     - 20.23
+     - 16.72
+     - 18.67
+     - 18.67
      - MHz
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - One-sided lock range, lower and upper side
      - 2 mV peak
-     - 13.20, 15.94
-     - 14.38, 18.28
-     - 14.77, 18.67
+     - 13.20, 15.55
+     - 14.38, 17.50
+     - 14.77, 17.89
      - MHz
      - model
    * - Model against transistors, smaller side
@@ -272,117 +272,124 @@ Min and max are the least and greatest of the corners tt, ss_cold and ff_hot, an
    * - Model against transistors, lower and upper edge
      - 2 mV peak
      -
-     - 0.0, 9.7
-     - 5.6, 9.7
+     - 0.0, 6.3
+     - 5.6, 7.0
      - %
      - model
    * - Model against transistors, phase between the paths
      - 60 MHz tone, 2 mV
-     - 0.1
-     - 1.7
-     - 3.3
+     - 0.6
+     - 0.6
+     - 1.5
      - deg
      - model
    * - Model against transistors, phase between the paths
-     - 40 MHz tone, 2 mV; over the 5 deg of the project's row at tt and ss_cold
-     - 4.0
-     - 7.5
-     - 9.8
+     - 40 MHz tone, 2 mV; over the 5 deg of the project's row
+     - 5.4
+     - 8.8
+     - 10.4
      - deg
      - model
    * - One-sided lock range, smaller side
      - 1 mV peak
-     - 13.20
+     - 12.42
      - 13.59
      - 13.59
      - MHz
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Phase of the ring behind the copy
      - 60 MHz tone, 2 mV
-     - 30.1
-     - 32.2
-     - 40.0
+     - 32.4
+     - 32.8
+     - 42.2
      - deg
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Phase of the ring behind the copy
      - 40 MHz tone, 2 mV
-     - -41.6
-     - -40.3
-     - -40.3
+     - -42.0
+     - -42.0
+     - -41.4
      - deg
-     - extracted preamplifier
+     - extracted preamplifier and core
+   * - Phase between the core's tap and copy output, the core alone
+     - 100 mV tone at the limiter's input at the trimmed f0
+     - -10.8
+     - -8.9
+     - -8.6
+     - deg
+     - extracted core
    * - Signal at the injection pair's gates, least peak
      - 1 mV tones at 40 and 60 MHz; under the 200 mV budget
-     - 164.3
-     - 166.0
-     - 181.7
+     - 141.3
+     - 141.3
+     - 144.0
      - mV
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Injection pair's current, fundamental
-     - 1 mV tones at 40 and 60 MHz; a rerun of the injection bench after the CI run, with the held pair biased as the ring's
-     - 10.1
-     - 10.1
-     - 11.0
+     - 1 mV tone at 60 MHz
+     - 10.0
+     - 10.0
+     - 10.5
      - uA
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Bias loops settled after the supply ramp
      - from all nodes at zero
-     - 1499
-     - 1499
-     - 1731
+     - 1500
+     - 1500
+     - 1789
      - ns
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Ring running after the supply ramp
      - trim code 0
-     - 1153
-     - 1446
-     - 1764
+     - 1179
+     - 1507
+     - 1809
      - ns
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Power from vdd and ibias
      - 2 mV with ripple
-     - 2.28
-     - 2.54
-     - 3.03
+     - 2.34
+     - 2.65
+     - 3.19
      - mW
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Least Vds - Vdsat of every tail and bias device
      - trimmed code and codes 0 and 31
-     - 137.3
-     - 201.8
-     - 243.5
+     - 135.4
+     - 200.1
+     - 242.3
      - mV
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Trim DAC's worst DNL over the 32 codes
      -
      - 0.002
      - 0.004
      - 0.042
      - LSB
-     - schematic
+     - extracted core
    * - Trim step
      - each of the 31 steps
      - 2.06
      - 2.16
      - 2.17
      - % of the tail current at code 16
-     - schematic
+     - extracted core
    * - Comparator kick on fp and fn
      - within 5 ns of a clk edge, 2 mV with ripple; an upper bound, with the filter ripple and the supply step
-     - 11.1
-     - 13.3
-     - 15.3
+     - 12.3
+     - 19.4
+     - 30.5
      - mV
-     - extracted preamplifier
+     - extracted preamplifier and core
    * - Preamplifier gain, pins to output
-     - 60 MHz at ff, 1.62 V, 85 C, low passives
-     - 32.0
+     - 60 MHz at ff, 1.62 V, 85 C, low passives; under the 31.5 dB budget
+     - 31.3
      -
      -
      - dB
-     - extracted
+     - extracted preamplifier and core
 
-The model's lower and upper lock edges follow the transistors' within 10%, with the upper side the wider in both, and its phase between the paths at 60 MHz within 3.3 deg. At 40 MHz its phase reads 4.0 to 9.8 deg less than the transistors', over the project's 5 deg at tt and ss_cold (Model, Agreement).
+The model's lower and upper lock edges follow the transistors' within 7%, with the upper side the wider in both, and its phase between the paths at 60 MHz within 1.5 deg. At 40 MHz its phase reads 5.4 to 10.4 deg less than the transistors', over the project's 5 deg at every corner (Model, Agreement).
 
 Power by block
 --------------
@@ -464,7 +471,7 @@ Start-up sequence
 #. After five or six windows of 39 clk cycles (39.3 or 47.1 us after reset in the trim_logic run), the search applies its code and raises inj_en and done.
 #. From the next bit on, data is valid at each rising edge of clk.
 
-In the start-up bench of the same CI run the bias loops settled 1499, 1731 and 1523 ns after the start of the supply ramp at tt, ss_cold and ff_hot, and the ring ran at full swing after 1446, 1764 and 1153 ns. At ss, 1.62 V, 0 C with low passives, the slowest crossing for the ring's start, the figures were 1482 and 1433 ns (signoff/startup_crossing.toml). The search therefore may start 2 us after the supply is up.
+In the start-up bench of the same CI run the bias loops settled 1500, 1789 and 1528 ns after the start of the supply ramp at tt, ss_cold and ff_hot, and the ring ran at full swing after 1507, 1809 and 1179 ns. At ss, 1.62 V, 0 C with low passives, the slowest crossing for the ring's start, the figures were 1484 and 1476 ns (signoff/startup_crossing.toml). The search therefore may start 2 us after the supply is up.
 
 Application circuit
 -------------------
@@ -473,6 +480,89 @@ The electrodes couple to the body through about 10 pF each, and are modelled in 
 
 The bit clock comes from the baseband logic at 5 MHz with its rising edge at mid-bit. data is sampled at the end of the bit, on the next rising edge of clk. The supply is shared with the baseband logic, and no regulator is needed. 50 mV of square ripple at 12.5 MHz gave no bit error with its edge from 0.5 to 35 ns ahead of each clk edge (Ripple phase against the bit clock). ibias is a 10 uA reference, for example from the chip's bandgap current.
 
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - LEF
+   * - preamp
+     - 141.9 by 389.7 um
+     - 0.055 mm2
+     - build/layout/preamp.lef
+   * - core
+     - 243.7 by 931.6 um
+     - 0.227 mm2
+     - build/layout/core.lef
+
+Both cells are drawn by ``make layout`` from layout/preamp.tcl and layout/core.tcl, and Magic writes their GDS and LEF into build/layout. Each LEF is a block (CLASS BLOCK) whose metal is covered by obstructions, with each pin a 0.3 um square of met3 at the end of its net's trunk inside the cell, where the top level connects by a via. The core's pins, in um from its lower left corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Centre x, y
+   * - pre_p
+     - met3
+     - 119.61, 794.81
+   * - pre_n
+     - met3
+     - 123.51, 794.81
+   * - inj_en
+     - met3
+     - 123.51, 853.67
+   * - nb_trim
+     - met3
+     - 122.21, 31.98
+   * - trim4
+     - met3
+     - 119.61, 103.93
+   * - trim3
+     - met3
+     - 122.21, 103.12
+   * - trim2
+     - met3
+     - 120.91, 102.32
+   * - trim1
+     - met3
+     - 123.51, 101.53
+   * - trim0
+     - met3
+     - 122.21, 100.72
+   * - nb_d2s_ring
+     - met3
+     - 120.91, 923.07
+   * - nb_d2s_copy
+     - met3
+     - 122.21, 922.27
+   * - fb
+     - met3
+     - 120.91, 902.30
+   * - ring_clk
+     - met3
+     - 119.61, 900.69
+   * - ref
+     - met3
+     - 124.81, 901.50
+   * - copy_aux
+     - met3
+     - 122.21, 903.10
+   * - vdd
+     - met3
+     - 46.16, 888.00
+   * - vss
+     - met3
+     - 43.56, 927.37
+
+.. figure:: core_layout.png
+
+   The drawn core (``make layout-png``): the trim DAC's rows at the bottom, then the tails, the ring's and the copy path's pairs, injection pairs and loads, the resistors, the limiter and replica rows and both d2s at the top, with the MIM columns at the sides.
+
 Curves
 ------
 
@@ -480,7 +570,7 @@ The curves are generated by fumir/curves.py (``make curves``) from the runs name
 
 .. figure:: curve_preamp_gain.png
 
-   Preamplifier gain from the pins to its output, extracted, at the three corners (preamp_ac of the CI run of commit a1e746c). The band from 40 to 60 MHz is shaded.
+   Preamplifier gain from the pins to its output, extracted and loaded by the extracted core, at the three corners (preamp_ac of the CI run of commit c708ad5). The band from 40 to 60 MHz is shaded.
 
 .. figure:: curve_lock_range.png
 
@@ -492,11 +582,11 @@ The curves are generated by fumir/curves.py (``make curves``) from the runs name
 
 .. figure:: curve_frame.png
 
-   Decision signal fp - fn and data over the frame at 2 mV with ripple, tt (rx_2mv_ripple of the same run). The comparator's static pre-amplifier keeps its latch's kick off fp and fn: the largest excursion of either within 5 ns of a clk edge was 13.3 mV in this run, where the bare latch of earlier commits kicked them about 0.8 V. That excursion also holds the filter's own carrier ripple, seen here as scallops on fp and fn, and the step of the supply ripple, whose edge the bench lands 0.5 ns ahead of each clk edge.
+   Decision signal fp - fn and data over the frame at 2 mV with ripple, tt (rx_2mv_ripple of the same run). The comparator's static pre-amplifier keeps its latch's kick off fp and fn: the largest excursion of either within 5 ns of a clk edge was 19.4 mV in this run, where the bare latch of earlier commits kicked them about 0.8 V. That excursion also holds the filter's own carrier ripple, seen here as scallops on fp and fn, and the step of the supply ripple, whose edge the bench lands 0.5 ns ahead of each clk edge.
 
 .. figure:: curve_error_rate.png
 
-   Bit error rate of the model over 10,000 bits against the tone at the pins, tt, with the preamplifier's input noise from .noise (``make ber-curve`` on commit a1e746c, run folder build/ber_curve: 561, 76 and 4 errors at 0.3, 0.4 and 0.5 mV, none at 0.7 and 1.0 mV). Its record at 0.7 mV gave the same figures as the model_ber run of the CI run of that commit. At 0.5 mV the model's lock sides are 11.64 and 11.25 MHz below and above f0 (lock bench of the same CI run), little more than the 10 MHz between f0 and each tone, and the decision signal's spread is 28.0 mV against 19.5 mV at 0.7 mV. A record at 0.5 mV without the noise was not run on this commit. Below 0.5 mV the injector's limiting transfer is extrapolated from drives of 0.5 mV and more. Records without an error are drawn at one error in 10,000 bits, as a bound.
+   Bit error rate of the model over 10,000 bits against the tone at the pins, tt, with the preamplifier's input noise from .noise (``make ber-curve`` on commit a1e746c, before the core was drawn, and not rerun on the drawn core; run folder build/ber_curve: 561, 76 and 4 errors at 0.3, 0.4 and 0.5 mV, none at 0.7 and 1.0 mV). Its record at 0.7 mV gave the same figures as the model_ber run of the CI run of that commit. At 0.5 mV the model's lock sides are 11.64 and 11.25 MHz below and above f0 (lock bench of the CI run of that commit), little more than the 10 MHz between f0 and each tone, and the decision signal's spread is 28.0 mV against 19.5 mV at 0.7 mV. A record at 0.5 mV without the noise was not run on this commit. Below 0.5 mV the injector's limiting transfer is extrapolated from drives of 0.5 mV and more. Records without an error are drawn at one error in 10,000 bits, as a bound.
 
 .. figure:: preamp_layout.png
 

@@ -282,3 +282,55 @@ model and the benches.
        (1746 s), 3 min 38 s of it in the faults, where the patched injection bench gave 7.08, 7.07 and 6.66 MHz of
        injection strength at tt, ss_cold and ff_hot against 14.76, 14.95 and 13.53 MHz. Later runs took 1727 and 1833 s
        with the same work, so the aim is met only while the machine runs at its faster speed (signoff/pending).
+
+The drawn core was read against the matching that the architecture asks for, on its C-only extraction (``signoff
+extract signoff/fumir.toml core`` on commit c708ad5, 373 devices and 9.66 pF of wiring in 2494 capacitors). Stage 1
+and the copy cell carry 173.8 and 172.0 fF of wiring on their p nodes, the tap buffers and the copy path's buffers
+within 1.6 fF of each other, the d2s outputs 15.0 and 14.0 fF (fb and ref) and 15.3 and 14.9 fF (ring_clk and
+copy_aux), and the copy node couples to no digital net. The findings below came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - The injection pairs' common sources were routed apart and carried 56 fF (ring) and 36 fF (copy cell), so the
+       two injected currents met different source capacitance at the carrier.
+     - moderate
+     - The two nets are routed as a mirrored pair between vss shields, which left 47.3 and 43.9 fF.
+     - the core's own row core_phase_f0 (the phase between the tap and the copy output at the trimmed free-running
+       frequency, within 16 deg at every corner) and the lock bench's phase_offset_deg.
+   * - DR28
+     - The d2s inputs couple to the switching nodes of both d2s, the p and n sides unevenly: copyp 325 aF to the
+       ring d2s's restoring inverter output and copyn 323 aF to the copy d2s's own, tapn 206 aF to the copy d2s's. A
+       1.8 V edge on 325 aF into about 116 fF moves one side of the copy path's 60 to 90 mV output by about 5 mV.
+     - minor
+     - None taken. The d2s rows sit above the couplings that feed them, and their inputs' trunks pass beside the
+       rows of both d2s.
+     - the receiver rows on the extracted core (errors and decision margin at every corner and mismatch sample) and
+       core_phase_f0.
+   * - DR29
+     - vbp is one trunk a side across the rows of the loads, not a shielded star from its decoupling capacitor as the
+       architecture asks. It carries 70 fF to vss, 51 fF to vdd, 14 fF to vbi and 9 fF to the limiter's second tail.
+     - minor
+     - Not drawn yet; it stays open.
+     - rx_2mv_ripple (50 mV of ripple) and pm_replica at every corner.
+   * - DR30
+     - The two d2s are mirror images about the cell's axis, each on its own side, not common-centroid with each
+       other as the architecture asks.
+     - minor
+     - Not drawn yet; it stays open.
+     - rx_2mv_mismatch (five mismatch samples in CI) and ``make mismatch``.
+   * - DR31
+     - The replica half cell does not sit inside the ring's array. Its tail is in the tail array on vbn, but its
+       pair device and loads are drawn in the limiter's rows beside the replica amplifier.
+     - minor
+     - Deliberate: in the ring's rows the replica node carried 260 fF of wiring, which took the replica loop's phase
+       margin below 55 deg (Design failures, Replica loop margin on the extracted core).
+     - pm_replica at every corner, and the headroom bench's load_current_error_pct, the replica's load current
+       against the ring's.

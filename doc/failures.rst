@@ -390,3 +390,8 @@ Preamplifier gain at the crossing with the drawn core
 -----------------------------------------------------
 
 With the drawn core as its load, the preamplifier gave 31.30 dB at 60 MHz at ff, 1.62 V, 85 C with the passives low (signoff/gain_crossing.toml), against the 31.5 dB budget and 32.01 dB with the schematic limiter. Reruns of that run's deck in ngspice gave 31.32 dB as it stood, and with parasitic capacitors of the extracted core taken out 32.09 dB without any, 31.81 dB without the 37 fF from each of the limiter's input gates (xlimiter_gatep and xlimiter_gaten) to vss, which hold the input capacitors' bottom plates, and 31.50 dB without those of pre_p and pre_n. Two layouts were tried against it: the limiter's input nets routed without their vss shields, which took the gates' capacitance to vss from 37 to 26 fF but gave 31.32 dB, because the nets then coupled to their neighbours instead, and the input capacitors turned over, their bottom plates on pre_p and pre_n, which gave 31.28 dB. Neither was kept. The row stands in signoff/pending with 31.30 dB.
+
+CI over 30 minutes with the drawn core
+--------------------------------------
+
+With the preamplifier and the core extracted, CI took 2926 s on a clean clone of commit c708ad5, against 1746 s with the core schematic (commit a1e746c). The receiver transients took 841 to 1139 s against 572 to 709 s, 93 to 126 s a simulated us, and the lock bench's transistor search 943 to 981 s against 504 to 519 s. The first drawn core, with its larger devices in fingers, held 541 devices, and a receiver run took 820 s at ss_cold with three runs sharing the machine; the one-finger core holds 373 devices and took 535 to 548 s in the same conditions. In a scratch free-run deck of the core the extraction ran at 53 s a simulated us against 36 s for the schematic, and 47 s with every coupling capacitor grounded, which was not taken because it drops the couplings between the paths that Design review, DR28, reads. The aim stands in signoff/pending.

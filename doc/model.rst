@@ -115,6 +115,8 @@ The lock bench runs the model through the transistors' search: the same calibrat
 
 Both edges are met at every corner, the upper one 8 to 10% short. The angle at 60 MHz is within 3.3 deg. At 40 MHz the model reads 4.0 to 9.8 deg less than the transistors, and at f0 it reads about 8 deg more. Over the transistors' seven tones at tt the model's phase stays 7 to 9 deg above theirs from f0 - 10 MHz to f0, 3 deg at f0 + 4 MHz, and meets it above f0 + 8 MHz (adler.csv of the same run). No block run has shown a term that would do this, so model_angle_40 stands in signoff/pending.
 
+With the core drawn and extracted, the block runs reach the ring's stage 1, the copy node and the injection pairs inside the core's extraction (the ring deck kicks stage 1 of a copy of the core whose limiter is quiet, and a second deck drives the limiter and holds the ring's injection pair on fixed drains). In the CI run of commit c708ad5 the transistors' edges were 14.38 and 18.67, 13.98 and 18.67, and 13.98 and 16.72 MHz at tt, ss_cold and ff_hot, the model's 14.38 and 17.50, 14.77 and 17.89, and 13.20 and 15.55 MHz, edge errors of 0.0 and 6.3, 5.6 and 4.2, and 5.6 and 7.0%. The angle errors were 0.6, 1.1 and 1.5 deg at 60 MHz and 8.8, 10.4 and 5.4 deg at 40 MHz, where the transistors read minus 42.0, minus 41.4 and minus 41.5 deg and the model minus 33.2, minus 31.0 and minus 36.1 deg, so model_angle_40 is missed at all three corners. At f0 the transistors read minus 8.5 to minus 8.7 deg and the model 0.1 to 0.4 deg.
+
 Three models were recorded against the angle at 40 MHz, each at tt:
 
 .. list-table::
@@ -150,7 +152,7 @@ At 1 mV, which no row judges, the model's smaller side is 13.98, 14.38 and 12.42
 Fault
 -----
 
-tests/faults/inj_tail_half.patch draws the injection pair's tail at half its width, and the injection_strength row catches it. That row reads the injection bench, which runs the model's block runs at the trimmed code and prints isf1 I1 / (4 pi), the one-sided range of Adler's equation above for the fitted injector's fundamental at the 2 mV tone at f0. In a scratch copy of the project with the patch applied it gave 7.09 MHz at tt, against 14.78 MHz without the patch. In the CI run of commit a1e746c the patched bench gave 7.08, 7.07 and 6.66 MHz at tt, ss_cold and ff_hot against 14.76, 14.95 and 13.53 MHz without it, in 105 to 109 s a corner.
+tests/faults/inj_tail_half.patch draws the injection pair's tail at half its width, and the injection_strength row catches it. That row reads the injection bench, which runs the model's block runs at the trimmed code and prints isf1 I1 / (4 pi), the one-sided range of Adler's equation above for the fitted injector's fundamental at the 2 mV tone at f0. In a scratch copy of the project with the patch applied it gave 7.09 MHz at tt, against 14.78 MHz without the patch. In the CI run of commit a1e746c the patched bench gave 7.08, 7.07 and 6.66 MHz at tt, ss_cold and ff_hot against 14.76, 14.95 and 13.53 MHz without it, in 105 to 109 s a corner. With the core drawn the patch draws the tail at half its width in layout/core.tcl as well as in the schematic, and the fault's build step redraws the layout; in the CI run of commit c708ad5 the patched bench gave 7.00, 6.99 and 6.64 MHz against 14.56, 14.74 and 13.46 MHz without it.
 
 The model takes its injection strength from the same cell, so its range moves with the transistors'. Before the fault was aimed at the injection bench the lock_range row caught it. In a scratch copy of the project with the patch applied, the lock bench at tt (run build/model/fault_final_tt of that copy) gave:
 
