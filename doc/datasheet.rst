@@ -394,7 +394,7 @@ The model's lower and upper lock edges follow the transistors' within 7%, with t
 Power by block
 --------------
 
-Supply current of each block in uA, after trim, over ten bits at 2 mV, from ``make power`` on commit 007568a (bench power, run folder build/power). The dummy injection pairs' half tails, now saturated, carry their full share, which raised the ring, copy path and limiter currents at ss_cold most; the comparator's static pre-amplifier draws about 6 uA at tt.
+Supply current of each block in uA, after trim, over ten bits at 2 mV, from ``make power`` on commit e13e9c2, whose circuit is that of commit c708ad5 (bench power, run folder build/power), with the preamplifier and the core extracted. The bench gives each of the core's devices the supply branch of the block that its nets belong to, in a copy of the extracted core; the MIM capacitors to vdd, the wiring's capacitance to vdd and the shorted dummy devices stay on the main supply. The trim codes were 21, 16 and 13, two or three above those of the schematic core, so the tail currents of the ring, the copy path and the limiter are larger than before the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -412,49 +412,53 @@ Supply current of each block in uA, after trim, over ten bits at 2 mV, from ``ma
      - 437.1
      - 436.7
    * - limiter
-     - 105.1
-     - 102.3
-     - 115.1
+     - 109.2
+     - 109.3
+     - 123.5
    * - trim DAC
-     - 66.0
-     - 65.1
-     - 69.3
+     - 67.4
+     - 67.3
+     - 71.9
    * - replica bias
-     - 73.0
-     - 72.5
-     - 79.7
+     - 75.1
+     - 76
+     - 83.9
    * - ring with tap buffers and dummies
-     - 314.5
-     - 306.0
-     - 343.8
+     - 327.1
+     - 326.8
+     - 368.9
    * - copy path
-     - 209.8
-     - 204.2
-     - 229.5
+     - 218.1
+     - 218.1
+     - 246.3
    * - both d2s
-     - 78.2
-     - 82.4
-     - 93.3
+     - 88.8
+     - 95
+     - 112.5
    * - edge pair and filter
-     - 61.6
-     - 71.6
-     - 91.3
+     - 62.4
+     - 72.4
+     - 92.9
    * - comparator
-     - 5.0
+     - 5
      - 7.2
      - 10.1
    * - ibias reference
      - 10
      - 10
      - 10
+   * - not given to a block
+     - 0.06
+     - 0.1
+     - 0.26
    * - total
-     - 1407.0
-     - 1409.3
-     - 1530.6
+     - 1447.1
+     - 1470.1
+     - 1608.8
    * - power
-     - 2.28 mW
-     - 2.54 mW
-     - 3.03 mW
+     - 2.34 mW
+     - 2.65 mW
+     - 3.19 mW
 
 Trim
 ----
