@@ -395,3 +395,8 @@ CI over 30 minutes with the drawn core
 --------------------------------------
 
 With the preamplifier and the core extracted, CI took 2926 s on a clean clone of commit c708ad5, against 1746 s with the core schematic (commit a1e746c). The receiver transients took 841 to 1139 s against 572 to 709 s, 93 to 126 s a simulated us, and the lock bench's transistor search 943 to 981 s against 504 to 519 s. The first drawn core, with its larger devices in fingers, held 541 devices, and a receiver run took 820 s at ss_cold with three runs sharing the machine; the one-finger core holds 373 devices and took 535 to 548 s in the same conditions. In a scratch free-run deck of the core the extraction ran at 53 s a simulated us against 36 s for the schematic, and 47 s with every coupling capacitor grounded, which was not taken because it drops the couplings between the paths that Design review, DR28, reads. The aim stands in signoff/pending.
+
+Model agreement at the crossings with the drawn core
+----------------------------------------------------
+
+``make crossings`` on the circuit of commit c708ad5 met every row of the specification at all eight crossings, but three of the project's model rows missed at crossings that CI does not run. At ff, 1.98 V, 85 C with high passives (trim code 20) the transistors' ring lagged the copy by 56.1 deg at 60 MHz against 41.1 deg for the model, 15.0 deg apart against the 5 deg of model_angle_60, and the model's lower edge was 12.42 MHz against 14.77 MHz, 15.9% short against 15%. The angle at 40 MHz was off by 4.1 to 18.0 deg over the eight crossings, 18.0 deg at ss, 1.62 V, 0 C with low passives. No rerun has looked for the cause yet; the three rows are recorded as they were printed in Crossings of the operating ranges.
