@@ -58,7 +58,7 @@ Other figures from the same run: decision margins at 2 mV with ripple of 113, 86
 
 The extraction moved these figures against the CI run of commit a1e746c, whose core was schematic with estimated wire loads. The core's wiring adds 100 to 190 fF to each ring and buffer node, so the node capacitors were cut from 15 to 13.5 um to hold the free-running frequency, and the trim codes came out 16, 21 and 13 where they were 13, 19 and 10. The higher codes carry more tail current, and the power rose from 2.54 to 2.65 mW at tt (2.28 to 2.34 and 3.03 to 3.19 mW at ss_cold and ff_hot). The phase between the paths at f0 moved from minus 10.2 to minus 8.5 degrees at tt. The smaller side of the lock range kept 14.38 MHz at tt and 13.98 MHz at ss_cold and rose from 13.59 to 13.98 MHz at ff_hot, while the upper edge fell from 20.23 to 18.67 MHz at tt. The limiter's input capacitors and their wiring load the preamplifier, whose gain fell by 0.8 dB at tt and to 31.3 dB at ff_low_hot (Design failures, Preamplifier gain at the crossing with the drawn core), and the signal at the injection pair fell from 166.0 to 141.3 mV at tt, with 49.0 mV at the limiter's input where there were 53.4 mV and 94 fF of wiring on each limiter output where 20 fF were estimated. The replica loop's compensation now holds a series resistor against the replica node's wiring (Design failures, Replica loop margin on the extracted core).
 
-The datasheet is doc/datasheet.rst. `signoff/pending`, which CI prints, lists what is still open. `make crossings` on the circuit of commit c708ad5, with both drawn cells extracted, met every row of the specification at all eight crossings of sweeps/crossings.toml, as recorded in Crossings of the operating ranges: 0 errors at 2 mV with ripple (least decision margin 69.9 mV, at ss, 1.62 V, 85 C), the preamplifier's gain at least 31.3 dB (ff, 1.62 V, 85 C, low passives), pm_cmfb2 at least 67.0 deg (ff, 1.98 V, 0 C), pm_replica at least 78.6 deg (ss, 1.98 V, 0 C), the tail headroom at least 65.8 mV (ss, 1.62 V, 0 C, low passives), the comparator kick at most 30.5 mV (ff, 1.98 V, 0 C), the lock range at least 13.2 MHz and the ring running after 1725 ns at the latest. The model's rows missed at some crossings: model_angle_60 by 15.0 deg and model_lower_edge by 15.9% at ff, 1.98 V, 85 C with high passives, and model_angle_40 by 4.1 to 18.0 deg (Design failures, Model agreement at the crossings with the drawn core). The sweep records Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock are from earlier commits, with the core schematic, and say so.
+The datasheet is doc/datasheet.rst. `signoff/pending`, which CI prints, lists what is still open. `make crossings` on the circuit of commit c708ad5, with both drawn cells extracted, met every row of the specification at all eight crossings of sweeps/crossings.toml, as recorded in Crossings of the operating ranges: 0 errors at 2 mV with ripple (least decision margin 69.9 mV, at ss, 1.62 V, 85 C), the preamplifier's gain at least 31.3 dB (ff, 1.62 V, 85 C, low passives), pm_cmfb2 at least 67.0 deg (ff, 1.98 V, 0 C), pm_replica at least 78.6 deg (ss, 1.98 V, 0 C), the tail headroom at least 65.8 mV (ss, 1.62 V, 0 C, low passives), the comparator kick at most 30.5 mV (ff, 1.98 V, 0 C), the lock range at least 13.2 MHz and the ring running after 1725 ns at the latest. The model's rows missed at some crossings: model_angle_60 by 15.0 deg and model_lower_edge by 15.9% at ff, 1.98 V, 85 C with high passives, and model_angle_40 by 4.1 to 18.0 deg (Design failures, Model agreement at the crossings with the drawn core). The sweep records Mismatch samples at 2 mV with ripple and Ripple phase against the bit clock are from earlier commits, with the core schematic, and say so: `make mismatch` was not rerun on the drawn core, and the five mismatch samples of CI are the only ones on it.
 
 ## Ports
 
@@ -89,7 +89,7 @@ python3 -m pip install -r requirements.txt && make rx
 make test
 ```
 
-The first command draws the preamplifier and the core and runs the receiver at 1 mV and tt (trim, source calibration and the 35-bit frame in one transient). The second runs the measurement code's tests. `make bench BENCH=lock CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every row at every corner.
+The first command draws the preamplifier and the core and runs the receiver at 1 mV and tt (trim, source calibration and the 35-bit frame in one transient). The second runs the measurement code's tests. On a clean clone of commit e13e9c2 with an empty HOME and nothing else running, the first took 13 min 37 s and the second 10 s. `make bench BENCH=lock CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every row at every corner.
 
 The project needs ngspice with its shared library and its d_cosim bridge to Icarus (ivlng), Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, this machine's sign-off command. `signoff run signoff/fumir.toml` simulates every bench at every corner and judges each figure against the specification's limits, `signoff run signoff/preamp.toml` and `signoff run signoff/core.toml` check the drawn preamplifier and the drawn core (DRC in KLayout and Magic, LVS in Netgen, C-only extraction, the LEF, and a row on the block alone: the preamplifier's gain, and the phase between the core's two paths at its trimmed free-running frequency), `signoff run signoff/gain_crossing.toml` runs the preamplifier's gain at the crossing where it is least, and `signoff run signoff/startup_crossing.toml` runs the start-up bench at the crossing where the ring once failed to start (ss, 1.62 V, 0 C, low passives). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
