@@ -8,8 +8,8 @@ Run by signoff as a command bench, in signoff/core.toml.
 import time as clock
 
 from . import timing
-from .bench import (SOLVER, TRIM_END, BenchError, Environment, PinDriver, injection_on, main, pin, report,
-                    search_trim, trim_pins)
+from .bench import (SOLVER, TRIM_END, BenchError, Environment, PinDriver, bias_pins, core, core_loads, injection_on,
+                    main, pin, report, search_trim)
 from .locking import HORIZON, phase_lag
 from .spice import Session
 
@@ -26,9 +26,7 @@ def core_deck(env):
 .include {env.netlist}
 {SOLVER}
 vdd vdd 0 {env.vdd}
-vref vref 0 {env.vdd}
-iref vref ibias 10u
-xbias ibias nb_preamp nb_trim nb_d2s_ring nb_d2s_copy vdd 0 bias
+{bias_pins(env.vdd)}
 
 * tone, its phase and level set through alter
 vphase phase 0 pwl(0 0 1 0)
@@ -38,16 +36,10 @@ bsn tone_n 0 v = 0.9 - 0.5 * v(amplitude) * sin(2 * pi * v(phase))
 rtp tone_p pre_p 100
 rtn tone_n pre_n 100
 
-{trim_pins(env.vdd)}
-{pin("inj_en", 0.0)}
-xcore pre_p pre_n inj_en nb_trim trim4 trim3 trim2 trim1 trim0 nb_d2s_ring nb_d2s_copy fb ring_clk ref copy_aux vdd 0
-+ core
+{core()}
 
-* pfd clock inputs and the trim logic's input
-xload_fb fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
-xload_ref ref 0 0 vdd vdd ref_load sky130_fd_sc_hd__inv_1
-xload_ring ring_clk 0 0 vdd vdd ring_load sky130_fd_sc_hd__inv_1
-xload_aux copy_aux 0 0 vdd vdd aux_load sky130_fd_sc_hd__inv_1
+* the receiver's loads on the core's outputs, without the top level's wire estimates
+{core_loads(wired=())}
 .tran 0.1n {HORIZON:g} 0 0.25n
 .end
 """

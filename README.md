@@ -89,7 +89,7 @@ python3 -m pip install -r requirements.txt && make rx
 make test
 ```
 
-The first command draws the preamplifier and the core and runs the receiver at 1 mV and tt (trim, source calibration and the 35-bit frame in one transient). The second runs the measurement code's tests. On a clean clone of commit e13e9c2 with an empty HOME and nothing else running, the first took 13 min 37 s and the second 10 s. `make bench BENCH=lock CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every row at every corner.
+The first command draws the preamplifier and the core and runs the receiver at 1 mV and tt (trim, source calibration and the 35-bit frame in one transient). The second runs the measurement code's tests. On a clean clone of commit 21936f2 with an empty HOME and nothing else running, the first took 13 min 37 s and the second 10 s. `make bench BENCH=lock CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every row at every corner.
 
 The project needs ngspice with its shared library and its d_cosim bridge to Icarus (ivlng), Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, this machine's sign-off command. `signoff run signoff/fumir.toml` simulates every bench at every corner and judges each figure against the specification's limits, `signoff run signoff/preamp.toml` and `signoff run signoff/core.toml` check the drawn preamplifier and the drawn core (DRC in KLayout and Magic, LVS in Netgen, C-only extraction, the LEF, and a row on the block alone: the preamplifier's gain, and the phase between the core's two paths at its trimmed free-running frequency), `signoff run signoff/gain_crossing.toml` runs the preamplifier's gain at the crossing where it is least, and `signoff run signoff/startup_crossing.toml` runs the start-up bench at the crossing where the ring once failed to start (ss, 1.62 V, 0 C, low passives). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
