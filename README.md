@@ -17,7 +17,7 @@ C marks an AC coupling. The copy path and the ring's tap buffers carry the same 
 
 ## Results
 
-Each figure is from the CI run of `.ci/run` on a clean clone of commit c708ad5, on 2026-12-24, which took 48 min 46 s (ci seconds 2926) on eight cores with nothing else running. `signoff run signoff/fumir.toml` ended in SIGNOFF OPEN: every row of the specification was met at every corner, all three of its planted faults were caught, and two of the project's own rows are missed and stand in `signoff/pending` (injection_level and model_angle_40). `signoff run signoff/core.toml` and `signoff run signoff/preamp.toml` ended in SIGNOFF PASS with their planted layout slips caught by LVS, `signoff run signoff/startup_crossing.toml` in SIGNOFF PASS, and `signoff run signoff/gain_crossing.toml` in SIGNOFF OPEN, because the preamplifier's gain at ff, 1.62 V, 85 C with low passives fell from 32.0 to 31.3 dB with the drawn core as its load and stands in `signoff/pending`. The run took longer than the 30 minutes aimed at (CPU, below), which also stands in `signoff/pending`. The preamplifier and the core are the C-only extractions of their drawn layouts in every bench; the bias block, the detector and the comparator are schematic with the estimated wire loads of the top level. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
+Each figure is from the CI run of `.ci/run` on a clean clone of commit c708ad5, on 2026-12-24, which took 48 min 46 s (ci seconds 2926) on eight cores with nothing else running. `signoff run signoff/fumir.toml` ended in SIGNOFF OPEN: every row of the specification was met at every corner, all three of its planted faults were caught, and two of the project's own rows are missed and stand in `signoff/pending` (injection_level and model_angle_40). `signoff run signoff/core.toml` and `signoff run signoff/preamp.toml` ended in SIGNOFF PASS with their planted layout slips caught by LVS, `signoff run signoff/startup_crossing.toml` in SIGNOFF PASS, and `signoff run signoff/gain_crossing.toml` in SIGNOFF OPEN, because the preamplifier's gain at ff, 1.62 V, 85 C with low passives fell from 32.0 to 31.3 dB with the drawn core as its load and stands in `signoff/pending`. The run took longer than the 30 minutes aimed at (CPU, below), which also stands in `signoff/pending`. A second CI run on a clean clone of commit 020093f, whose circuit is the same and whose core bench takes its bias and loads from shared code, gave the same figure in every row of signoff/fumir.toml and the same verdicts, core_phase_f0 within 0.06 deg (-8.97, -8.64 and -10.82 deg), and took 37 min 15 s (ci seconds 2235), its receiver transients 625 to 772 s. The preamplifier and the core are the C-only extractions of their drawn layouts in every bench; the bias block, the detector and the comparator are schematic with the estimated wire loads of the top level. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
