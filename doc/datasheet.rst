@@ -463,7 +463,7 @@ Supply current of each block in uA, after trim, over ten bits at 2 mV, from ``ma
 Trim
 ----
 
-The ring's tail current, and with it the free-running frequency, rises with the trim code. Each code adds 2.2% of the tail current at code 16, which is about 1 MHz at tt, and the range covers 50 MHz plus and minus 30% at every corner. The search runs once after reset with inj_en low, so a tone at the input does not pull the ring while it is timed. It steps the code by successive approximation from code 16, MSB first, keeping a trial bit while the ring is at or below 50 MHz, and then applies the nearer of codes c and c + 1.
+The ring's tail current, and with it the free-running frequency, rises with the trim code. Each code adds 2.2% of the tail current at code 16, which is about 1 MHz at tt, and codes 0 and 31 bracket 50 MHz at tt, ss_cold and ff_hot. The search runs once after reset with inj_en low, so a tone at the input does not pull the ring while it is timed. It steps the code by successive approximation from code 16, MSB first, keeping a trial bit while the ring is at or below 50 MHz, and then applies the nearer of codes c and c + 1.
 
 The on-chip search (rtl/trim_search.sv) counts ring_clk edges over 32 clk cycles a code, 0.156 MHz a count with 320 counts at 50 MHz, after two cycles of settling at each code change. The count is made in the ring_clk domain with the window synchronised in and is handed back under an acknowledge. A code that ends at 0 with the ring above 50 MHz, or at 31 with the ring below it, by more than four counts (0.625 MHz) sets the pinned output with done. The search is described in Trim search, with its ports, registers and timing.
 

@@ -6,7 +6,7 @@ Each entry gives what failed in a first cut, its cause and the fix. Figures come
 Ring frequency spread with a symmetric load
 -------------------------------------------
 
-With vbp taken from the replica node (the symmetric load), the ring ran at 23, 50 and 85 MHz at code 16 at ss_cold, tt and ff_hot. The swing is then set by the load threshold, which moves the frequency far beyond the plus and minus 30 percent trim range. The replica amplifier now holds the replica node at full current 0.4 V below vdd, a drop made by a 10 uA copy in a poly resistor, so the frequency goes as Iss over that drop.
+With vbp taken from the replica node (the symmetric load), the ring ran at 23, 50 and 85 MHz at code 16 at ss_cold, tt and ff_hot. The swing is then set by the load threshold, which moves the frequency far beyond the trim range. The replica amplifier now holds the replica node at full current 0.4 V below vdd, a drop made by a 10 uA copy in a poly resistor, so the frequency goes as Iss over that drop.
 
 Trim switches starved at ss_cold
 --------------------------------

@@ -21,7 +21,7 @@ Ports
      - active-low reset, asynchronous to both clocks; a new search needs a new reset
    * - ring_clk
      - input
-     - the receiver's buffered ring clock, 35 to 65 MHz over the trim range
+     - the receiver's buffered ring clock
    * - trim[4:0]
      - output
      - trim code to trim4 to trim0 of the receiver, trim[4] is the MSB; 16 during reset
@@ -174,7 +174,7 @@ Registers
 Constraints
 -----------
 
-rtl/trim_search.sdc declares clk at 200 ns and ring_clk at 14 ns (71 MHz, above the ring's 65 MHz). The clocks are asynchronous. Every path between them, and from reset_n, is held to 5 ns by ``set_max_delay -ignore_clock_latency`` and has no hold check. ``set_clock_groups -asynchronous`` is not used, because OpenSTA then drops the max delay and no crossing is timed at all (in a scratch OpenSTA session on the synthesised netlist, report_checks found no path between the clocks with both commands and the worst crossing with the max delay alone). Outputs are timed to 40 ns before the next clk edge. The SDC sets the 5% derate on cells and nets, early and late, so the flow repairs against it too.
+rtl/trim_search.sdc declares clk at 200 ns and ring_clk at 14 ns (71 MHz). The clocks are asynchronous. Every path between them, and from reset_n, is held to 5 ns by ``set_max_delay -ignore_clock_latency`` and has no hold check. ``set_clock_groups -asynchronous`` is not used, because OpenSTA then drops the max delay and no crossing is timed at all (in a scratch OpenSTA session on the synthesised netlist, report_checks found no path between the clocks with both commands and the worst crossing with the max delay alone). Outputs are timed to 40 ns before the next clk edge. The SDC sets the 5% derate on cells and nets, early and late, so the flow repairs against it too.
 
 Verification
 ------------

@@ -3,7 +3,7 @@ current_design trim_search
 # bit clock from the bench
 create_clock -name clk -period 200 [get_ports clk]
 
-# ring clock, 65 MHz at most, timed at 71 MHz
+# ring clock, timed at 71 MHz
 create_clock -name ring_clk -period 14 [get_ports ring_clk]
 
 set_clock_uncertainty -setup 0.25 [all_clocks]

@@ -167,7 +167,7 @@ rtl/trim_search.sv (module `trim_search`) is the on-chip search. It counts ring_
 |---|---|---|
 | clk | input | 5 MHz bit clock |
 | reset_n | input | active low, asynchronous; a new search needs a new reset |
-| ring_clk | input | the receiver's ring_clk, 35 to 65 MHz |
+| ring_clk | input | the receiver's ring_clk |
 | trim[4:0] | output | to trim4 to trim0, 16 during reset |
 | inj_en | output | low during reset and the search, high from done on |
 | done | output | high once the final code is applied |
