@@ -396,6 +396,11 @@ CI over 30 minutes with the drawn core
 
 With the preamplifier and the core extracted, CI took 2926 s on a clean clone of commit c708ad5, against 1746 s with the core schematic (commit a1e746c). The receiver transients took 841 to 1139 s against 572 to 709 s, 93 to 126 s a simulated us, and the lock bench's transistor search 943 to 981 s against 504 to 519 s. The first drawn core, with its larger devices in fingers, held 541 devices, and a receiver run took 820 s at ss_cold with three runs sharing the machine; the one-finger core holds 373 devices and took 535 to 548 s in the same conditions. In a scratch free-run deck of the core the extraction ran at 53 s a simulated us against 36 s for the schematic, and 47 s with every coupling capacitor grounded, which was not taken because it drops the couplings between the paths that Design review, DR28, reads. The aim stands in signoff/pending.
 
+Receiver and lock runs past their time-outs on a slower host
+------------------------------------------------------------
+
+Two clean-clone CI runs of commit 7ca3377, whose circuit is that of commit c708ad5, ended red after 5365 and 5032 s: every receiver run and the three lock runs were cut off at their 30-minute time-outs with eight running at once, so 12 rows gave no value. The host ran core_phase in 77 to 80 s against 34 s before, and rx_1mv and rx_2mv_ripple at tt, rerun alone there, met their rows in 1634 and 1568 s of transient, so the cause was the host's speed and not the circuit. signoff/fumir.toml now sets patience = 2, which doubles every bench's time-out and changes no row's limit. The CI run of commit 393847e on that host was green in 5873 s, with receiver transients of 1720 to 2001 s and lock searches of 1749 to 1837 s, and the same worst figure in every row as on c708ad5. The CPU aim stands in signoff/pending.
+
 Model agreement at the crossings with the drawn core
 ----------------------------------------------------
 

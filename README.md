@@ -17,7 +17,7 @@ C marks an AC coupling. The copy path and the ring's tap buffers carry the same 
 
 ## Results
 
-Each figure is from the CI run of `.ci/run` on a clean clone of commit c708ad5, on 2026-12-24, which took 48 min 46 s (ci seconds 2926) on eight cores with nothing else running. `signoff run signoff/fumir.toml` ended in SIGNOFF OPEN: every row of the specification was met at every corner, all three of its planted faults were caught, and two of the project's own rows are missed and stand in `signoff/pending` (injection_level and model_angle_40). `signoff run signoff/core.toml` and `signoff run signoff/preamp.toml` ended in SIGNOFF PASS with their planted layout slips caught by LVS, `signoff run signoff/startup_crossing.toml` in SIGNOFF PASS, and `signoff run signoff/gain_crossing.toml` in SIGNOFF OPEN, because the preamplifier's gain at ff, 1.62 V, 85 C with low passives fell from 32.0 to 31.3 dB with the drawn core as its load and stands in `signoff/pending`. The run took longer than the 30 minutes aimed at (CPU, below), which also stands in `signoff/pending`. A second CI run on a clean clone of commit 020093f, whose circuit is the same and whose core bench takes its bias and loads from shared code, gave the same figure in every row of signoff/fumir.toml and the same verdicts, core_phase_f0 within 0.06 deg (-8.97, -8.64 and -10.82 deg), and took 37 min 15 s (ci seconds 2235), its receiver transients 625 to 772 s. The preamplifier and the core are the C-only extractions of their drawn layouts in every bench; the bias block, the detector and the comparator are schematic with the estimated wire loads of the top level. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
+Each figure is from the CI run of `.ci/run` on a clean clone of commit c708ad5, on 2026-12-24, which took 48 min 46 s (ci seconds 2926) on eight cores with nothing else running. `signoff run signoff/fumir.toml` ended in SIGNOFF OPEN: every row of the specification was met at every corner, all three of its planted faults were caught, and two of the project's own rows are missed and stand in `signoff/pending` (injection_level and model_angle_40). `signoff run signoff/core.toml` and `signoff run signoff/preamp.toml` ended in SIGNOFF PASS with their planted layout slips caught by LVS, `signoff run signoff/startup_crossing.toml` in SIGNOFF PASS, and `signoff run signoff/gain_crossing.toml` in SIGNOFF OPEN, because the preamplifier's gain at ff, 1.62 V, 85 C with low passives fell from 32.0 to 31.3 dB with the drawn core as its load and stands in `signoff/pending`. The run took longer than the 30 minutes aimed at (CPU, below), which also stands in `signoff/pending`. A second CI run on a clean clone of commit 020093f, whose circuit is the same and whose core bench takes its bias and loads from shared code, gave the same figure in every row of signoff/fumir.toml and the same verdicts, core_phase_f0 within 0.06 deg (-8.97, -8.64 and -10.82 deg), and took 37 min 15 s (ci seconds 2235), its receiver transients 625 to 772 s. A third CI run, on a clean clone of commit 393847e on 2026-12-25 on a host that runs the benches about half as fast (core_phase 87 to 90 s in that run against 34 s), with every bench's time-out doubled by `patience = 2` in signoff/fumir.toml (CPU, below), gave every row's worst figure as the table below gives it, and the same verdicts, and took 97 min 53 s (ci seconds 5873). The preamplifier and the core are the C-only extractions of their drawn layouts in every bench; the bias block, the detector and the comparator are schematic with the estimated wire loads of the top level. tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high passives, ff_hot is ff at 1.98 V and 85 C with low passives.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -213,3 +213,5 @@ Measured in the same CI run, which took 48 min 46 s on eight cores with nothing 
 | trim_flow | stock OpenROAD flow, then two timing sessions | | 288 | 1 |
 
 The extracted core holds 373 devices and 2494 capacitors, against 331 devices and no wiring in the schematic core. Its first drawing, with every large device split into fingers, held 541 devices, and the receiver transient took 820 s at ss_cold with three runs sharing the machine (build/chk/rx on that layout); one-finger devices, which the schematic's sizes call for in any case (Design failures, First drawn core too slow to trim), brought it to 535 to 548 s in the same conditions. In a scratch free-run deck of the core at tt the extraction cost 53 s a simulated us against 36 s for the schematic core; grounding every coupling capacitor took it to 47 s. The rest was not split further; the extraction also holds the 52 shorted dummy devices at the rows' ends. The 30-minute aim is not met and stands in `signoff/pending`.
+
+On the host of the CI runs of 2026-12-25, the same benches take about twice as long. In the CI run of commit 393847e, which took 97 min 53 s on eight cores with nothing else running, the rows of signoff/fumir.toml took 71 min 33 s and its planted faults 17 min; the receiver transients took 1720 to 2001 s, 191 to 222 s a simulated us, the lock bench's transistor search 1749 to 1837 s, the injection bench 492 to 545 s, core_phase 87 to 90 s, model_ber 813 s and trim_flow 523 s. Two earlier clean-clone CI runs on that host, of commit 7ca3377, ended red after 5365 and 5032 s because every receiver and lock run was cut off at its 30-minute time-out. signoff/fumir.toml now sets `patience = 2`, which doubles every bench's time-out (60 minutes for the receiver and lock runs, 20 for the injection bench); no row's limit changed. The aims of 20 minutes a run and 30 minutes a CI run stand, missed, in `signoff/pending`.
